@@ -1,0 +1,65 @@
+# ==============================================================================
+# Makefile    Build, simulate and sign off the downconverter
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CORNER  ?= tt
+
+# every configuration but the locked fragments that others include
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+export MPLCONFIGDIR := $(CURDIR)/build/mpl
+
+.PHONY: all setup build run test unit signoff sim plots clean
+
+all: build
+
+# ==============================================================================
+# Set-up
+# ==============================================================================
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+setup: build/.setup
+
+# Nothing is generated from source yet: the blocks are hand-written netlists.
+build: setup
+
+# ==============================================================================
+# Simulation
+# ==============================================================================
+
+run: build
+	$(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner $(CORNER)
+
+# one bench at one corner, e.g. make sim BENCH=tia_loop CORNER=slow_cold
+sim: build
+	$(SIGNOFF) sim signoff/mixer.toml $(BENCH) --corner $(CORNER)
+
+# datasheet plots, committed with their generator
+plots: build
+	$(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner tt --out build/plots/mixer_tran
+	$(SIGNOFF) sim signoff/mixer.toml tia_loop --corner tt --out build/plots/tia_loop
+	$(PYTHON) doc/plots/make_plots.py build/plots doc/plots
+
+# ==============================================================================
+# Tests and sign-off
+# ==============================================================================
+
+unit: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

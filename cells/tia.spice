@@ -1,0 +1,116 @@
+* ==============================================================================
+* tia.spice    Two-stage Miller TIA with CMFB
+* ==============================================================================
+
+.subckt tia vdd vss vg_p vg_m ibias drv_p drv_m if_p if_m
+
+* ==============================================================================
+* Bias
+* ==============================================================================
+
+* Mirrors from ibias
+Xbias_diode  ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6  $ 50 uA from bias_ref, long L for mirror accuracy
+Xtail        tail  ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=600  l=1    nf=60  as=174    ad=174    ps=1201   pd=1201  $ 0.5 mA, V_ov about 0.16 V leaves headroom at slow_cold
+Xtop_p       x_p   ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=180  l=1    nf=18  as=52.2   ad=52.2   ps=360.6  pd=360.6  $ 0.15 mA cascode branch
+Xtop_m       x_m   ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=180  l=1    nf=18  as=52.2   ad=52.2   ps=360.6  pd=360.6  $ 0.15 mA cascode branch
+Xcm_tail     cs    ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=240  l=1    nf=24  as=69.6   ad=69.6   ps=480.6  pd=480.6  $ 0.2 mA CMFB tail
+Xsink_feed   nsink ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6  $ 50 uA into the sink diode
+Xref_feed    vgs_ref ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 25 uA into the CM reference diode
+Xcas_feed    vcasn ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 25 uA into the cascode bias
+
+* Output CM reference
+* Fed from the constant-gm current, this diode's V_GS stays within 5 mV over
+* process and temperature, where I*R alone would move by a third. A 3:4 divider
+* brings it to 0.45 V and draws under 4 uA.
+Xref_diode   vgs_ref vgs_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58  $ moderate inversion, where Vth and V_ov shifts cancel
+Xref_top     vgs_ref vref   vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ divider unit, about 42 kohm
+Xref_bot1    vref    ref_1  vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ divider unit
+Xref_bot2    ref_1   ref_2  vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ divider unit
+Xref_bot3    ref_2   vss    vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ divider unit
+Xref_bypass  vref    vss         sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, keeps the CMFB tail from moving vref through the pair's gates
+
+* Cascode bias
+Xcas_diode   vcasn vcasn cas_s vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  nf=1   as=1.16   ad=1.16   ps=8.58   pd=8.58  $ 1/6 of a cascode at equal density
+Xcas_r       cas_s vss   vss  sky130_fd_pr__res_high_po  w=1 l=27  $ 25 uA x 9.2 kohm sets the fold nodes near 0.23 V
+
+* Input DC sinks
+Xsink_diode  nsink nsink vss   vss  sky130_fd_pr__nfet_01v8     w=25   l=2    nf=5   as=7.25   ad=7.25   ps=50.58  pd=50.58  $ long L for low gm and low noise
+Xsink_p      vg_p  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58  $ 80 uA, V_dsat 0.15 V against 0.27 V at slow_cold
+Xsink_m      vg_m  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58  $ 80 uA, V_dsat 0.15 V against 0.27 V at slow_cold
+
+* ==============================================================================
+* First stage
+* ==============================================================================
+
+* Input pair
+* Wells tied to the common source, to remove body effect and keep tail headroom
+Xin_p        f_m   vg_p  tail  tail sky130_fd_pr__pfet_01v8_lvt w=400  l=0.35 nf=40  as=116    ad=116    ps=800.6  pd=800.6  $ 0.25 mA near weak inversion, gm1 about 3.4 mS
+Xin_m        f_p   vg_m  tail  tail sky130_fd_pr__pfet_01v8_lvt w=400  l=0.35 nf=40  as=116    ad=116    ps=800.6  pd=800.6  $ 0.25 mA near weak inversion, gm1 about 3.4 mS
+
+* Folded cascode
+* The fold gates sit on the midpoint of x_p and x_m, so x sits at one V_GS and
+* the drive devices carry twice the fold current. The capacitors across the
+* sense resistors keep that local CM loop fast.
+Xfold_p      f_p   xc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6  $ 0.4 mA, half a drive device
+Xfold_m      f_m   xc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6  $ 0.4 mA, half a drive device
+Xcas_p       x_p   vcasn f_p   vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=4   as=6.96   ad=6.96   ps=48.58  pd=48.58  $ 0.15 mA
+Xcas_m       x_m   vcasn f_m   vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=4   as=6.96   ad=6.96   ps=48.58  pd=48.58  $ 0.15 mA
+Xsense_xp    x_p   xc    vss  sky130_fd_pr__res_high_po  w=1 l=55  $ 18 kohm, sets the first-stage DM gain
+Xsense_xm    x_m   xc    vss  sky130_fd_pr__res_high_po  w=1 l=55  $ 18 kohm, sets the first-stage DM gain
+Xbypass_xp   x_p   xc         sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, about half the fold gates
+Xbypass_xm   x_m   xc         sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, about half the fold gates
+
+* ==============================================================================
+* Second stage
+* ==============================================================================
+
+Xdrive_p     drv_p x_p   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=32  as=55.68  ad=55.68  ps=384.6  pd=384.6  $ 0.85 mA, gm2 about 12 mS for p2 above 3.5 f_u
+Xdrive_m     drv_m x_m   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=32  as=55.68  ad=55.68  ps=384.6  pd=384.6  $ 0.85 mA, gm2 about 12 mS for p2 above 3.5 f_u
+Xpload_p     drv_p vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=32  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
+Xpload_m     drv_m vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=32  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
+
+* Miller compensation
+Xcomp_cp     drv_p comp_p      sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1.0 pF, loop f_u near 90 MHz
+Xcomp_cm     drv_m comp_m      sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1.0 pF, loop f_u near 90 MHz
+Xcomp_rp     comp_p x_p   vss  sky130_fd_pr__res_high_po  w=4 l=6   $ about 0.6 kohm, a left-half-plane zero near 3 f_u
+Xcomp_rm     comp_m x_m   vss  sky130_fd_pr__res_high_po  w=4 l=6   $ about 0.6 kohm, a left-half-plane zero near 3 f_u
+
+* ==============================================================================
+* Output CM feedback
+* ==============================================================================
+
+* The PMOS loads take all their current from this loop. With if_x at vdd the
+* sense devices are off, so the loads turn off and the input sinks pull the TIA
+* out of its second stable state.
+Xcm_sense_p  na    if_p  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 50 uA
+Xcm_sense_m  na    if_m  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 50 uA
+Xcm_ref_p    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
+Xcm_ref_m    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
+Xcm_diode    na    na    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ 0.1 mA, lvt keeps the pair drains low
+Xcm_rdiode   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ matches the sense-side drain voltage
+Xcm_mirror   vcmfb na    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ 1:1 into the load diode
+Xcm_pdiode   vcmfb vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=22   l=0.35 nf=4   as=6.38   ad=6.38   ps=44.58  pd=44.58  $ 0.1 mA, ratio to the loads set with their DIBL at 1 V V_SD
+
+* ==============================================================================
+* Feedback network
+* ==============================================================================
+
+* R_F
+Xrf_p1       if_p  vg_p  vss  sky130_fd_pr__res_high_po  w=1 l=10  $ two units in parallel, 1.81 kohm
+Xrf_p2       if_p  vg_p  vss  sky130_fd_pr__res_high_po  w=1 l=10  $ two units in parallel, 1.81 kohm
+Xrf_m1       if_m  vg_m  vss  sky130_fd_pr__res_high_po  w=1 l=10  $ two units in parallel, 1.81 kohm
+Xrf_m2       if_m  vg_m  vss  sky130_fd_pr__res_high_po  w=1 l=10  $ two units in parallel, 1.81 kohm
+
+* C_F and input shunt
+Xcf_p        if_p  vg_p        sky130_fd_pr__cap_mim_m3_1 w=41 l=41  $ 3.5 pF, R_F*C_F pole near 25 MHz
+Xcf_m        if_m  vg_m        sky130_fd_pr__cap_mim_m3_1 w=41 l=41  $ 3.5 pF, R_F*C_F pole near 25 MHz
+Xshunt       vg_p  vg_m        sky130_fd_pr__cap_mim_m3_1 w=49 l=49  $ 5 pF, holds vg_x as a voltage node at RF
+
+* Wire loads
+cw_if_p      if_p  vss   10f
+cw_if_m      if_m  vss   10f
+cw_vg_p      vg_p  vss   10f
+cw_vg_m      vg_m  vss   10f
+
+.ends tia
+

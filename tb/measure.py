@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# measure.py    Post-processing of the whole-circuit benches
+# ==============================================================================
+"""Turns what a bench deck wrote into figures printed as "name = number".
+
+Each bench deck writes its stimulus numbers to params.txt and its vectors with
+wrdata (wr_vecnames, wr_singlescale) into its run folder ($SIGNOFF_DIR).
+A figure whose operating point is outside the planned window is not printed,
+so a dead or latched circuit can never pass its row.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+# ==============================================================================
+# Planned operating window
+# ==============================================================================
+
+VCM_IF_PLAN = 0.45      # V, TIA output common mode
+VCM_VG_PLAN = 0.30      # V, TIA input common mode
+WINDOW = 0.10           # V, allowed distance from plan
+
+
+class MeasureError(Exception):
+    """A bench output that is missing, garbled or cannot be measured."""
+
+
+class LoopError(MeasureError):
+    """A loop gain with no phase margin to read: positive feedback or no crossing."""
+
+
+# ==============================================================================
+# Readers
+# ==============================================================================
+
+def read_params(path):
+    """Reads 'name = number' lines. Every non-blank line must parse."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing file {path}")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            name, sep, text = line.partition("=")
+            name = name.strip()
+            if not sep or not name.isidentifier():
+                raise MeasureError(f"{path}:{number}: not 'name = number': {line.strip()}")
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {text.strip()}") from None
+    if not values:
+        raise MeasureError(f"{path}: no values")
+    return values
+
+
+def read_table(path):
+    """Reads an ngspice wrdata table with vector names in its first line.
+
+    A name that appears twice in a row holds the real and imaginary parts of
+    a complex vector. The first column is the scale (time or frequency).
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: garbled data: {error}") from None
+    if len(header) < 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under "
+                           f"{len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data holds nan or inf")
+    vectors = {header[0]: data[:, 0]}
+    column = 1
+    while column < len(header):
+        name = header[column]
+        if column + 1 < len(header) and header[column + 1] == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+    return vectors
+
+
+def vector(table, name):
+    if name not in table:
+        raise MeasureError(f"vector {name} missing (have {', '.join(table)})")
+    return table[name]
+
+
+# ==============================================================================
+# Time-domain measures
+# ==============================================================================
+
+def _window(time, start, stop):
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the run "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    return inside
+
+
+def _clip(time, signal, start, stop):
+    """Samples inside [start, stop], with the two ends interpolated."""
+    inside = _window(time, start, stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    x = np.concatenate(([np.interp(start, time, signal)], signal[inside],
+                        [np.interp(stop, time, signal)]))
+    return t, x
+
+
+def time_mean(time, signal, start, stop):
+    t, x = _clip(time, signal, start, stop)
+    return np.trapezoid(x, t) / (stop - start)
+
+
+def fourier(time, signal, frequency, start, stop):
+    """Peak phasor of one tone over a window of whole periods.
+
+    The samples may be unevenly spaced (the simulator's own steps), so the
+    integral is taken by trapezoids on the clipped samples.
+    """
+    periods = (stop - start) * frequency
+    if periods < 1 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+        raise MeasureError(f"window holds {periods:.6f} periods of {frequency:g} Hz, "
+                           "not a whole number")
+    t, x = _clip(time, signal, start, stop)
+    phase = np.exp(-2j * math.pi * frequency * t)
+    return 2 * np.trapezoid(x * phase, t) / (stop - start)
+
+
+def high_level(time, signal, start, stop):
+    """Settled high level of a clock: the time-weighted median of its upper half.
+
+    Edge overshoot and the edges themselves hold little time, so they do not
+    move the median the way they move the maximum or the mean.
+    """
+    t, x = _clip(time, signal, start, stop)
+    weight = np.zeros_like(t)
+    weight[:-1] += np.diff(t) / 2
+    weight[1:] += np.diff(t) / 2
+    upper = x > (x.min() + x.max()) / 2
+    if not np.any(upper):
+        raise MeasureError("clock has no high level in the window")
+    order = np.argsort(x[upper])
+    cumulative = np.cumsum(weight[upper][order])
+    return x[upper][order][np.searchsorted(cumulative, cumulative[-1] / 2)]
+
+
+def settle_time(time, signal, band, start=0.0):
+    """Time after start when signal last left band around its final value."""
+    final = signal[-1]
+    outside = np.nonzero(np.abs(signal - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise MeasureError("signal never settles")
+    return max(time[last + 1] - start, 0.0)
+
+
+def common_modes(table, start, stop):
+    """Mean output and input common modes of the TIA over a window."""
+    time = vector(table, "time")
+    vcm_if = (vector(table, "if_p") + vector(table, "if_m")) / 2
+    vcm_vg = (vector(table, "vg_p") + vector(table, "vg_m")) / 2
+    return time_mean(time, vcm_if, start, stop), time_mean(time, vcm_vg, start, stop)
+
+
+def in_window(vcm_if, vcm_vg):
+    return abs(vcm_if - VCM_IF_PLAN) <= WINDOW and abs(vcm_vg - VCM_VG_PLAN) <= WINDOW
+
+
+# ==============================================================================
+# Loop gain by Tian's injection
+# ==============================================================================
+
+def tian_loop_gain(tv, ti):
+    """Loop gain from the two injections at one break point.
+
+    tv: -V(D)/V(F) with the series voltage source driving, V(F) = V(D) + Vinj.
+    ti: I_D/I_F with the shunt current source driving, where I_D and I_F are
+        the currents leaving the junction into the driver and the load side.
+    """
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+# m side sign of each injection mode
+LOOP_MODES = {"dm": -1, "cm": 1}
+
+
+def loop_from_runs(folder, mode):
+    """Frequency and loop gain of one mode from tia_loop's two AC runs."""
+    sign = LOOP_MODES[mode]
+    driven = read_table(os.path.join(folder, f"{mode}_v.txt"))
+    shunt = read_table(os.path.join(folder, f"{mode}_i.txt"))
+
+    def pair(table, name):
+        return vector(table, f"{name}_p") + sign * vector(table, f"{name}_m")
+
+    tv = -pair(driven, "drv") / pair(driven, "if")
+    # each side injects 1 A in the mode's own sense, so the pair carries 2 A
+    current_d = pair(shunt, "i_inj")
+    return np.real(vector(driven, "frequency")), tian_loop_gain(tv, current_d / (2.0 - current_d))
+
+
+def phase_margin(frequency, loop):
+    """Phase margin and unity-gain frequency of a loop gain T(f).
+
+    T is positive at low frequency for negative feedback. The phase is
+    unwrapped from the lowest frequency, and the first fall of |T| through 1
+    is interpolated on a log scale.
+    """
+    magnitude = np.abs(loop)
+    if np.real(loop[0]) <= 0:
+        raise LoopError("loop gain is not positive at the lowest frequency: positive feedback")
+    if magnitude[0] <= 1:
+        raise LoopError(f"loop gain {magnitude[0]:.3g} at the lowest frequency: no crossing")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise LoopError("loop gain never falls below 1 in the sweep")
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
+    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    share = y0 / (y0 - y1)
+    unity = 10 ** (x0 + share * (x1 - x0))
+    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + phase_at, unity
+
+
+# ==============================================================================
+# Benches
+# ==============================================================================
+
+def read_transient(folder):
+    """Parameters, vectors, time and measuring window of a transient bench."""
+    params = read_params(os.path.join(folder, "params.txt"))
+    table = read_table(os.path.join(folder, "tran.txt"))
+    return params, table, vector(table, "time"), params["t_start"], params["t_stop"]
+
+
+def mixer_tran(folder):
+    """Conversion gain, supply power and common modes of the whole circuit."""
+    params, table, time, start, stop = read_transient(folder)
+    rf = vector(table, "rf_p") - vector(table, "rf_m")
+    out = vector(table, "if_p") - vector(table, "if_m")
+    amplitude_in = abs(fourier(time, rf, params["f_rf"], start, stop))
+    amplitude_out = abs(fourier(time, out, params["f_if"], start, stop))
+    if amplitude_in <= 0:
+        raise MeasureError("no RF at the transconductor pins")
+    supply = vector(table, "vdd")
+    core = time_mean(time, supply * vector(table, "i_core"), start, stop)
+    lo = time_mean(time, supply * vector(table, "i_lo"), start, stop)
+    vcm_if, vcm_vg = common_modes(table, start, stop)
+    # switch gate drive with its phase on, against the TIA input common mode
+    lo_high = high_level(time, vector(table, "lo_p"), start, stop)
+    figures = {"vcm_if": vcm_if, "vcm_vg": vcm_vg, "vgs_sw_v": lo_high - vcm_vg,
+               "power_mw": (core + lo) * 1e3, "lo_power_mw": lo * 1e3}
+    if in_window(vcm_if, vcm_vg):
+        figures["gain_db"] = 20 * math.log10(amplitude_out / amplitude_in)
+    return figures
+
+
+def tia_loop(folder):
+    """Phase margins of the differential and the common-mode loop."""
+    params = read_params(os.path.join(folder, "params.txt"))
+    figures = {"vcm_if": params["vcm_if"], "vcm_vg": params["vcm_vg"]}
+    for mode in LOOP_MODES:
+        frequency, loop = loop_from_runs(folder, mode)
+        if not in_window(params["vcm_if"], params["vcm_vg"]):
+            continue
+        try:
+            pm, unity = phase_margin(frequency, loop)
+        except LoopError as error:
+            print(f"measure tia_loop: {mode}: {error}", file=sys.stderr)
+            continue
+        figures[f"pm_{mode}_deg"] = pm
+        figures[f"fu_{mode}_mhz"] = unity / 1e6
+    return figures
+
+
+def offset(folder):
+    """Static differential output offset with the LO parked."""
+    _, table, time, start, stop = read_transient(folder)
+    out = vector(table, "if_p") - vector(table, "if_m")
+    vcm_if, vcm_vg = common_modes(table, start, stop)
+    figures = {"vcm_if": vcm_if, "vcm_vg": vcm_vg}
+    if in_window(vcm_if, vcm_vg):
+        figures["offset_mv"] = time_mean(time, out, start, stop) * 1e3
+    return figures
+
+
+def powerup(folder):
+    """Settling time of each start, judged only where all starts agree."""
+    params = read_params(os.path.join(folder, "params.txt"))
+    table = read_table(os.path.join(folder, "tran.txt"))
+    time = vector(table, "time")
+    starts = int(params["starts"])
+    band = params["band"]
+    finals = []
+    settles = []
+    for index in range(1, starts + 1):
+        watched = {name: vector(table, f"{name}{index}")
+                   for name in ("if_p", "if_m", "vg_p", "vg_m", "bias_gm", "bias_tia")}
+        vcm_if = (watched["if_p"] + watched["if_m"]) / 2
+        vcm_vg = (watched["vg_p"] + watched["vg_m"]) / 2
+        finals.append((vcm_if[-1], vcm_vg[-1], watched["bias_gm"][-1], watched["bias_tia"][-1]))
+        settles.append(max(settle_time(time, signal, band, params[f"t_start{index}"])
+                           for signal in watched.values()))
+    figures = {}
+    for index, (vcm_if, vcm_vg, _, _) in enumerate(finals, 1):
+        figures[f"vcm_if{index}"] = vcm_if
+    spread = np.ptp(np.array(finals), axis=0)
+    agree = bool(np.all(spread <= band))
+    alive = all(in_window(vcm_if, vcm_vg) for vcm_if, vcm_vg, _, _ in finals)
+    if agree and alive:
+        figures["settle_us"] = [settle * 1e6 for settle in settles]
+    return figures
+
+
+BENCHES = {"mixer_tran": mixer_tran, "tia_loop": tia_loop, "offset": offset, "powerup": powerup}
+
+
+def emit(figures, stream=sys.stdout):
+    for name, value in figures.items():
+        for item in (value if isinstance(value, list) else [value]):
+            print(f"{name} = {item:.6g}", file=stream)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder: give one or set SIGNOFF_DIR")
+    try:
+        emit(BENCHES[args.bench](args.folder))
+    except (MeasureError, KeyError) as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+offset: static output offset with the LO parked
+* ==============================================================================
+* offset.sp    Output offset, LO static, untrimmed
+* ==============================================================================
+.include cells/mixer.spice
+
+.param t_start = 4u
+.param t_stop  = 5u
+.param t_step  = 2n
+.csparam t_start = {t_start}
+.csparam t_stop  = {t_stop}
+.csparam t_step  = {t_step}
+
+* ------------------------------------------------------------------------------
+* Supply, LO parked, sources idle
+* ------------------------------------------------------------------------------
+Vdd   vdd   0 {vdd}
+Ven   lo_en 0 0
+
+Vrf_p rf_src_p 0 0
+Vrf_m rf_src_m 0 0
+Rrf_p rf_src_p rf_p 50
+Rrf_m rf_src_m rf_m 50
+
+Vlo_p lo_src_p 0 0
+Vlo_m lo_src_m 0 0
+Rlo_p lo_src_p lo_in_p 50
+Rlo_m lo_src_m lo_in_m 50
+
+* ------------------------------------------------------------------------------
+* Circuit and 1 pF loads
+* ------------------------------------------------------------------------------
+xmix vdd 0 rf_p rf_m lo_in_p lo_in_m lo_en if_p if_m mixer
+Cl_p if_p 0 1p
+Cl_m if_m 0 1p
+
+.control
+save v(if_p) v(if_m) v(xmix.xcore.vg_p) v(xmix.xcore.vg_m)
+tran $&t_step $&t_stop 0 $&t_step
+
+let if_p = v(if_p)
+let if_m = v(if_m)
+let vg_p = v(xmix.xcore.vg_p)
+let vg_m = v(xmix.xcore.vg_m)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.txt if_p if_m vg_p vg_m
+
+echo "t_start = $&t_start" > params.txt
+echo "t_stop = $&t_stop" >> params.txt
+.endc
+.end
