@@ -11,7 +11,9 @@ Design review
 The plan was reviewed against the specification before any block was designed,
 by working concrete cases through it at the worst corner. Each finding below
 changed the plan. The table gives the failing case, its severity, the fix, and
-the run or test that covers it in this repository.
+the run or test that covers it in this repository. The figures are from runs of
+2026-12-23 on the schematic (``signoff sim signoff/mixer.toml BENCH --corner
+CORNER``, and ``signoff run --only spec`` for the mismatch samples).
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +32,9 @@ the run or test that covers it in this repository.
        LO period.
      - The TIA input and output common modes are split by matched DC sinks
        through R_F, so vg_x sits near 0.30 V and the overdrive is about 0.34 V.
-     - mixer_tran at slow_cold prints vcm_vg and the gain. The switches'
-       V_GS minus V_th is printed by lo_driver_tran (gap around the crossing).
+     - mixer_tran at slow_cold: vcm_vg 0.312 V, switch gate drive
+       (vgs_sw_v) 1.026 V, gain 22.98 dB. quad_ron at slow_cold: V_GS minus
+       V_th 0.349 V at vg = 0.30 V, so about 0.33 V in the circuit.
    * - R2
      - high
      - A pfet_01v8 transconductor PMOS needs about 1.07 V of V_SG at
@@ -39,22 +42,23 @@ the run or test that covers it in this repository.
        and its gate against a small coupling capacitor loses 1.8 dB.
      - pfet_01v8_lvt, each coupling capacitor at least five times its gate,
        the input divider budgeted on its own, R_F raised to about 1.8 kOhm.
-     - gm_inverter_ac at slow_cold prints the output DC level and the input
-       divider; mixer_tran at slow_cold prints the gain.
+     - gm_inverter_ac at slow_cold: output DC level 0.468 V, so the NMOS
+       keeps 0.47 V of V_DS. mixer_tran at slow_cold: 22.98 dB.
    * - R3
      - high
      - The LO driver was budgeted 1.5 mA, but switching the quad gates alone
        takes 1.8 mA, so the total reached 13 to 16 mW against 14 mW.
      - Switches sized from R_on, about 0.2 pF a phase, the driver budgeted at
        3 mA, its current printed apart.
-     - mixer_tran prints power_mw and lo_power_mw at every corner.
+     - mixer_tran at tt: power_mw 11.45, lo_power_mw 3.13.
    * - R4
      - medium
      - The second pole was sized for 1 pF, but each output carries about 4 pF
        above the loop crossover, which leaves under 20 degrees of margin.
      - Load taken as 4 pF, gm2 of at least 7.9 mS, a nulling resistor with
        each Miller capacitor, 62 degrees as the target.
-     - tia_loop at all three corners and its 20 mismatch samples at each.
+     - tia_loop at all three corners and 20 mismatch samples at each:
+       at least 68.6 degrees differential, 81 degrees common mode.
    * - R5
      - high
      - The TIA has a second stable state with if_x = vg_x = vdd, which a
@@ -63,8 +67,8 @@ the run or test that covers it in this repository.
      - The CMFB can pull the outputs down whatever the first stage does, and
        every whole-circuit bench gives no value for its row outside the
        planned common-mode window.
-     - powerup start 2 (TIA held at vdd), and the window in tb/measure.py
-       with its tests.
+     - powerup start 2 (TIA held at vdd) recovers in under 0.06 us at every
+       corner, and the window in tb/measure.py has its own tests.
    * - R6
      - medium
      - The OTA's noise gain with the LO running is about 3, set by the
@@ -111,7 +115,8 @@ A second reading of the plan gave two more cases. Both held for the plan.
        through the operating point with .ic, so the bias is settled when they
        are let go. A third start at full supply holds the reference's gate
        lines at zero current, so only the start-up circuit can wake it.
-     - powerup, all three starts at every corner.
+     - powerup, all three starts at every corner, at most 1.32 us. Start 3
+       begins with no current in ibias_tia and recovers.
    * - S2
      - medium
      - The IIP3 model holds terms for the transconductor and the TIA only.
