@@ -126,3 +126,34 @@ A second reading of the plan gave two more cases. Both held for the plan.
      - The model must take the quad's third-order term from a two-tone
        transient of the transconductor, running quad and TIA at each corner.
      - The model, not built yet (listed as pending with this rule).
+
+3. Changes since the plan
+-------------------------
+
+The blocks depart from the plan in the ways listed below. These changes have
+not yet had a review of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Block
+     - Change
+     - Reason
+   * - tia
+     - The first stage is a folded cascode, with the fold nodes near 0.23 V.
+     - With simple NMOS loads the input pair sat in triode, because its
+       drains were one NMOS V_GS above ground while its gates are at 0.30 V.
+   * - tia
+     - The output common-mode reference is a diode V_GS on the constant-gm
+       current, divided 3:4, with a 1 pF bypass.
+     - I*R of that current moved by a third over corners. On that current
+       the diode's V_GS moves by under 10 mV.
+   * - gm_inverter
+     - gm is 14.2 mS a side at tt, not 16 mS, with most of it in the NMOS.
+     - The PMOS gate sets the input capacitance, and 16 mS would leave less
+       than 530 Ohm a pin at 1.5 GHz.
+   * - bias_ref
+     - R_ref is two R_F units in parallel.
+     - R_ref and R_F are then the same structure, so gm*R_F is a ratio of
+       like resistors.
