@@ -58,7 +58,8 @@ CORNER``, and ``signoff run --only spec`` for the mismatch samples).
      - Load taken as 4 pF, gm2 of at least 7.9 mS, a nulling resistor with
        each Miller capacitor, 62 degrees as the target.
      - tia_loop at all three corners and 20 mismatch samples at each:
-       at least 68.6 degrees differential, 81 degrees common mode.
+       at least 68.6 degrees differential (``signoff run --only spec``) and
+       81 degrees common mode (``signoff sim`` with its mismatch samples).
    * - R5
      - high
      - The TIA has a second stable state with if_x = vg_x = vdd, which a
