@@ -82,8 +82,16 @@ Xcomp_rm     comp_m x_m   vss  sky130_fd_pr__res_high_po  w=4 l=6   $ about 0.6 
 * The PMOS loads take all their current from this loop. With if_x at vdd the
 * sense devices are off, so the loads turn off and the input sinks pull the TIA
 * out of its second stable state.
-Xcm_sense_p  na    if_p  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 50 uA
-Xcm_sense_m  na    if_m  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 50 uA
+Xcm_sense_p  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 50 uA
+Xcm_sense_m  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 50 uA
+
+* Output average
+* The sense pair sees only the resistive midpoint of if_p and if_m, so the
+* differential swing is not squared into a common-mode error at the beat.
+Xcm_avg_p    if_p  if_cm vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ about 42 kohm
+Xcm_avg_m    if_m  if_cm vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ about 42 kohm
+Xcm_byp_p    if_p  if_cm       sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF
+Xcm_byp_m    if_m  if_cm       sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF
 Xcm_ref_p    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
 Xcm_ref_m    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
 Xcm_diode    na    na    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ 0.1 mA, lvt keeps the pair drains low

@@ -329,7 +329,49 @@ def powerup(folder):
     return figures
 
 
-BENCHES = {"mixer_tran": mixer_tran, "tia_loop": tia_loop, "offset": offset, "powerup": powerup}
+def intermodulation(time, signal, f_a, f_b, start, stop):
+    """Worst third-order product of a two-tone output, in dB below its tone.
+
+    The tones may come in either order. Each product is set against the tone
+    beside it (2 f_low - f_high against f_low), and the larger ratio is kept.
+    """
+    f_low, f_high = sorted((f_a, f_b))
+    beats = (stop - start) * (f_high - f_low)
+    if beats < 1 or abs(beats - round(beats)) > 1e-6 * max(1.0, beats):
+        raise MeasureError(f"window holds {beats:.6f} beat periods, not a whole number")
+    tone_low = abs(fourier(time, signal, f_low, start, stop))
+    tone_high = abs(fourier(time, signal, f_high, start, stop))
+    if min(tone_low, tone_high) <= 0:
+        raise MeasureError("a tone is missing from the output")
+    im3_low = abs(fourier(time, signal, 2 * f_low - f_high, start, stop))
+    im3_high = abs(fourier(time, signal, 2 * f_high - f_low, start, stop))
+    ratios = (im3_low / tone_low, im3_high / tone_high)
+    if max(ratios) <= 0:
+        raise MeasureError("no third-order product to measure")
+    return 20 * math.log10(max(ratios)), (tone_low + tone_high) / 2
+
+
+def two_tone(folder):
+    """IIP3 of the whole circuit, referred to available power per tone."""
+    params, table, time, start, stop = read_transient(folder)
+    f_a, f_b = params["f_if1"], params["f_if2"]
+    out = vector(table, "if_p") - vector(table, "if_m")
+    im3_dbc, _ = intermodulation(time, out, f_a, f_b, start, stop)
+    beat = abs(f_b - f_a)
+    vcm_out = (vector(table, "if_p") + vector(table, "if_m")) / 2
+    vcm_in = (vector(table, "vg_p") + vector(table, "vg_m")) / 2
+    vcm_if, vcm_vg = common_modes(table, start, stop)
+    figures = {"vcm_if": vcm_if, "vcm_vg": vcm_vg,
+               "cm_beat_mv": abs(fourier(time, vcm_out, beat, start, stop)) * 1e3,
+               "vg_cm_beat_mv": abs(fourier(time, vcm_in, beat, start, stop)) * 1e3}
+    if in_window(vcm_if, vcm_vg):
+        figures["im3_dbc"] = im3_dbc
+        figures["iip3_dbm"] = params["p_rf"] - im3_dbc / 2
+    return figures
+
+
+BENCHES = {"mixer_tran": mixer_tran, "tia_loop": tia_loop, "offset": offset, "powerup": powerup,
+           "two_tone": two_tone}
 
 
 def emit(figures, stream=sys.stdout):

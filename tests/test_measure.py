@@ -304,6 +304,88 @@ def test_powerup_prints_no_settling_when_a_start_latches(tmp_path):
 
 
 # ==============================================================================
+# Two-tone intermodulation
+# ==============================================================================
+
+def emf_for_dbm(dbm):
+    """Differential EMF amplitude of a 100 ohm source with dbm available."""
+    return math.sqrt(8 * 100 * 1e-3 * 10 ** (dbm / 10))
+
+
+def write_two_tone_run(folder, out, time, p_rf=-40.0, f_if=(5e6, 7.5e6), stop=1.2e-6,
+                       vcm_if=0.45, vcm_vg=0.30, cm=None):
+    cm = np.zeros_like(time) if cm is None else cm
+    write_table(os.path.join(folder, "tran.txt"), {
+        "time": time, "if_p": vcm_if + cm + out / 2, "if_m": vcm_if + cm - out / 2,
+        "vg_p": vcm_vg + cm + 0 * time, "vg_m": vcm_vg + cm + 0 * time})
+    write_params(os.path.join(folder, "params.txt"),
+                 {"f_if1": f_if[0], "f_if2": f_if[1], "p_rf": p_rf, "t_start": 4e-7, "t_stop": stop})
+
+
+def cosine(time, frequency, amplitude):
+    return amplitude * np.cos(2 * math.pi * frequency * time)
+
+
+def test_intermodulation_keeps_the_larger_product_in_both_orders():
+    time = uneven_time(1.2e-6, 120000)
+    tones = cosine(time, 5e6, 0.1) + cosine(time, 7.5e6, 0.1)
+    low_heavy = tones + cosine(time, 2.5e6, 1e-3) + cosine(time, 10e6, 1e-4)
+    high_heavy = tones + cosine(time, 2.5e6, 1e-4) + cosine(time, 10e6, 1e-3)
+    for signal in (low_heavy, high_heavy):
+        for order in ((5e6, 7.5e6), (7.5e6, 5e6)):
+            dbc, tone = measure.intermodulation(time, signal, *order, 4e-7, 1.2e-6)
+            assert dbc == pytest.approx(-40.0, abs=0.05)
+            assert tone == pytest.approx(0.1, rel=2e-3)
+
+
+def test_two_tone_gives_the_iip3_of_a_cubic(tmp_path):
+    # y = a1 x + a3 x^3 has IIP3 at an input amplitude of sqrt(4/3 |a1/a3|)
+    time = uneven_time(1.2e-6, 120000)
+    a1 = 10.0
+    for iip3_dbm in (0.0, -12.0):
+        a3 = -4 / 3 * a1 / emf_for_dbm(iip3_dbm) ** 2
+        x = cosine(time, 5e6, emf_for_dbm(-40)) + cosine(time, 7.5e6, emf_for_dbm(-40))
+        write_two_tone_run(str(tmp_path), a1 * x + a3 * x ** 3, time)
+        figures = measure.two_tone(str(tmp_path))
+        assert figures["iip3_dbm"] == pytest.approx(iip3_dbm, abs=0.05)
+        assert figures["im3_dbc"] == pytest.approx(2 * (-40 - iip3_dbm), abs=0.1)
+
+
+def test_two_tone_reads_the_common_mode_at_the_beat(tmp_path):
+    time = uneven_time(1.2e-6, 120000)
+    out = cosine(time, 5e6, 0.1) + cosine(time, 7.5e6, 0.1) + cosine(time, 10e6, 1e-3)
+    write_two_tone_run(str(tmp_path), out, time, cm=cosine(time, 2.5e6, 4e-3))
+    figures = measure.two_tone(str(tmp_path))
+    assert figures["cm_beat_mv"] == pytest.approx(4.0, rel=2e-3)
+    assert figures["vg_cm_beat_mv"] == pytest.approx(4.0, rel=2e-3)
+    assert figures["iip3_dbm"] == pytest.approx(-40 + 20, abs=0.05)
+
+
+def test_two_tone_refuses_broken_beat_periods(tmp_path):
+    time = uneven_time(1.1e-6, 100000)
+    out = cosine(time, 5e6, 0.1) + cosine(time, 7.5e6, 0.1) + cosine(time, 10e6, 1e-3)
+    write_two_tone_run(str(tmp_path), out, time, stop=1.1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone(str(tmp_path))
+
+
+def test_two_tone_prints_no_iip3_when_latched(tmp_path):
+    time = uneven_time(1.2e-6, 120000)
+    out = cosine(time, 5e6, 0.1) + cosine(time, 7.5e6, 0.1) + cosine(time, 10e6, 1e-3)
+    write_two_tone_run(str(tmp_path), out, time, vcm_if=1.5, vcm_vg=1.5)
+    figures = measure.two_tone(str(tmp_path))
+    assert "iip3_dbm" not in figures and "im3_dbc" not in figures
+
+
+def test_two_tone_missing_file_fails(tmp_path):
+    write_params(os.path.join(str(tmp_path), "params.txt"),
+                 {"f_if1": 5e6, "f_if2": 7.5e6, "p_rf": -40, "t_start": 4e-7, "t_stop": 1.2e-6})
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone(str(tmp_path))
+    assert measure.main(["two_tone", str(tmp_path)]) == 1
+
+
+# ==============================================================================
 # Missing and garbled input
 # ==============================================================================
 
