@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: all setup build run test unit signoff sim plots clean
+.PHONY: all setup build run test unit signoff sim plots crossings clean
 
 all: build
 
@@ -45,6 +45,11 @@ plots: build
 	$(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner tt --out build/plots/mixer_tran
 	$(SIGNOFF) sim signoff/mixer.toml tia_loop --corner tt --out build/plots/tia_loop
 	$(PYTHON) doc/plots/make_plots.py build/plots doc/plots
+
+# every block bench and the whole-circuit benches at the crossings of the
+# ranges, outside CI; writes doc/crossings.rst
+crossings: build
+	$(PYTHON) tb/crossings.py --out build/crossings --doc doc/crossings.rst
 
 # ==============================================================================
 # Tests and sign-off
