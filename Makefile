@@ -6,12 +6,16 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
+# any Python with the klayout module draws the layouts
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+LAYOUTS       := quad
+
 # every configuration but the locked fragments that others include
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: all setup build run test unit signoff sim plots clean
+.PHONY: all setup build gds run test unit signoff sim plots layout-plots clean
 
 all: build
 
@@ -26,8 +30,20 @@ build/.setup: requirements.txt
 
 setup: build/.setup
 
-# Nothing is generated from source yet: the blocks are hand-written netlists.
+# The netlists are hand-written; the drawn blocks come from `make gds`.
 build: setup
+
+# ==============================================================================
+# Layout
+# ==============================================================================
+
+gds:
+	@for cell in $(LAYOUTS); do \
+	    $(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
+
+layout-plots: gds
+	$(LAYOUT_PYTHON) layout/render.py build/gds/quad.gds doc/plots/quad_layout.png
 
 # ==============================================================================
 # Simulation
@@ -53,7 +69,7 @@ plots: build
 unit: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build gds
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

@@ -7,29 +7,22 @@
 * ------------------------------------------------------------------------------
 * Coupling capacitors
 * ------------------------------------------------------------------------------
-* 31 x 31 um gives about 2 pF, a few ohms at 1.5 GHz against the switch R_on
+* 31 x 31 um gives about 2 pF, 53 ohm at 1.5 GHz, 1.5 to 2 times the switch R_on
 xcin_p  in_p  a  sky130_fd_pr__cap_mim_m3_1  w=31  l=31
 xcin_m  in_m  b  sky130_fd_pr__cap_mim_m3_1  w=31  l=31
 
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
-* W = 48 um in 8 fingers holds R_on near 36 ohm at ss, 1.35 V, 0 C, V_SB = 0.3 V
+* W = 48 um in 8 fingers gives R_on 35.5 ohm at slow_cold with vg_x at 0.30 V.
+* Junctions are the drawn ones, with the sources on the outer stripes.
 xsw_ap  a  lo_p  vg_p  vss  sky130_fd_pr__nfet_01v8_lvt  w=48  l=0.15  nf=8
-+ ad=13.9  as=13.9  pd=53  ps=53
++ ad=6.96  as=8.7  pd=50.32  ps=62.9
 xsw_bm  b  lo_p  vg_m  vss  sky130_fd_pr__nfet_01v8_lvt  w=48  l=0.15  nf=8
-+ ad=13.9  as=13.9  pd=53  ps=53
++ ad=6.96  as=8.7  pd=50.32  ps=62.9
 xsw_am  a  lo_m  vg_m  vss  sky130_fd_pr__nfet_01v8_lvt  w=48  l=0.15  nf=8
-+ ad=13.9  as=13.9  pd=53  ps=53
++ ad=6.96  as=8.7  pd=50.32  ps=62.9
 xsw_bp  b  lo_m  vg_p  vss  sky130_fd_pr__nfet_01v8_lvt  w=48  l=0.15  nf=8
-+ ad=13.9  as=13.9  pd=53  ps=53
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_a     a     vss  10f
-cw_b     b     vss  10f
-cw_lo_p  lo_p  vss  15f
-cw_lo_m  lo_m  vss  15f
++ ad=6.96  as=8.7  pd=50.32  ps=62.9
 
 .ends quad

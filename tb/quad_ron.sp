@@ -24,9 +24,16 @@ vvg_p2  vg_p2  0  dc 0.30
 vvg_m2  vg_m2  0  dc 0.30
 xquad2  0  0  0  lo_p2  lo_m2  vg_p2  vg_m2  quad
 
+* The extracted quad's devices are renumbered, so a lone switch biased like
+* sw_ap reports the overdrive.
+vrep_g  rep_g  0  dc {vdd}
+vrep_s  rep_s  0  dc 0.30
+xrep  rep_s  rep_g  rep_s  0  sky130_fd_pr__nfet_01v8_lvt  w=48  l=0.15  nf=8
++ ad=6.96  as=8.7  pd=50.32  ps=62.9
+
 .control
 op
-let vov = @m.xquad.xsw_ap.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xquad.xsw_ap.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov = @m.xrep.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xrep.msky130_fd_pr__nfet_01v8_lvt[vth]
 if vov > 0
   echo "vov_v = $&vov"
 end
