@@ -49,15 +49,15 @@ layout-plots: gds
 # Simulation
 # ==============================================================================
 
-run: build
+run: build gds
 	$(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner $(CORNER)
 
 # one bench at one corner, e.g. make sim BENCH=tia_loop CORNER=slow_cold
-sim: build
+sim: build gds
 	$(SIGNOFF) sim signoff/mixer.toml $(BENCH) --corner $(CORNER)
 
 # datasheet plots, committed with their generator
-plots: build
+plots: build gds
 	$(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner tt --out build/plots/mixer_tran
 	$(SIGNOFF) sim signoff/mixer.toml tia_loop --corner tt --out build/plots/tia_loop
 	$(PYTHON) doc/plots/make_plots.py build/plots doc/plots
