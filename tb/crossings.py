@@ -30,6 +30,9 @@ BENCHES = {
     "two_tone":       ["iip3_dbm", "cm_beat_mv", "vcm_if", "vcm_vg"],
 }
 
+# benches that probe devices by their schematic names, which extraction renumbers
+SCHEMATIC = {"tia_op"}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 ROW = re.compile(r"^row ")
 
@@ -38,6 +41,8 @@ def run(bench, corner, out_root):
     """One signoff sim run: its figures, its row verdicts and its failure."""
     out = os.path.join(out_root, f"{bench}_{corner}")
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out]
+    if bench in SCHEMATIC:
+        command.append("--schematic")
     result = subprocess.run(command, capture_output=True, text=True)
     figures = {}
     folder = os.path.join(out, "spec", bench, corner)
@@ -85,8 +90,10 @@ def write(path, results, command):
         "=======================",
         "",
         f"This file was generated on {today} by ``{command}``, which ran every bench",
-        "below through ``signoff sim tb/crossings.toml`` on the schematic, without",
-        "mismatch samples. The four corners cross the ranges of the specification.",
+        "below through ``signoff sim tb/crossings.toml``, without mismatch samples.",
+        "Drawn blocks are simulated from their extracted layout, except in tia_op,",
+        "which probes devices by their schematic names and runs on the schematic.",
+        "The four corners cross the ranges of the specification.",
         "",
         "- slow_cold_1v65: ss, 1.65 V, 0 C, res and cap high.",
         "- fast_hot_1v35: ff, 1.35 V, 70 C, res and cap low.",
