@@ -52,7 +52,7 @@ vunit   unit    0       dc 1
 xrunit  unit    0       0       sky130_fd_pr__res_high_po   w=1 l=4.4
 
 .control
-save all @m.xdut.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmn_m.msky130_fd_pr__nfet_01v8[id]
+save all @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmn_m.msky130_fd_pr__nfet_01v8[id]
 
 * ------------------------------------------------------------------------------
 * Operating point from a transient
@@ -70,12 +70,12 @@ let vgp        = -1
 let vsupply_gm = -1
 let iunit      = 1
 
-meas tran idp        avg @m.xdut.xmn_p.msky130_fd_pr__nfet_01v8[id] from=0.8u to=1u
-meas tran idm        avg @m.xdut.xmn_m.msky130_fd_pr__nfet_01v8[id] from=0.8u to=1u
+meas tran idp        avg @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8[id] from=0.8u to=1u
+meas tran idm        avg @m.xdut.xcore.xmn_m.msky130_fd_pr__nfet_01v8[id] from=0.8u to=1u
 meas tran idd_gm     avg i(vidd_gm)   from=0.8u to=1u
 meas tran vout       avg v(out_p)     from=0.8u to=1u
-meas tran vgsn       avg v(xdut.gn_p) from=0.8u to=1u
-meas tran vgp        avg v(xdut.gp_p) from=0.8u to=1u
+meas tran vgsn       avg v(xdut.xcore.gn_p) from=0.8u to=1u
+meas tran vgp        avg v(xdut.xcore.gp_p) from=0.8u to=1u
 meas tran vsupply_gm avg v(vdd_gm)    from=0.8u to=1u
 meas tran iunit      avg i(vunit)     from=0.8u to=1u
 let id_ma       = idp * 1e3
@@ -104,8 +104,8 @@ let vpin_half   = abs(v(rf_p) - v(rf_m)) / 2
 let gm_eff_ms   = real(1e3 * abs(i(vvg_p)) / vpin_half)
 let gm_eff_m_ms = real(1e3 * abs(i(vvg_m)) / vpin_half)
 let src_loss_db = real(db((v(rf_p) - v(rf_m)) / 2))
-let div_n_db    = real(db(v(xdut.gn_p) / v(rf_p)))
-let div_p_db    = real(db(v(xdut.gp_p) / v(rf_p)))
+let div_n_db    = real(db(v(xdut.xcore.gn_p) / v(rf_p)))
+let div_p_db    = real(db(v(xdut.xcore.gp_p) / v(rf_p)))
 let zin_ohm     = real(abs(v(rf_p) / i(vsrc_p)))
 let gm_r_unit   = gm_eff_ms * 1e-3 * $r_unit_ohm
 let gain_est_db = db(2 / pi * gm_r_unit)
