@@ -51,6 +51,16 @@ its cause and its fix. Figures are from the schematic.
     Cause: nulling resistor at about 1/gm2.
     Fix: 590 Ohm, which puts the zero in the left half plane (66 degrees).
 
+1.8 IIP3 of -11.5 dBm at tt and -13.1 dBm at slow_cold
+    Cause: the CMFB sense devices sat on if_p and if_m at about 0.15 V of
+    overdrive and squared the differential swing into a common-mode error at
+    the tones' beat (12.3 mV at 2.5 MHz at tt). vg_x followed through R_F and
+    modulated the switches' overdrive. Found with two_tone at the three
+    corners.
+    Fix: both sense devices now see the midpoint of two 42 kOhm res_high_po
+    units, each bypassed by 0.3 pF. The beat fell to 0.17 mV and IIP3 rose to
+    -0.9 dBm at tt and -4.2 dBm at slow_cold.
+
 2. Transconductor and reference
 -------------------------------
 
@@ -67,9 +77,33 @@ its cause and its fix. Figures are from the schematic.
 
 2.3 Transconductor current moves 12 % over supply
     Cause: the L = 0.15 um mirror has its output at vdd - V_SG and its
-    diode at V_GS.
-    Fix: still open. A replica-biased mirror or a longer main device is the
-    candidate.
+    diode at V_GS. gm_inverter_ac showed 27 % more current per side at
+    1.65 V than at 1.35 V, and mixer_tran 1.59 dB more gain.
+    Fix: a replica half-inverter at the main current density and a small
+    amplifier that holds the reference copy's drain at the replica's level.
+    The spread fell to 0.62 dB. The rest comes from the reference itself.
+
+2.4 Servo dead at slow_cold
+    Cause: with a PMOS tail gated by the replica and an NMOS follower from
+    ibias, a starved replica capped the pair's V_SG, and ngate stopped near
+    0.6 V (0.13 mA against 1.69 mA after 10 us).
+    Fix: a resistor tail and a switched start-up (detector, weak pull-down,
+    PMOS pull-up).
+
+2.5 Slow servo start from a held-low gate
+    Cause: a 2/1 amplifier pair took 4 us to 5 us to settle at tt.
+    Fix: an 8/0.5 pair, 1.14 us.
+
+2.6 Start-up left on in normal operation
+    Cause: a 0.42/8 pull-down passed about 7 uA, so the detector never
+    released the pull-up, and the transconductor drew 2.61 mA at tt.
+    Fix: l = 15 and a 2/0.35 detector, 2.3 uA. At l = 20 the slow_cold
+    operating point with no supply failed, so the cell comment keeps l = 15.
+
+2.7 Servo margin 57.5 degrees at ss, 0 C, 1.65 V
+    Cause: a 2 pF gate capacitor left the pole of the amplifier's output too
+    close to the loop's unity gain.
+    Fix: 3 pF, 67.5 degrees.
 
 3. LO driver and quad
 ---------------------
@@ -106,15 +140,40 @@ its cause and its fix. Figures are from the schematic.
     Fix: the duty is trimmed with both the stage-2 pull-up and the output
     pull-down (1.5 points).
 
-4. Benches
+4. Layout
+---------
+
+4.1 quad_ron void on the extracted quad
+    Cause: the bench read the overdrive from @m.xquad.xsw_ap, a name that
+    extraction renumbers, and the ngspice error voided every corner.
+    Fix: a lone switch in the bench, biased like sw_ap, reports the
+    overdrive (0.349 V at slow_cold).
+
+4.2 PMOS gate contact too close to its diffusion
+    Cause: a strap gap of 0.15 um put the contact 0.23 um from p-diffusion,
+    under Magic's 0.235 um.
+    Fix: a 0.16 um strap gap.
+
+4.3 LO gate load 1.1 fF apart between the phases
+    Cause: the shorted dummy's gate sits beside the outer (lo_p) switches.
+    Moving the substrate ring changed it by 0.4 fF at most, so the row order
+    was kept and the 0.7 % imbalance stands.
+
+5. Benches
 ----------
 
-4.1 Plain ngspice and signoff disagreed by 15 % on a device current
+5.1 Plain ngspice and signoff disagreed by 15 % on a device current
     Cause: signoff's ngspice start-up sets ngbehavior=hsa.
     Fix: any run by hand takes the same start-up lines.
 
-4.2 Figures lost between analyses in a .control section
+5.2 Figures lost between analyses in a .control section
     Cause: each analysis starts a new plot, so earlier vectors go out of
     scope.
     Fix: values are kept in set variables or named by plot, and every
     whole-circuit bench writes its vectors to a file for tb/measure.py.
+
+5.3 A loop bench on an inner subcircuit got no cells
+    Cause: signoff sim supplies a cell only when the deck instantiates it by
+    its listed name, so a deck with gm_inverter_core alone failed.
+    Fix: tb/gm_servo_loop.sp carries a closed copy of gm_inverter beside the
+    broken core, which also shows that the break keeps the operating point.
