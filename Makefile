@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 # any Python with the klayout module draws the layouts
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-LAYOUTS       := quad
+LAYOUTS       := quad tia
 
 # every configuration but the locked fragments that others include
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
@@ -44,6 +44,7 @@ gds:
 
 layout-plots: gds
 	$(LAYOUT_PYTHON) layout/render.py build/gds/quad.gds doc/plots/quad_layout.png
+	$(LAYOUT_PYTHON) layout/render.py build/gds/tia.gds doc/plots/tia_layout.png
 
 # ==============================================================================
 # Simulation
