@@ -17,16 +17,20 @@ vidd    vdd       vdd_ref   0
 xref    vdd_ref   0         ibias_gm  ibias_tia  bias_ref
 
 * ------------------------------------------------------------------------------
-* Loads
+* Loads as in the circuit
 * ------------------------------------------------------------------------------
 
-* gm_inverter diode NMOS
-vigm    ibias_gm  gm_diode  0
-xngm    gm_diode  gm_diode  0         0          sky130_fd_pr__nfet_01v8     w=3.6 l=0.15 as=1.04 ad=1.04 ps=7.78 pd=7.78
+* The transconductor itself on ibias_gm. Its servo holds ibias_gm at the
+* replica's drain, which follows vdd (0.44 V at slow_cold to 0.77 V at tt and
+* 1.65 V), so a fixed diode would hide the output PMOS's V_DS.
+vigm    ibias_gm  gm_ref    0
+xgm     vdd       0         rf_p      rf_m       gm_ref  out_p  out_m  gm_inverter
+rsrc_p  rf_p      0         50
+rsrc_m  rf_m      0         50
 
-* tia diode PMOS
+* tia bias diode, as drawn in the tia
 vitia   tia_diode ibias_tia 0
-xptia   tia_diode tia_diode vdd       vdd        sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xptia   tia_diode tia_diode vdd       vdd        sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 as=17.4 ad=17.4 ps=120.6 pd=120.6
 
 * ------------------------------------------------------------------------------
 * Held-off state
@@ -36,8 +40,12 @@ xptia   tia_diode tia_diode vdd       vdd        sky130_fd_pr__pfet_01v8_lvt w=8
 * at t = 0, so the core can only start through the start-up branch.
 .ic v(xref.pgate)={vdd} v(xref.ngate)=0
 
+* Gear integration, because trapezoidal steps leave the supply and output
+* currents ringing from step to step once the nodes have settled
+.option method=gear
+
 .control
-save all @m.xref.xms3.msky130_fd_pr__nfet_01v8[id]
+save all @m.xref.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
 tran 10n 20u
 
 * Sentinels, since a failed measure keeps the old value
@@ -45,12 +53,18 @@ let igm_final    = -1
 let itia_final   = -1
 let idd_final    = -1
 let istart_final = -1
+let vgm_final    = -1
+let error_final  = -1
 
 * Final values
 meas tran igm_final    avg i(vigm)  from=18u to=20u
 meas tran itia_final   avg i(vitia) from=18u to=20u
 meas tran idd_final    avg i(vidd)  from=18u to=20u
-meas tran istart_final avg @m.xref.xms3.msky130_fd_pr__nfet_01v8[id] from=18u to=20u
+meas tran istart_final avg @m.xref.xcore.xms3.msky130_fd_pr__nfet_01v8[id] from=18u to=20u
+meas tran vgm_final    avg v(ibias_gm) from=18u to=20u
+* Offset by 1 V so that a negative error can't pass for the sentinel
+let drain_error = v(xref.xcore.nd2) - v(xref.ngate) + 1
+meas tran error_final  avg drain_error from=18u to=20u
 
 * Settling to 2 %
 let settle_error = abs(i(vigm) - igm_final) / abs(igm_final)
@@ -63,6 +77,7 @@ let ibias_tia_ua = itia_final * 1e6
 let idd_ua       = idd_final * 1e6
 let start_us     = start_time * 1e6
 let istart_ua    = abs(istart_final) * 1e6
+let drain_error_mv = (error_final - 1) * 1e3
 if igm_final > 0
   echo "ibias_gm_ua = $&ibias_gm_ua"
 end
@@ -77,6 +92,12 @@ if start_time > 0
 end
 if istart_final > -1
   echo "istart_ua = $&istart_ua"
+end
+if vgm_final > 0
+  echo "vgm_v = $&vgm_final"
+end
+if error_final > 0
+  echo "drain_error_mv = $&drain_error_mv"
 end
 .endc
 
