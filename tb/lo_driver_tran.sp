@@ -37,7 +37,7 @@ let vth = @m.xquad.xsw_ap.msky130_fd_pr__nfet_01v8_lvt[vth]
 set vth_sw = $&vth
 
 save v(vdd) v(lo_p) v(lo_m) i(vsup)
-tran 0.5p 20n 0 1p
+tran 0.5p 90n 0 1p
 
 * Park levels
 let lo_p_park = -999
@@ -45,24 +45,26 @@ let lo_m_park = -999
 meas tran lo_p_park min v(lo_p) from=3n to=4.8n
 meas tran lo_m_park max v(lo_m) from=3n to=4.8n
 
-* Running figures over 14 to 20 ns, nine whole LO periods
+* Running figures over 80 to 90 ns. The driver's input bias settles with a
+* time constant near 20 ns, and a window from 14 ns read the duty up to 1.3
+* points off and lo_p and lo_m up to 0.5 points apart at slow_cold.
 let vs = -999
-meas tran vs avg v(vdd) from=14n to=20n
+meas tran vs avg v(vdd) from=80n to=90n
 let v10 = 0.1 * vs
 let v50 = 0.5 * vs
 let v90 = 0.9 * vs
 
 let iavg = 1
-meas tran iavg avg i(vsup) from=14n to=20n
+meas tran iavg avg i(vsup) from=80n to=90n
 let idd = -1e3 * iavg
 
 let t10 = -999
 let t90 = -999
 let t10m = -999
 let t90m = -999
-meas tran t10 when v(lo_p)=$&v10 rise=1 td=14n
+meas tran t10 when v(lo_p)=$&v10 rise=1 td=80n
 meas tran t90 when v(lo_p)=$&v90 rise=1 td=$&t10
-meas tran t10m when v(lo_m)=$&v10 rise=1 td=14n
+meas tran t10m when v(lo_m)=$&v10 rise=1 td=80n
 meas tran t90m when v(lo_m)=$&v90 rise=1 td=$&t10m
 let rise_p = (t90 - t10) * 1e12
 let rise_m = (t90m - t10m) * 1e12
@@ -71,29 +73,51 @@ let f90 = -999
 let f10 = -999
 let f90m = -999
 let f10m = -999
-meas tran f90 when v(lo_p)=$&v90 fall=1 td=14n
+meas tran f90 when v(lo_p)=$&v90 fall=1 td=80n
 meas tran f10 when v(lo_p)=$&v10 fall=1 td=$&f90
-meas tran f90m when v(lo_m)=$&v90 fall=1 td=14n
+meas tran f90m when v(lo_m)=$&v90 fall=1 td=80n
 meas tran f10m when v(lo_m)=$&v10 fall=1 td=$&f90m
 let fall_p = (f10 - f90) * 1e12
 let fall_m = (f10m - f90m) * 1e12
 
-* Duty over eight whole periods
+* Duty over eight whole periods from interpolated mid-rail crossings. The
+* average of a logical vector is quantized by the time step, about 0.04 points.
 let ta = -999
 let tb = -999
-meas tran ta when v(lo_p)=$&v50 rise=1 td=14n
-meas tran tb when v(lo_p)=$&v50 rise=9 td=14n
-let high = v(lo_p) gt v50
-let duty = -999
-meas tran duty avg high from=$&ta to=$&tb
-
 let tam = -999
 let tbm = -999
-meas tran tam when v(lo_m)=$&v50 rise=1 td=14n
-meas tran tbm when v(lo_m)=$&v50 rise=9 td=14n
-let high_m = v(lo_m) gt v50
+meas tran ta when v(lo_p)=$&v50 rise=1 td=80n
+meas tran tb when v(lo_p)=$&v50 rise=9 td=80n
+meas tran tam when v(lo_m)=$&v50 rise=1 td=80n
+meas tran tbm when v(lo_m)=$&v50 rise=9 td=80n
+
+let high = 0
+let high_m = 0
+let periods = 0
+let k = 1
+while k <= 8
+  let t_up = -999
+  let t_down = -999
+  let t_up_m = -999
+  let t_down_m = -999
+  meas tran t_up when v(lo_p)=$&v50 rise=$&k td=80n
+  meas tran t_down when v(lo_p)=$&v50 fall=1 td=$&t_up
+  meas tran t_up_m when v(lo_m)=$&v50 rise=$&k td=80n
+  meas tran t_down_m when v(lo_m)=$&v50 fall=1 td=$&t_up_m
+  if t_up > 0 & t_down > t_up & t_up_m > 0 & t_down_m > t_up_m
+    let high = high + t_down - t_up
+    let high_m = high_m + t_down_m - t_up_m
+    let periods = periods + 1
+  end
+  let k = k + 1
+end
+
+let duty = -999
 let duty_m = -999
-meas tran duty_m avg high_m from=$&tam to=$&tbm
+if periods = 8 & ta > 0 & tb > ta & tam > 0 & tbm > tam
+  let duty = high / (tb - ta)
+  let duty_m = high_m / (tbm - tam)
+end
 
 * Crossing level and the gap with both switch pairs below vg + V_th. A negative
 * gap is an overlap with both pairs on.
@@ -101,9 +125,9 @@ let von = 0.30 + $vth_sw
 let vx_r = -999
 let vx_f = -999
 let tx_f = -999
-meas tran vx_r find v(lo_p) when v(lo_p)=v(lo_m) rise=1 td=14n
-meas tran vx_f find v(lo_p) when v(lo_p)=v(lo_m) fall=1 td=14n
-meas tran tx_f when v(lo_p)=v(lo_m) fall=1 td=14n
+meas tran vx_r find v(lo_p) when v(lo_p)=v(lo_m) rise=1 td=80n
+meas tran vx_f find v(lo_p) when v(lo_p)=v(lo_m) fall=1 td=80n
+meas tran tx_f when v(lo_p)=v(lo_m) fall=1 td=80n
 let tstart = tx_f - 250e-12
 let toff = -999
 let ton = -999
@@ -111,7 +135,7 @@ meas tran toff when v(lo_p)=$&von fall=1 td=$&tstart
 meas tran ton when v(lo_m)=$&von rise=1 td=$&tstart
 let gap_f = (ton - toff) * 1e12
 let tx_r = -999
-meas tran tx_r when v(lo_p)=v(lo_m) rise=1 td=14n
+meas tran tx_r when v(lo_p)=v(lo_m) rise=1 td=80n
 let tstart = tx_r - 250e-12
 let toff_r = -999
 let ton_r = -999
@@ -147,7 +171,8 @@ if vx_r > -999 & vx_f > -999
   let vcross = (vx_r + vx_f) / 2
   echo "vcross_v = $&vcross"
 end
-if toff > 0 & ton > 0 & toff_r > 0 & ton_r > 0
+echo "von_v = $&von"
+if tx_f > 0 & tx_r > 0 & toff > 0 & ton > 0 & toff_r > 0 & ton_r > 0
   let gap = max(gap_f, gap_r)
   echo "gap_ps = $&gap"
 end
