@@ -31,9 +31,16 @@ rgm_m  mid   q_in_m  1k
 vvg_p  vg_p  0  dc 0.30
 vvg_m  vg_m  0  dc 0.30
 
+* The drawn quad's devices are renumbered, so a lone switch with its gate high
+* and its source at 0.30 V reports the threshold.
+vrep_g  rep_g  0  dc {vdd}
+vrep_s  rep_s  0  dc 0.30
+xrep  rep_s  rep_g  rep_s  0  sky130_fd_pr__nfet_01v8_lvt  w=48  l=0.15  nf=8
++ ad=6.96  as=8.7  pd=50.32  ps=62.9
+
 .control
 op
-let vth = @m.xquad.xsw_ap.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vth = @m.xrep.msky130_fd_pr__nfet_01v8_lvt[vth]
 set vth_sw = $&vth
 
 save v(vdd) v(lo_p) v(lo_m) i(vsup)
