@@ -10,10 +10,10 @@
 
 * Mirrors from ibias
 Xbias_diode  ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6  $ 50 uA from bias_ref, long L for mirror accuracy
-Xtail        tail  ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=600  l=1    nf=60  as=174    ad=174    ps=1201   pd=1201  $ 0.5 mA, V_ov about 0.16 V leaves headroom at slow_cold
-Xtop_p       x_p   ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=180  l=1    nf=18  as=52.2   ad=52.2   ps=360.6  pd=360.6  $ 0.15 mA cascode branch
-Xtop_m       x_m   ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=180  l=1    nf=18  as=52.2   ad=52.2   ps=360.6  pd=360.6  $ 0.15 mA cascode branch
-Xcm_tail     cs    ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=240  l=1    nf=24  as=69.6   ad=69.6   ps=480.6  pd=480.6  $ 0.2 mA CMFB tail
+Xtail        tail  ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=600  l=1    nf=60  as=174    ad=174    ps=1201   pd=1201   $ 0.52 mA at tt, V_DS 0.43 V over V_dsat at slow_cold
+Xtop_p       x_p   ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=180  l=1    nf=18  as=52.2   ad=52.2   ps=360.6  pd=360.6   $ 0.16 mA cascode branch at tt
+Xtop_m       x_m   ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=180  l=1    nf=18  as=52.2   ad=52.2   ps=360.6  pd=360.6   $ 0.16 mA cascode branch at tt
+Xcm_tail     cs    ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=240  l=1    nf=24  as=69.6   ad=69.6   ps=480.6  pd=480.6   $ 0.20 mA CMFB tail at tt, V_DS 0.11 V over V_dsat at slow_cold
 Xsink_feed   nsink ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6  $ 50 uA into the sink diode
 Xref_feed    vgs_ref ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 25 uA into the CM reference diode
 Xcas_feed    vcasn ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 25 uA into the cascode bias
@@ -31,12 +31,12 @@ Xref_bypass  vref    vss         sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, k
 
 * Cascode bias
 Xcas_diode   vcasn vcasn cas_s vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  nf=1   as=1.16   ad=1.16   ps=8.58   pd=8.58  $ 1/6 of a cascode at equal density
-Xcas_r       cas_s vss   vss  sky130_fd_pr__res_high_po  w=1 l=27  $ 25 uA x 9.2 kohm sets the fold nodes near 0.23 V
+Xcas_r       cas_s vss   vss  sky130_fd_pr__res_high_po  w=1 l=27   $ 25 uA x 9.2 kohm, fold nodes at 0.19 V (slow_cold) to 0.30 V (fast_hot)
 
 * Input DC sinks
 Xsink_diode  nsink nsink vss   vss  sky130_fd_pr__nfet_01v8     w=25   l=2    nf=5   as=7.25   ad=7.25   ps=50.58  pd=50.58  $ long L for low gm and low noise
-Xsink_p      vg_p  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58  $ 80 uA, V_dsat 0.15 V against 0.27 V at slow_cold
-Xsink_m      vg_m  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58  $ 80 uA, V_dsat 0.15 V against 0.27 V at slow_cold
+Xsink_p      vg_p  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.07 V over V_dsat at fast_hot
+Xsink_m      vg_m  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.07 V over V_dsat at fast_hot
 
 * ==============================================================================
 * First stage
@@ -44,17 +44,17 @@ Xsink_m      vg_m  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf
 
 * Input pair
 * Wells tied to the common source, to remove body effect and keep tail headroom
-Xin_p        f_m   vg_p  tail  tail sky130_fd_pr__pfet_01v8_lvt w=400  l=0.35 nf=40  as=116    ad=116    ps=800.6  pd=800.6  $ 0.25 mA near weak inversion, gm1 about 3.4 mS
-Xin_m        f_p   vg_m  tail  tail sky130_fd_pr__pfet_01v8_lvt w=400  l=0.35 nf=40  as=116    ad=116    ps=800.6  pd=800.6  $ 0.25 mA near weak inversion, gm1 about 3.4 mS
+Xin_p        f_m   vg_p  tail  tail sky130_fd_pr__pfet_01v8_lvt w=400  l=0.35 nf=40  as=116    ad=116    ps=800.6  pd=800.6   $ 0.26 mA, gm1 3.4 mS at tt and 2.8 mS at slow_cold
+Xin_m        f_p   vg_m  tail  tail sky130_fd_pr__pfet_01v8_lvt w=400  l=0.35 nf=40  as=116    ad=116    ps=800.6  pd=800.6   $ 0.26 mA, gm1 3.4 mS at tt and 2.8 mS at slow_cold
 
 * Folded cascode
 * The fold gates sit on the midpoint of x_p and x_m, so x sits at one V_GS and
 * the drive devices carry twice the fold current. The capacitors across the
 * sense resistors keep that local CM loop fast.
-Xfold_p      f_p   xc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6  $ 0.4 mA, half a drive device
-Xfold_m      f_m   xc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6  $ 0.4 mA, half a drive device
-Xcas_p       x_p   vcasn f_p   vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=4   as=6.96   ad=6.96   ps=48.58  pd=48.58  $ 0.15 mA
-Xcas_m       x_m   vcasn f_m   vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=4   as=6.96   ad=6.96   ps=48.58  pd=48.58  $ 0.15 mA
+Xfold_p      f_p   xc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6   $ 0.42 mA at tt, V_DS 0.08 V over V_dsat at slow_cold
+Xfold_m      f_m   xc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6   $ 0.42 mA at tt, V_DS 0.08 V over V_dsat at slow_cold
+Xcas_p       x_p   vcasn f_p   vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=4   as=6.96   ad=6.96   ps=48.58  pd=48.58   $ 0.16 mA at tt, V_DS 0.13 V over V_dsat at fast_hot
+Xcas_m       x_m   vcasn f_m   vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=4   as=6.96   ad=6.96   ps=48.58  pd=48.58   $ 0.16 mA at tt, V_DS 0.13 V over V_dsat at fast_hot
 Xsense_xp    x_p   xc    vss  sky130_fd_pr__res_high_po  w=1 l=55  $ 18 kohm, sets the first-stage DM gain
 Xsense_xm    x_m   xc    vss  sky130_fd_pr__res_high_po  w=1 l=55  $ 18 kohm, sets the first-stage DM gain
 Xbypass_xp   x_p   xc         sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, about half the fold gates
@@ -64,14 +64,14 @@ Xbypass_xm   x_m   xc         sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, ab
 * Second stage
 * ==============================================================================
 
-Xdrive_p     drv_p x_p   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=32  as=55.68  ad=55.68  ps=384.6  pd=384.6  $ 0.85 mA, gm2 about 12 mS for p2 above 3.5 f_u
-Xdrive_m     drv_m x_m   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=32  as=55.68  ad=55.68  ps=384.6  pd=384.6  $ 0.85 mA, gm2 about 12 mS for p2 above 3.5 f_u
+Xdrive_p     drv_p x_p   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=32  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ 0.89 mA, gm2 12.0 mS at tt and 10.2 mS at slow_cold, over the 7.9 mS that p2 needs
+Xdrive_m     drv_m x_m   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=32  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ 0.89 mA, gm2 12.0 mS at tt and 10.2 mS at slow_cold, over the 7.9 mS that p2 needs
 Xpload_p     drv_p vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=32  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
 Xpload_m     drv_m vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=32  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
 
 * Miller compensation
-Xcomp_cp     drv_p comp_p      sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1.0 pF, loop f_u near 90 MHz
-Xcomp_cm     drv_m comp_m      sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1.0 pF, loop f_u near 90 MHz
+Xcomp_cp     drv_p comp_p      sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1.0 pF, loop f_u 82 MHz at tt
+Xcomp_cm     drv_m comp_m      sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1.0 pF, loop f_u 82 MHz at tt
 Xcomp_rp     comp_p x_p   vss  sky130_fd_pr__res_high_po  w=4 l=6   $ about 0.6 kohm, a left-half-plane zero near 3 f_u
 Xcomp_rm     comp_m x_m   vss  sky130_fd_pr__res_high_po  w=4 l=6   $ about 0.6 kohm, a left-half-plane zero near 3 f_u
 
@@ -82,8 +82,8 @@ Xcomp_rm     comp_m x_m   vss  sky130_fd_pr__res_high_po  w=4 l=6   $ about 0.6 
 * The PMOS loads take all their current from this loop. With if_x at vdd the
 * sense devices are off, so the loads turn off and the input sinks pull the TIA
 * out of its second stable state.
-Xcm_sense_p  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 50 uA
-Xcm_sense_m  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 50 uA
+Xcm_sense_p  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58   $ 49 uA at tt
+Xcm_sense_m  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58   $ 49 uA at tt
 
 * Output average
 * The sense pair sees only the resistive midpoint of if_p and if_m, so the
