@@ -2,7 +2,12 @@
 * tia.spice    Two-stage Miller TIA with CMFB
 * ==============================================================================
 
-.subckt tia vdd vss vg_p vg_m ibias drv_p drv_m if_p if_m
+* ------------------------------------------------------------------------------
+* Core with the first stage's CM loop brought out
+* ------------------------------------------------------------------------------
+* The stability bench reaches xc apart from xc_gate to break the local CM loop
+* of the folded cascode. tia below joins them.
+.subckt tia_core vdd vss vg_p vg_m ibias drv_p drv_m if_p if_m xc xc_gate
 
 * ==============================================================================
 * Bias
@@ -51,8 +56,8 @@ Xin_m        f_p   vg_m  tail  tail sky130_fd_pr__pfet_01v8_lvt w=400  l=0.35 nf
 * The fold gates sit on the midpoint of x_p and x_m, so x sits at one V_GS and
 * the drive devices carry twice the fold current. The capacitors across the
 * sense resistors keep that local CM loop fast.
-Xfold_p      f_p   xc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6   $ 0.42 mA at tt, V_DS 0.08 V over V_dsat at slow_cold
-Xfold_m      f_m   xc    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6   $ 0.42 mA at tt, V_DS 0.08 V over V_dsat at slow_cold
+Xfold_p      f_p   xc_gate vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6   $ 0.42 mA at tt, V_DS 0.08 V over V_dsat at slow_cold
+Xfold_m      f_m   xc_gate vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6   $ 0.42 mA at tt, V_DS 0.08 V over V_dsat at slow_cold
 Xcas_p       x_p   vcasn f_p   vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=4   as=6.96   ad=6.96   ps=48.58  pd=48.58   $ 0.16 mA at tt, V_DS 0.13 V over V_dsat at fast_hot
 Xcas_m       x_m   vcasn f_m   vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=4   as=6.96   ad=6.96   ps=48.58  pd=48.58   $ 0.16 mA at tt, V_DS 0.13 V over V_dsat at fast_hot
 Xsense_xp    x_p   xc    vss  sky130_fd_pr__res_high_po  w=1 l=55  $ 18 kohm, sets the first-stage DM gain
@@ -125,5 +130,11 @@ Xshunt2      vg_p  vg_m        sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 Xshunt3      vg_p  vg_m        sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 Xshunt4      vg_p  vg_m        sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 
-.ends tia
+.ends tia_core
 
+* ------------------------------------------------------------------------------
+* Block pins
+* ------------------------------------------------------------------------------
+.subckt tia vdd vss vg_p vg_m ibias drv_p drv_m if_p if_m
+xcore  vdd vss vg_p vg_m ibias drv_p drv_m if_p if_m xc xc tia_core
+.ends tia

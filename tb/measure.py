@@ -290,6 +290,29 @@ def tia_loop(folder):
     return figures
 
 
+def tia_cm1_loop(folder):
+    """Phase margin of the first stage's local CM loop, broken at one node."""
+    params = read_params(os.path.join(folder, "params.txt"))
+    driven = read_table(os.path.join(folder, "loop_v.txt"))
+    shunt = read_table(os.path.join(folder, "loop_i.txt"))
+    tv = -vector(driven, "drv") / vector(driven, "fb")
+    current_d = vector(shunt, "i_inj")
+    loop = tian_loop_gain(tv, current_d / (1.0 - current_d))
+    frequency = np.real(vector(driven, "frequency"))
+    # The signed return ratio at the lowest frequency is printed whatever its
+    # sign, because a negative one means the circuit with the fold gates held
+    # has a loop of its own, and no margin can then be read from this break.
+    figures = {"xc_v": params["xc_v"], "xc_error_mv": params["xc_error_mv"],
+               "t_dc_cm1": float(np.real(loop[0]))}
+    try:
+        pm, unity = phase_margin(frequency, loop)
+    except LoopError as error:
+        print(f"measure tia_cm1_loop: {error}", file=sys.stderr)
+        return figures
+    figures["pm_cm1_deg"] = pm
+    figures["fu_cm1_mhz"] = unity / 1e6
+    return figures
+
 def offset(folder):
     """Static differential output offset with the LO parked."""
     _, table, time, start, stop = read_transient(folder)
@@ -371,7 +394,7 @@ def two_tone(folder):
 
 
 BENCHES = {"mixer_tran": mixer_tran, "tia_loop": tia_loop, "offset": offset, "powerup": powerup,
-           "two_tone": two_tone}
+           "two_tone": two_tone, "tia_cm1_loop": tia_cm1_loop}
 
 
 def emit(figures, stream=sys.stdout):

@@ -193,6 +193,39 @@ def test_tia_loop_reads_both_modes(tmp_path):
     assert swapped["pm_cm_deg"] == pytest.approx(figures["pm_dm_deg"], abs=1e-6)
 
 
+def write_single_loop_run(folder, loop):
+    """Files as tia_cm1_loop.sp writes them, for one transconductor loop."""
+    frequency = np.logspace(3, 10, 281)
+    write_params(os.path.join(folder, "params.txt"), {"xc_v": 0.63, "xc_error_mv": 0.0})
+    g_out = g_in = 1e-4
+    tv, ti = tian_pair(frequency, g_out, loop(frequency) * (g_out + g_in), g_in)
+    v_fb = 1 / (1 + tv)
+    write_table(os.path.join(folder, "loop_v.txt"),
+                {"frequency": frequency, "drv": -tv * v_fb, "fb": v_fb})
+    write_table(os.path.join(folder, "loop_i.txt"),
+                {"frequency": frequency, "i_inj": ti / (1 + ti)})
+
+
+def test_tia_cm1_loop_reads_one_loop(tmp_path):
+    for gain, second in ((1000, 2e8), (200, 3e7)):
+        write_single_loop_run(str(tmp_path), lambda f: two_pole(f, gain, 1e5, second))
+        figures = measure.tia_cm1_loop(str(tmp_path))
+        assert figures["pm_cm1_deg"] == pytest.approx(analytic_margin(gain, 1e5, second)[0], abs=0.5)
+        assert figures["t_dc_cm1"] == pytest.approx(gain, rel=1e-3)
+
+
+def test_tia_cm1_loop_keeps_the_sign_of_a_positive_loop(tmp_path):
+    write_single_loop_run(str(tmp_path), lambda f: -two_pole(f, 90, 1e5, 2e8))
+    figures = measure.tia_cm1_loop(str(tmp_path))
+    assert figures["t_dc_cm1"] == pytest.approx(-90, rel=1e-3)
+    assert "pm_cm1_deg" not in figures
+
+
+def test_tia_cm1_loop_missing_file_fails(tmp_path):
+    write_single_loop_run(str(tmp_path), lambda f: two_pole(f, 1000, 1e5, 2e8))
+    os.remove(os.path.join(str(tmp_path), "loop_i.txt"))
+    assert measure.main(["tia_cm1_loop", str(tmp_path)]) == 1
+
 def test_tia_loop_prints_no_margin_outside_the_window(tmp_path):
     write_tian_runs(str(tmp_path), lambda f: two_pole(f, 1000, 1e5, 2e8), vcm_if=1.4, vcm_vg=1.4)
     figures = measure.tia_loop(str(tmp_path))
