@@ -25,13 +25,15 @@ BENCHES = {
     "tia_ac":         ["vcm_if_v", "vcm_vg_v", "zt_if_5mhz_kohm", "f3db_mhz", "idd_ma"],
     "tia_latch":      ["vcm_if_end_v", "settle_us"],
     "tia_op":         ["split_v", "cas_margin_v", "fold_margin_v", "sink_margin_v", "tail_margin_v"],
+    "tia_cm1_loop":   ["t_dc_cm1", "pm_cm1_deg", "xc_error_mv"],
     "mixer_tran":     ["gain_db", "power_mw", "vcm_if", "vcm_vg"],
     "tia_loop":       ["pm_dm_deg", "pm_cm_deg", "vcm_if", "vcm_vg"],
     "two_tone":       ["iip3_dbm", "cm_beat_mv", "vcm_if", "vcm_vg"],
 }
 
-# benches that probe devices by their schematic names, which extraction renumbers
-SCHEMATIC = {"tia_op"}
+# benches that probe devices by their schematic names, or reach a loop break
+# that only the schematic brings out
+SCHEMATIC = {"tia_op", "tia_cm1_loop"}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 ROW = re.compile(r"^row ")
@@ -91,8 +93,9 @@ def write(path, results, command):
         "",
         f"This file was generated on {today} by ``{command}``, which ran every bench",
         "below through ``signoff sim tb/crossings.toml``, without mismatch samples.",
-        "Drawn blocks are simulated from their extracted layout, except in tia_op,",
-        "which probes devices by their schematic names and runs on the schematic.",
+        "Drawn blocks are simulated from their extracted layout, except in tia_op",
+        "and tia_cm1_loop, which probe schematic device names or reach a loop break",
+        "that only the schematic brings out, and run on the schematic.",
         "The four corners cross the ranges of the specification.",
         "",
         "- slow_cold_1v65: ss, 1.65 V, 0 C, res and cap high.",
