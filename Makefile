@@ -60,7 +60,8 @@ sim: build gds
 # datasheet plots, committed with their generator
 plots: build gds
 	$(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner tt --out build/plots/mixer_tran
-	$(SIGNOFF) sim signoff/mixer.toml tia_loop --corner tt --out build/plots/tia_loop
+	$(SIGNOFF) sim signoff/mixer.toml tia_loop --corner tt --samples 0 --out build/plots/tia_loop
+	$(SIGNOFF) sim signoff/mixer.toml two_tone --corner tt --out build/plots/two_tone
 	$(PYTHON) doc/plots/make_plots.py build/plots doc/plots
 
 # every block bench and the whole-circuit benches at the crossings of the

@@ -158,3 +158,120 @@ not yet had a review of their own.
      - R_ref is two R_F units in parallel.
      - R_ref and R_F are then the same structure, so gm*R_F is a ratio of
        like resistors.
+   * - tia
+     - The CMFB sense pair sees the midpoint of two 42 kOhm res_high_po
+       units from if_p and if_m, each bypassed by 0.3 pF.
+     - Sense devices on the outputs squared the differential swing into a
+       common-mode error at the tones' beat (W1 below).
+   * - tia
+     - C_F and the input shunt are four equal MIM units a side, and the
+       block is tia_core (first-stage CM loop on two pins) inside tia.
+     - The kit's DRC limits a MIM plate to 40 um on its narrower side, and
+       the local CM loop needs a break for its bench.
+   * - gm_inverter
+     - The NMOS gates are set by a replica half-inverter and a small
+       amplifier that holds the reference copy's drain at the replica's
+       level, with a switched start-up. The core brings the servo loop out.
+     - The diode mirror saw V_GS while the main devices saw vdd - V_SG, so
+       the current moved 27 % over the supply (W4 below).
+   * - bias_ref
+     - An amplifier holds the two branch drains of the beta multiplier
+       equal, the mirrors are L = 4 um, and the start-up pulls pgate down.
+     - The reference current itself rose 4.9 % over the supply at tt.
+   * - lo_driver
+     - LVT NMOS in stage 3 and the output stage, wider pull-ups, smaller
+       enable pull-ups.
+     - The gap with both switch pairs off at slow_cold (W2 below).
+
+4. Review of the whole circuit on transistors
+---------------------------------------------
+
+A review of the whole circuit on transistors gave the cases W1 to W5 and
+asked for a margin of the first stage's local CM loop (L1). Each case was
+reproduced with a run of the project's own before it was mended. The figures
+below are from ``signoff sim signoff/mixer.toml BENCH --corner CORNER`` on
+2026-12-23. "Schematic" means that no block was drawn yet; "extracted" means
+that the quad and the TIA were simulated from their extracted layouts
+(capacitance only) and the other blocks from their schematics. The final runs
+were made at commit 34a005a. Later commits change comments, benches and the
+TIA's hierarchy, but no device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case, as reproduced
+     - Fix
+     - Covered by, with the figures after the fix
+   * - W1
+     - high
+     - two_tone (tones of -40 dBm available each at 1.505 and 1.5075 GHz,
+       IM3 at 2.5 and 10 MHz, window 0.4 us to 1.2 us), schematic: IIP3
+       -11.51, -13.05 and -9.35 dBm at tt, slow_cold and fast_hot, with
+       12.3, 11.7 and 9.7 mV of output common mode at the 2.5 MHz beat.
+     - The CMFB sense pair sees a resistive average of the outputs. On the
+       schematic this gave -0.87, -4.21 and -6.10 dBm, with 0.17, 0.36 and
+       0.08 mV at the beat. fast_hot was then raised by the transconductor's
+       servo (W4) and the LO driver (W2). A larger coupling MIM (4 pF) gave
+       -6.55 dBm at fast_hot and wider switches (72 um) -9.10 dBm, so both
+       were set aside.
+     - iip3_transistors (two_tone, every corner), extracted: -1.71, -3.83
+       and -0.74 dBm, beat 0.16, 0.37 and 0.05 mV. Slope at slow_cold on
+       the schematic: IM3 rose 16.2 dB from -46 to -40 dBm and 17.1 dB from
+       -40 to -34 dBm, about 3:1. Gain at slow_cold 23.81 dB (mixer_tran,
+       extracted), power 12.10 mW at tt.
+   * - W2
+     - medium
+     - lo_driver_tran at slow_cold: rise 88.2 ps, fall 65.5 ps, both switch
+       pairs off for 55.7 ps at each crossing once the driver's input bias
+       has settled (the old bench read 44.5 ps before it settled).
+     - Faster pull-downs and pull-ups, LVT NMOS in the last two stages, the
+       duty trimmed again, and the bench measures over 80 ns to 90 ns.
+     - lo_driver_tran with the drawn quad: gap 29.5 ps at slow_cold,
+       10.6 ps at tt, 4.1 ps at fast_hot; duty 50.3 %, 51.0 % and 49.6 %.
+       The rising edge is still the slower one at slow_cold (80.8 ps
+       against 44.3 ps), so the case stays open in signoff/pending.
+   * - W3
+     - medium
+     - tia_op, schematic: vcm_if - vcm_vg is 0.144, 0.117 and 0.189 V at
+       tt, slow_cold and fast_hot, and the fold nodes sit at 0.23, 0.19 and
+       0.30 V. The smallest V_DS over V_dsat is 0.07 V (sinks at fast_hot)
+       and 0.08 V (fold devices at slow_cold).
+     - None yet. vg_x stays at 0.296 V to 0.303 V over the corners, because
+       vcm_if moves the other way.
+     - tia_op at the three corners and the crossings. Open in
+       signoff/pending.
+   * - W4
+     - low
+     - mixer_tran at tt with the supply at 1.35 V and 1.65 V: 23.11 and
+       24.70 dB (1.59 dB). gm_inverter_ac: 27 % more current a side at
+       1.65 V.
+     - Replica servo on the transconductor's NMOS gates (W4 itself), then an
+       amplifier in the reference, whose own current had risen 4.9 %.
+     - mixer_tran at tt, extracted: 23.72 and 24.01 dB (0.29 dB).
+       gm_servo_loop margin 74.4, 72.2 and 83.1 degrees and gm_servo_startup
+       at most 2.89 us; bias_ref_loop 85.1, 91.1 and 80.0 degrees and
+       bias_ref_startup at most 2.70 us, at tt, slow_cold and fast_hot.
+   * - W5
+     - low
+     - The quad's comment called its 2 pF coupling a few ohms at 1.5 GHz.
+     - It is 53 Ohm. The size comments of the quad, the transconductor, the
+       LO driver and the reference were rewritten from their benches. The
+       TIA's current and margin comments were rewritten from tia_op at the
+       three corners; its passive values were left as computed.
+     - Reading of the cells.
+   * - L1
+     - medium
+     - No run showed the margin of the first stage's local CM loop.
+     - tia_core brings the loop out (xc, xc_gate) and tia_cm1_loop breaks it
+       with Tian's injection, schematic. The return ratio at DC is negative,
+       -91.5, -69.0 and -114.6 at tt, slow_cold and fast_hot. With the fold
+       gates held, the rest of the circuit has a positive CM loop of its own
+       (x falls, if_x and vg_x rise, the input pair's tail loses V_SD and
+       current, the cascodes take more), so a phase margin cannot be read at
+       this break.
+     - Open in signoff/pending. The whole circuit's stability is shown by
+       tia_loop and by the transients, not for this loop alone.
+

@@ -4,8 +4,8 @@
 # ==============================================================================
 """Draws the datasheet's plots from the run folders that `make plots` fills.
 
-Usage: make_plots.py RUNS OUT, where RUNS holds mixer_tran/ and tia_loop/ run
-folders as `signoff sim --out` writes them.
+Usage: make_plots.py RUNS OUT, where RUNS holds mixer_tran/, tia_loop/ and
+two_tone/ run folders as `signoff sim --out` writes them.
 """
 
 import os
@@ -38,7 +38,7 @@ def if_output(run, path):
     axis.axvspan(params["t_start"] * 1e9, params["t_stop"] * 1e9, alpha=0.1, color="gray")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("if_p - if_m (mV)")
-    axis.set_title("IF output, -40 dBm at 1.505 GHz, LO 1.5 GHz (tt, schematic)", fontsize=9)
+    axis.set_title("IF output, -40 dBm at 1.505 GHz, LO 1.5 GHz (tt, quad and TIA extracted)", fontsize=9)
     axis.grid(True, alpha=0.3)
     save(figure, path)
 
@@ -51,7 +51,7 @@ def loop_gain(run, path):
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), label=label)
     magnitude.axhline(0, color="gray", linewidth=0.5)
     magnitude.set_ylabel("|T| (dB)")
-    magnitude.set_title("TIA loop gain, Tian's injection (tt, schematic)", fontsize=9)
+    magnitude.set_title("TIA loop gain, Tian's injection (tt, quad and TIA extracted)", fontsize=9)
     magnitude.legend(fontsize=8)
     phase.axhline(-180, color="gray", linewidth=0.5)
     phase.set_ylabel("phase (deg)")
@@ -61,9 +61,29 @@ def loop_gain(run, path):
     save(figure, path)
 
 
+def two_tone_spectrum(run, path):
+    table = measure.read_table(os.path.join(run, "tran.txt"))
+    params = measure.read_params(os.path.join(run, "params.txt"))
+    time, start, stop = table["time"], params["t_start"], params["t_stop"]
+    out = table["if_p"] - table["if_m"]
+    step = 1 / (stop - start)
+    frequency = step * np.arange(1, int(30e6 / step) + 1)
+    amplitude = np.array([abs(measure.fourier(time, out, f, start, stop)) for f in frequency])
+    figure, axis = plt.subplots(figsize=(6, 3))
+    level = 20 * np.log10(np.maximum(amplitude, 1e-9))
+    axis.vlines(frequency / 1e6, -180, level, linewidth=1.5)
+    axis.set_ylim(-160, 0)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("if_p - if_m (dBV)")
+    axis.set_title("Two tones at -40 dBm each, IF 5 and 7.5 MHz (tt, quad and TIA extracted)", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    save(figure, path)
+
+
 def main(runs, out):
     if_output(os.path.join(runs, "mixer_tran", "spec", "mixer_tran", "tt"), os.path.join(out, "if_output.png"))
     loop_gain(os.path.join(runs, "tia_loop", "spec", "tia_loop", "tt"), os.path.join(out, "tia_loop_gain.png"))
+    two_tone_spectrum(os.path.join(runs, "two_tone", "spec", "two_tone", "tt"), os.path.join(out, "two_tone.png"))
 
 
 if __name__ == "__main__":
