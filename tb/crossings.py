@@ -138,7 +138,7 @@ def main(argv=None):
             results[bench, corner] = (figures, rows, failure)
             print(f"{bench} {corner}: {failure or 'ran'}", flush=True)
 
-    write(args.doc, results, "make crossings")
+    write(args.doc, results, " ".join(["python3", "tb/crossings.py"] + (argv if argv is not None else sys.argv[1:])))
     missed = [row for figures, rows, failure in results.values() for row in rows if "missed" in row]
     failed = [job for job, (_, _, failure) in results.items() if failure]
     for row in missed:
