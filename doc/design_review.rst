@@ -13,7 +13,8 @@ by working concrete cases through it at the worst corner. Each finding below
 changed the plan. The table gives the failing case, its severity, the fix, and
 the run or test that covers it in this repository. The figures are from runs of
 2026-12-23 on the schematic (``signoff sim signoff/mixer.toml BENCH --corner
-CORNER``, and ``signoff run --only spec`` for the mismatch samples).
+CORNER``, and ``signoff run --only spec`` for the mismatch samples), made
+before the repairs of section 4, which gives the later figures.
 
 .. list-table::
    :header-rows: 1

@@ -61,6 +61,15 @@ its cause and its fix. Figures are from the schematic.
     units, each bypassed by 0.3 pF. The beat fell to 0.17 mV and IIP3 rose to
     -0.9 dBm at tt and -4.2 dBm at slow_cold.
 
+1.9 IIP3 of -6.1 dBm at fast_hot after the CMFB repair
+    Cause: with a linear stand-in for the transconductor (a run outside the
+    project) the rest of the circuit gave -2.9 dBm, so about half of the
+    third-order product came from the transconductor at 70 C.
+    Tried: a 4 pF coupling MIM gave -6.55 dBm and 72 um switches -9.10 dBm
+    (two_tone at fast_hot, schematic), so both were set aside.
+    Fix: the transconductor's replica servo (2.3) and the LO driver's
+    faster stages (3.7) brought fast_hot to -0.74 dBm, extracted.
+
 2. Transconductor and reference
 -------------------------------
 
@@ -105,6 +114,30 @@ its cause and its fix. Figures are from the schematic.
     close to the loop's unity gain.
     Fix: 3 pF, 67.5 degrees.
 
+2.8 Gain still 0.62 dB apart over the supply
+    Cause: the constant-gm current itself rose 4.9 % from 1.35 V to 1.65 V
+    at tt, because the output side of the PMOS mirror and the K = 4 NMOS,
+    in weak inversion, see drains that follow vdd. Doubling every mirror's
+    W and L left 2.9 % (0.52 dB), and a plain cascode on the K = 4 device
+    starved the reference at 1.35 V.
+    Fix: an amplifier that holds the two branch drains equal, 0.29 dB.
+
+2.9 Reference stalled at slow_cold with the amplifier
+    Cause: the old injector pulled pgate into ngate, and the core settled in
+    a weak state with the amplifier's tail nearly off (start_us 19.0).
+    Fix: the injector pulls pgate to vss, 1.49 us.
+
+2.10 Positive loop around the reference amplifier
+    Cause: the Miller capacitor sat on the amplifier's side of the loop
+    break, which left a right-half-plane pole in the loop gain.
+    Fix: the capacitor runs from pgate to the amplifier's inner node.
+
+2.11 Reference loop margin 13.6 degrees, then a slew-limited start
+    Cause: no compensation, then 2.45 pF with a 0.74 uA tail, which slewed
+    at 0.3 V/us (start_us 2.96 at tt).
+    Fix: a 31 kOhm nulling resistor and a 3.45 uA tail, 85, 91 and 80
+    degrees at tt, slow_cold and fast_hot, and 0.86 us at tt.
+
 3. LO driver and quad
 ---------------------
 
@@ -140,6 +173,32 @@ its cause and its fix. Figures are from the schematic.
     Fix: the duty is trimmed with both the stage-2 pull-up and the output
     pull-down (1.5 points).
 
+3.7 Both switch pairs off for 56 ps at slow_cold
+    Cause: the phases crossed at 0.42 vdd while the switches conduct only
+    above vg_x + V_th (1.00 V). The bench had read 44.5 ps because it
+    measured before the driver's input bias settled (about 20 ns).
+    Fix: LVT NMOS and wider devices in the last stages, the duty trimmed
+    again, and the bench measures over 80 ns to 90 ns. The gap is 29.5 ps.
+    The rest is listed as open.
+
+3.8 LVT output PMOS too slow
+    Cause: pfet_01v8_lvt at L = 0.35 um has 2.3 times the gate capacitance
+    per um. At 55 um the slow_cold duty went to 54.3 % and the tt rise to
+    89 ps.
+    Fix: LVT NMOS in stage 3 and the output instead, with the output PMOS
+    kept a pfet_01v8.
+
+3.9 Duty too sensitive to the corner with a long stage-2 pull-up
+    Cause: at 12/0.2 the slow_cold duty fell to 44.1 % while tt fell to
+    49.0 %.
+    Fix: L = 0.15 kept.
+
+3.10 Duty spread of 0.60 points over mismatch at slow_cold
+    Cause: the stage-2 pull-up, the stage-1 NMOS and the stage-3 PMOS,
+    found by a 10 mV gate offset on each device scaled by the kit's V_th
+    mismatch.
+    Fix: resized, 0.43 points over 20 samples.
+
 4. Layout
 ---------
 
@@ -159,6 +218,18 @@ its cause and its fix. Figures are from the schematic.
     Moving the substrate ring changed it by 0.4 fF at most, so the row order
     was kept and the 0.7 % imbalance stands.
 
+4.4 TIA row rail reached vdd only through the n-well
+    Cause: the vdd spines sat outside one row's rail, and LVS reported that
+    the rail reached its net only through the well.
+    Fix: the spines moved in to x = +-44 um.
+
+4.5 Whole-circuit runs ten times slower with the TIA drawn
+    Cause: the extraction gives one device a finger, about 450 transistors
+    in the TIA against 45 instances in the schematic. With nine runs at once
+    on eight cores, mixer_tran took 11 to 12 minutes at a corner and
+    two_tone 17, against 80 s for mixer_tran on the schematic alone.
+    Fix: none. The whole-circuit benches run in parallel in CI.
+
 5. Benches
 ----------
 
@@ -177,3 +248,15 @@ its cause and its fix. Figures are from the schematic.
     its listed name, so a deck with gm_inverter_core alone failed.
     Fix: tb/gm_servo_loop.sp carries a closed copy of gm_inverter beside the
     broken core, which also shows that the break keeps the operating point.
+
+5.4 Current ringing in the reference's benches
+    Cause: with trapezoidal integration the sensed currents alternated
+    between 35.6 uA and 42.0 uA from step to step at slow_cold.
+    Fix: gear integration in the two benches that sense those currents.
+
+5.5 No margin from the first stage's local CM loop
+    Cause: broken at the fold gates, the loop's return ratio is negative at
+    DC (-91.5 at tt), because the rest of the circuit has a positive CM loop
+    through if_x, vg_x and the input pair's tail.
+    Fix: none yet. tia_cm1_loop prints the signed ratio, and the item is
+    listed as open.

@@ -23,28 +23,39 @@ gm against the same res_high_po units that build R_F, so the conversion gain
 
 ## Results
 
-The table gives the main figures. Each was made on 2026-12-23 by
-`signoff sim signoff/mixer.toml BENCH --corner CORNER` on the schematic (junction
-areas and estimated wire loads, no layout), except the mismatch figures, which
-come from `signoff run signoff/mixer.toml --only spec` on the same day. No
-figure is from an extracted layout or from the model yet.
+The table gives the main figures. Each was made on 2026-12-23 at commit
+34a005a by `signoff sim signoff/mixer.toml BENCH --corner CORNER` (with
+`--at vdd=1.35,1.65` for the supply ends), with the quad and the TIA simulated
+from their extracted layouts (capacitance only) and the other blocks from
+their schematics. The mismatch figures come from the samples that the same
+command runs. The R_on and transimpedance rows come from `signoff run
+signoff/quad.toml` and `signoff run signoff/tia.toml`. No figure is from the
+model yet.
 
 | figure | tt | slow_cold | fast_hot | limit | bench | source |
 |---|---|---|---|---|---|---|
-| conversion gain (dB) | 23.98 | 22.98 | 24.60 | ≥ 18 | mixer_tran | schematic |
-| supply power (mW) | 11.45 | 7.49 | 18.36 | ≤ 14 at tt | mixer_tran | schematic |
-| LO driver power (mW) | 3.13 | 2.33 | 4.15 | unbound | mixer_tran | schematic |
-| vcm_if / vcm_vg (V) | 0.453 / 0.311 | 0.421 / 0.312 | 0.490 / 0.298 | 0.45 / 0.30 ± 0.1 | mixer_tran | schematic |
-| TIA phase margin, differential (deg) | 71.7 | 71.9 | 70.1 | ≥ 55 | tia_loop | schematic |
-| TIA phase margin, common mode (deg) | 86.7 | 91.9 | 82.7 | ≥ 55 | tia_loop | schematic |
-| differential margin, worst of 20 mismatch samples (deg) | 69.5 | 68.8 | 68.6 | ≥ 55 | tia_loop | schematic |
-| start-up, slowest of three starts (µs) | 1.10 | 1.32 | 1.00 | ≤ 10 | powerup | schematic |
-| output offset, 3σ of 40 samples (mV) | | 9.7 | | ≤ 40 | offset | schematic |
+| conversion gain (dB) | 23.89 | 23.81 | 23.80 | ≥ 18 | mixer_tran | extracted |
+| conversion gain at 1.35 V / 1.65 V (dB) | 23.72 / 24.01 | | | | mixer_tran | extracted |
+| IIP3, two tones of -40 dBm (dBm) | -1.71 | -3.83 | -0.74 | ≥ -10 (own row) | two_tone | extracted |
+| output CM at the 2.5 MHz beat (mV) | 0.16 | 0.37 | 0.05 | unbound | two_tone | extracted |
+| supply power (mW) | 12.10 | 8.51 | 18.25 | ≤ 14 at tt | mixer_tran | extracted |
+| supply power at 1.35 V / 1.65 V (mW) | 10.39 / 13.93 | | | unbound | mixer_tran | extracted |
+| LO driver power (mW) | 3.63 | 2.75 | 4.86 | unbound | mixer_tran | extracted |
+| vcm_if / vcm_vg (V) | 0.447 / 0.303 | 0.414 / 0.298 | 0.486 / 0.297 | 0.45 / 0.30 ± 0.1 | mixer_tran | extracted |
+| TIA phase margin, differential (deg) | 70.9 | 71.6 | 69.2 | ≥ 55 | tia_loop | extracted |
+| TIA phase margin, common mode (deg) | 76.5 | 82.9 | 71.4 | ≥ 55 | tia_loop | extracted |
+| differential margin, worst of 20 samples (deg) | 69.8 | 70.2 | 68.4 | ≥ 55 | tia_loop | extracted |
+| start-up, slowest of three starts (µs) | 1.99 | 2.84 | 1.66 | ≤ 10 | powerup | extracted |
+| output offset, 3σ of 40 samples (mV) | | 7.90 | | ≤ 40 | offset | extracted |
+| switch R_on (Ω) | 24.9 | 35.5 | 21.1 | ≤ 40 (own row) | quad_ron | extracted |
+| TIA transimpedance at 5 MHz (kΩ) | 1.790 | 1.975 | 1.588 | 1.55 to 2.05 (own row) | tia_zt | extracted |
 
-The IIP3, noise-figure and model-agreement rows wait for the model, and
-conv_gain is judged on the schematic until the quad and the TIA are drawn.
+The specification's IIP3, noise-figure and model-agreement rows wait for the
+model. iip3_transistors, quad_ron and tia_zt are rows of the project's own.
 Every open item stands in `signoff/pending`. The datasheet is
-[doc/datasheet.rst](doc/datasheet.rst).
+[doc/datasheet.rst](doc/datasheet.rst), and the runs at the crossings of the
+supply, temperature and passive ranges are in
+[doc/crossings.rst](doc/crossings.rst).
 
 ## Use
 
@@ -56,24 +67,29 @@ make run     # whole-circuit transient at typical: gain, power, common modes
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner, and
-`make plots` redraws the datasheet's plots. `.ci/run` installs what it needs,
-prints `signoff/pending` and calls `make test`.
+`make sim BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner,
+`make gds` draws the quad and the TIA into build/gds, `make plots` and
+`make layout-plots` redraw the datasheet's plots, and `make crossings` runs
+every bench at the crossings of the ranges and writes doc/crossings.rst.
+`.ci/run` installs what it needs, prints `signoff/pending` and calls
+`make test`.
 
 ## Tools
 
 The project needs ngspice and the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
 the sign-off command that judges every row of the specification. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed stands in `signoff/pending`. The Python packages are numpy, scipy,
-pytest and matplotlib, all served by PyPI.
+failed stands in `signoff/pending`. The layouts are drawn with the klayout
+Python module, and signoff runs Magic, Netgen and KLayout on them. The Python
+packages are numpy, scipy, pytest, matplotlib and klayout, all served by PyPI.
 
 ## Repository
 
 | path | contents |
 |---|---|
 | cells/ | bias_ref, gm_inverter, quad, lo_driver, tia, and the top level mixer.spice |
-| tb/ | one ngspice deck a bench, and measure.py, which turns their output into figures |
-| signoff/ | mixer.toml, the locked mixer.limits.toml and corners.toml, pending |
+| layout/ | quad.py and tia.py, which draw the two blocks with klayout.db, their device drawers in devices.py, and render.py for the layout plots |
+| tb/ | one ngspice deck a bench, measure.py, which turns their output into figures, and crossings.py with its configuration crossings.toml |
+| signoff/ | mixer.toml, quad.toml and tia.toml, the locked mixer.limits.toml and corners.toml, pending |
 | tests/ | pytest of the measurements; faults/ holds the planted faults |
-| doc/ | datasheet.rst, design_review.rst, failures.rst, plots/ |
+| doc/ | datasheet.rst, design_review.rst, failures.rst, crossings.rst (generated), plots/ |
