@@ -8,6 +8,7 @@ kit's GDS layers and returns the boxes that a caller wires to.
 """
 
 import math
+import os
 
 import klayout.db as db
 
@@ -341,3 +342,21 @@ def mim_array(cell, x, y, w, l, columns, rows, gap=1.2):
             bottom = y + row * (l + gap) + l - 0.2
             box(cell, "met4", left_edge + w / 3, bottom, left_edge + 2 * w / 3, bottom + gap + 0.4)
     return plate, tops
+
+
+# ==============================================================================
+# Output
+# ==============================================================================
+
+def write_top(draw, name, argv):
+    """Draws one top cell and writes it to argv[0], or to build/gds/NAME.gds."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    out = argv[0] if argv else os.path.join(root, "build", "gds", f"{name}.gds")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw(layout)
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    layout.write(out)
+    size = top.dbbox()
+    print(f"{name}: {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2 -> {out}")
+

@@ -21,7 +21,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices as dev  # noqa: E402
 from devices import box, cuts, label  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # ==============================================================================
 # Devices
@@ -688,16 +687,5 @@ def draw_tia(layout):
     return top
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "tia.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = draw_tia(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    layout.write(out)
-    size = top.dbbox()
-    print(f"tia: {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2 -> {out}")
-
-
 if __name__ == "__main__":
-    main()
+    dev.write_top(draw_tia, "tia", sys.argv[1:])
