@@ -137,7 +137,13 @@ Transconductor servo start (us)    2.04     2.89      1.69
 The whole-circuit benches and every block bench were also run at four
 crossings of the ranges: slow and cold at 1.65 V, fast and hot at 1.35 V, and
 each with the passives at the opposite corner to the transistors. The figures
-are in doc/crossings.rst, which tb/crossings.py generates.
+are in doc/crossings.rst, which tb/crossings.py generates. Every row judged
+there was met. The lowest figures are a gain of 23.34 dB (slow_cold_rc_low),
+a differential margin of 67.5 degrees (slow_cold_rc_low), an IIP3 of
+-5.06 dBm (fast_hot_1v35) and a sink margin of 0.035 V over V_dsat
+(fast_hot_1v35). signoff sim words each verdict "on the schematic" because
+no such run is a sign-off; the quad and the TIA were extracted there as in
+the table above.
 
 5. Layout
 ---------
