@@ -313,6 +313,7 @@ def tia_cm1_loop(folder):
     figures["fu_cm1_mhz"] = unity / 1e6
     return figures
 
+
 def offset(folder):
     """Static differential output offset with the LO parked."""
     _, table, time, start, stop = read_transient(folder)
@@ -353,7 +354,7 @@ def powerup(folder):
 
 
 def intermodulation(time, signal, f_a, f_b, start, stop):
-    """Worst third-order product of a two-tone output, in dB below its tone.
+    """Worst third-order product of a two-tone output, in dB against its tone.
 
     The tones may come in either order. Each product is set against the tone
     beside it (2 f_low - f_high against f_low), and the larger ratio is kept.
