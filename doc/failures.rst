@@ -254,7 +254,17 @@ its cause and its fix. Figures are from the schematic.
     between 35.6 uA and 42.0 uA from step to step at slow_cold.
     Fix: gear integration in the two benches that sense those currents.
 
-5.5 No margin from the first stage's local CM loop
+5.5 A planted CMFB slip no longer caught
+    Cause: the slip (the CMFB mirror taken from the reference side) was a
+    patch of the TIA's schematic, but once the TIA was drawn every bench
+    simulated its extracted layout, so the patch changed nothing that ran.
+    CI reported that no item of tia_cm_pm went from pass to fail.
+    Fix: the same slip is planted in the TIA's drawing, where signoff's LVS
+    of the TIA catches it, and the circuit fault of the downconverter's own
+    configuration is now a start-up detector on the wrong gate line in the
+    reference, which is still a schematic and which the startup row catches.
+
+5.6 No margin from the first stage's local CM loop
     Cause: broken at the fold gates, the loop's return ratio is negative at
     DC (-91.5 at tt), because the rest of the circuit has a positive CM loop
     through if_x, vg_x and the input pair's tail.
