@@ -76,11 +76,23 @@ crossings: build gds
 unit: build
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the drawn blocks' checks fit
+# beside the whole-circuit transients. Each log is printed whole once its run
+# ends, and any failed run fails the target.
 signoff: build gds
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    echo "$$!" > build/logs/$$(basename $$config .toml).pid; \
+	done; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    wait $$(cat build/logs/$$name.pid) || status=1; \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
 test: unit signoff
 
