@@ -214,8 +214,9 @@ TIA's hierarchy, but no device.
        12.3, 11.7 and 9.7 mV of output common mode at the 2.5 MHz beat.
      - The CMFB sense pair sees a resistive average of the outputs. On the
        schematic this gave -0.87, -4.21 and -6.10 dBm, with 0.17, 0.36 and
-       0.08 mV at the beat. fast_hot was then raised by the transconductor's
-       servo (W4) and the LO driver (W2). A larger coupling MIM (4 pF) gave
+       0.08 mV at the beat. fast_hot then rose to -4.94 dBm with the
+       transconductor's servo (W4), and to -0.74 dBm once the reference
+       amplifier and the LO driver (W2) were added together. A larger coupling MIM (4 pF) gave
        -6.55 dBm at fast_hot and wider switches (72 um) -9.10 dBm, so both
        were set aside.
      - iip3_transistors (two_tone, every corner), extracted: -1.71, -3.83

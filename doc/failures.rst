@@ -67,8 +67,10 @@ its cause and its fix. Figures are from the schematic.
     third-order product came from the transconductor at 70 C.
     Tried: a 4 pF coupling MIM gave -6.55 dBm and 72 um switches -9.10 dBm
     (two_tone at fast_hot, schematic), so both were set aside.
-    Fix: the transconductor's replica servo (2.3) and the LO driver's
-    faster stages (3.7) brought fast_hot to -0.74 dBm, extracted.
+    Fix: the transconductor's replica servo (2.3) brought fast_hot to
+    -4.94 dBm. With the reference amplifier (2.8) and the LO driver's faster
+    stages (3.7) added together, it reached -0.74 dBm, extracted. Their
+    shares were not run apart.
 
 2. Transconductor and reference
 -------------------------------
