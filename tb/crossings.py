@@ -139,7 +139,8 @@ def main(argv=None):
             print(f"{bench} {corner}: {failure or 'ran'}", flush=True)
 
     write(args.doc, results, " ".join(["python3", "tb/crossings.py"] + (argv if argv is not None else sys.argv[1:])))
-    missed = [row for figures, rows, failure in results.values() for row in rows if "missed" in row]
+    # a row that signoff could not measure fails here as a missed one does
+    missed = [row for figures, rows, failure in results.values() for row in rows if ", met " not in row]
     failed = [job for job, (_, _, failure) in results.items() if failure]
     for row in missed:
         print(row)
