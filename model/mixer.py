@@ -1,0 +1,130 @@
+# ==============================================================================
+# mixer.py    Gain, noise and linearity equations of the downconverter
+# ==============================================================================
+"""Equations of the current-mode downconverter.
+
+Currents and voltages are differential peak phasors unless named otherwise.
+Per side, g_m is the transconductance at the RF pins (gate coupling included),
+and z_t is the TIA's differential output voltage over the differential current
+(i_p - i_m) that reaches vg_p and vg_m.
+"""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+R_SOURCE = 100.0            # ohm, differential source of the bench
+ODD_HARMONICS = (1, 3, 5, 7, 9)
+
+
+# ==============================================================================
+# Gain
+# ==============================================================================
+
+def eta(y_out, z_path):
+    """Share of the transconductor's current that reaches the quad path."""
+    return 1.0 / (1.0 + y_out * z_path)
+
+
+def gap_factor(gap_s, f_lo):
+    """Fundamental of a commutation with a dead band of gap_s at each crossing.
+
+    An overlap (negative gap) splits the current equally between the phases,
+    which is the same dead band for a differential signal.
+    """
+    return math.cos(math.pi * abs(gap_s) * f_lo)
+
+
+def conversion_gain(g_m, share, z_t, gap):
+    """Differential IF voltage over differential RF voltage at the pins."""
+    return (2.0 / math.pi) * abs(g_m * share) * abs(z_t) * gap
+
+
+def y_rf(y_out, z_switch):
+    """Admittance seen from vg_x through a closed switch into the RF side."""
+    return 1.0 / (z_switch + 1.0 / y_out)
+
+
+def z_bb(harmonics, admittances):
+    """Baseband impedance per side that the running quad presents to the TIA.
+
+    Z_bb = 1 / ((8 / pi^2) * sum Re Y_RF(n f_LO) / n^2), over odd n.
+    """
+    total = 0.0
+    for n, admittance in zip(harmonics, admittances, strict=True):
+        if n % 2 != 1:
+            raise ValueError(f"harmonic {n} is even")
+        total += np.real(admittance) / n**2
+    if total <= 0:
+        raise ValueError("the RF side has no conductance")
+    return 1.0 / ((8.0 / math.pi**2) * total)
+
+
+def db20(ratio):
+    return 20.0 * math.log10(abs(ratio))
+
+
+# ==============================================================================
+# Noise
+# ==============================================================================
+
+def source_noise_out(gain, divider, temperature):
+    """Output PSD from the 100 ohm source, both sidebands (DSB)."""
+    return 2.0 * 4.0 * BOLTZMANN * temperature * R_SOURCE * abs(divider)**2 * gain**2
+
+
+def folded_noise_out(harmonics, current_psd, z_t, gap):
+    """Output PSD of the RF-side noise current folded from odd LO harmonics.
+
+    The square wave converts harmonic n with 2 / (n pi), and both sidebands
+    of every harmonic land on the IF.
+    """
+    total = 0.0
+    for n, psd in zip(harmonics, current_psd, strict=True):
+        total += 2.0 * (2.0 / (n * math.pi))**2 * psd
+    return total * (abs(z_t) * gap)**2
+
+
+def noise_figure_db(source_out, added_out):
+    """DSB noise figure from output PSDs of the source and of the circuit."""
+    if source_out <= 0 or added_out < 0:
+        raise ValueError("noise densities must be positive")
+    return 10.0 * math.log10(1.0 + added_out / source_out)
+
+
+def running_offset_gain(r_f, z_baseband):
+    """Gain from the OTA's input offset to the output with the LO running."""
+    return 1.0 + r_f / z_baseband
+
+
+# ==============================================================================
+# Linearity
+# ==============================================================================
+
+def available_dbm(emf):
+    """Available power of a tone from a differential source EMF amplitude.
+
+    P = V^2 / (8 R_source). A pin amplitude is first divided by the source's
+    divider into the pins.
+    """
+    return 10.0 * math.log10(emf**2 / (8.0 * R_SOURCE) / 1e-3)
+
+
+def iip3_amplitude(amplitude, im3_ratio):
+    """Input intercept amplitude from a two-tone run at one level.
+
+    With equal tones of amplitude A, IM3 / tone = (3/4)(a3/a1) A^2, so the
+    intercept is A / sqrt(IM3 / tone).
+    """
+    if not 0 < im3_ratio < 1:
+        raise ValueError(f"IM3 ratio {im3_ratio} is not a small positive number")
+    return amplitude / math.sqrt(im3_ratio)
+
+
+def combine_iip3(amplitudes):
+    """Cascade of third-order terms on one reference: 1/A^2 = sum 1/A_k^2."""
+    inverse = sum(1.0 / a**2 for a in amplitudes if math.isfinite(a))
+    if inverse <= 0:
+        return math.inf
+    return 1.0 / math.sqrt(inverse)
