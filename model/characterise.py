@@ -30,13 +30,20 @@ class RunError(Exception):
 # One block run
 # ==============================================================================
 
+def deck_path(name):
+    """A model deck by its name, or a testbench deck as tb/NAME."""
+    if "/" in name:
+        return ROOT / f"{name}.sp"
+    return DECKS / f"{name}.sp"
+
+
 def build_deck(name, header, netlist, params):
     """Deck text: title, corner header, netlist, parameters, then the body.
 
     Relative .include paths in the body are taken from the project's root,
     because ngspice runs in the block's own folder.
     """
-    path = DECKS / f"{name}.sp"
+    path = deck_path(name)
     if not path.is_file():
         raise RunError(f"no deck {path}")
     title, *body = path.read_text().splitlines()
@@ -59,25 +66,39 @@ def parse_figures(text):
     return figures
 
 
+class Run:
+    """One ngspice run of a block deck in its own folder below the bench's."""
+
+    def __init__(self, name, folder, header, netlist, params=None):
+        self.name = name
+        self.folder = Path(folder) / Path(name).name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.sp").write_text(build_deck(name, header, netlist, params or {}))
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+
+    def result(self, expect=()):
+        """Waits for the run and returns its printed figures."""
+        status = self.process.wait()
+        self.log.close()
+        log = self.folder / "run.log"
+        text = log.read_text(errors="replace")
+        if status != 0:
+            raise RunError(f"{self.name}: ngspice exited with {status}, see {log}")
+        for line in text.splitlines():
+            if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE):
+                raise RunError(f"{self.name}: {line.strip()}")
+        figures = parse_figures(text)
+        missing = [key for key in expect if key not in figures]
+        if missing:
+            raise RunError(f"{self.name}: no value for {', '.join(missing)}, see {log}")
+        return figures
+
+
 def simulate(name, folder, header, netlist, params=None, expect=()):
-    """Runs one block deck in folder/name and returns its printed figures."""
-    run = Path(folder) / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(build_deck(name, header, netlist, params or {}))
-    with open(run / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    text = (run / "run.log").read_text(errors="replace")
-    if status != 0:
-        raise RunError(f"{name}: ngspice exited with {status}, see {run / 'run.log'}")
-    for line in text.splitlines():
-        if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE):
-            raise RunError(f"{name}: {line.strip()}")
-    figures = parse_figures(text)
-    missing = [key for key in expect if key not in figures]
-    if missing:
-        raise RunError(f"{name}: no value for {', '.join(missing)}, see {run / 'run.log'}")
-    return figures
+    """Runs one block deck to its end and returns its printed figures."""
+    return Run(name, folder, header, netlist, params).result(expect)
 
 
 # ==============================================================================
