@@ -49,13 +49,19 @@ def y_rf(y_out, z_switch):
 def z_bb(harmonics, admittances):
     """Baseband impedance per side that the running quad presents to the TIA.
 
-    Z_bb = 1 / ((8 / pi^2) * sum Re Y_RF(n f_LO) / n^2), over odd n.
+    Z_bb = 1 / ((8 / pi^2) * sum Re Y_RF(n f_LO) / n^2), over odd n. Above the
+    last harmonic given, Re Y_RF is taken as that of the last, because the
+    coupling capacitor and the output capacitance leave R_on there.
     """
     total = 0.0
     for n, admittance in zip(harmonics, admittances, strict=True):
         if n % 2 != 1:
             raise ValueError(f"harmonic {n} is even")
         total += np.real(admittance) / n**2
+    if max(harmonics) != harmonics[-1]:
+        raise ValueError("harmonics must end with the highest")
+    tail = math.pi**2 / 8 - sum(1.0 / n**2 for n in range(1, harmonics[-1] + 1, 2))
+    total += np.real(admittances[-1]) * tail
     if total <= 0:
         raise ValueError("the RF side has no conductance")
     return 1.0 / ((8.0 / math.pi**2) * total)
