@@ -62,6 +62,11 @@ plots: build gds
 	$(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner tt --out build/plots/mixer_tran
 	$(SIGNOFF) sim signoff/mixer.toml tia_loop --corner tt --samples 0 --out build/plots/tia_loop
 	$(SIGNOFF) sim signoff/mixer.toml two_tone --corner tt --out build/plots/two_tone
+	@for corner in tt slow_cold fast_hot; do \
+	    $(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner $$corner --at vdd=1.35,1.5,1.65 \
+	        --out build/plots/supply_$$corner || exit 1; \
+	    $(SIGNOFF) sim signoff/mixer.toml model --corner $$corner --out build/plots/model_$$corner || exit 1; \
+	done
 	$(PYTHON) doc/plots/make_plots.py build/plots doc/plots
 
 # every block bench and the whole-circuit benches at the crossings of the

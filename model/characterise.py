@@ -16,8 +16,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
+import mixer
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
+
+F_LO = 1.5e9
+ODD_HARMONICS = mixer.ODD_HARMONICS
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
@@ -102,13 +109,64 @@ def simulate(name, folder, header, netlist, params=None, expect=()):
 
 
 # ==============================================================================
+# Model
+# ==============================================================================
+
+NOISE_NOTE = ("note: nf_dsb_db is an estimate from .noise of the transconductor and of "
+              "the TIA with the quad held in one state, with the running quad's "
+              "baseband impedance applied; ngspice has no periodic noise analysis")
+
+
+def run_model(folder, header, netlist, temperature):
+    """Every block run at this corner, the model's figures and its curves."""
+    whole = start_whole(folder, header, netlist)
+    gain = gain_runs(folder, header, netlist)
+    gain_lin = 10 ** (gain["gain_db"] / 20)
+    noise = noise_runs(folder, header, netlist, gain["z_bb"])
+    linear = linearity_runs(folder, header, netlist, gain["z_bb"], gain_lin)
+    gap = mixer.gap_factor(gain["gap_s"], F_LO)
+    nf_db, nf_curve = noise_figure(noise, gain_lin, gain["divider"], gain["z_t_sweep"], gap,
+                                   temperature)
+    transistors = whole_figures(whole)
+
+    terms = {"gm": linear["a_gm"], "tia": linear["a_tia"], "quad": transistors["a_quad"]}
+    divider = abs(gain["divider"])
+    figures = {"gain_db": gain["gain_db"],
+               "gain_transistors_db": transistors["gain_db"],
+               "gain_error_db": gain["gain_db"] - transistors["gain_db"],
+               "iip3_dbm": mixer.available_dbm(mixer.combine_iip3(terms.values()) / divider)}
+    figures.update({f"iip3_{name}_dbm": mixer.available_dbm(value / divider)
+                    for name, value in terms.items()})
+    figures.update({"iip3_transistors_dbm": transistors["iip3_dbm"],
+                    "nf_dsb_db": nf_db,
+                    "z_bb_ohm": gain["z_bb"],
+                    "running_offset_gain": mixer.running_offset_gain(gain["r_f"], gain["z_bb"]),
+                    "loop_gain_10mhz": gain["loop_gain_10mhz"],
+                    "gap_ps": gain["gap_s"] * 1e12,
+                    "vcm_if": transistors["vcm_if"],
+                    "vcm_vg": transistors["vcm_vg"]})
+    if not transistors["in_window"]:
+        for key in ("gain_transistors_db", "gain_error_db", "iip3_transistors_dbm", "iip3_quad_dbm",
+                    "iip3_dbm"):
+            figures.pop(key)
+
+    frequency, z_t = gain["z_t_sweep"]
+    curve_gain = gain["gain_db"] + 20 * np.log10(np.abs(z_t) / abs(gain["z_t"]))
+    with open(Path(folder) / "curves.txt", "w") as handle:
+        handle.write("# model curves against IF: frequency (Hz), gain (dB), NF (dB)\n")
+        for row in zip(frequency, curve_gain, np.interp(frequency, *nf_curve)):
+            handle.write(" ".join(f"{value:.6g}" for value in row) + "\n")
+    return figures
+
+
+# ==============================================================================
 # Command line
 # ==============================================================================
 
 def environment():
     try:
         return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                os.environ["SIGNOFF_NETLIST"])
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]) + 273.15)
     except KeyError as error:
         raise RunError(f"{error.args[0]} is not set; run this as the model bench") from None
 
@@ -119,7 +177,7 @@ def main(argv=None):
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     args = parser.parse_args(argv)
     try:
-        folder, header, netlist = environment()
+        folder, header, netlist, temperature = environment()
         if args.deck:
             params = {}
             for item in args.param:
@@ -127,8 +185,9 @@ def main(argv=None):
                 params[key] = float(value)
             figures = simulate(args.deck, folder, header, netlist, params)
         else:
-            raise RunError("the whole model is not wired yet")
-    except RunError as error:
+            figures = run_model(folder, header, netlist, temperature)
+            print(NOISE_NOTE)
+    except (RunError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():
