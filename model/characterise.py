@@ -102,6 +102,114 @@ def simulate(name, folder, header, netlist, params=None, expect=()):
 
 
 # ==============================================================================
+# Noise block runs
+# ==============================================================================
+
+import numpy as np  # noqa: E402
+
+import mixer  # noqa: E402
+
+NOISE_IF = 5e6              # Hz
+NOISE_BAND = (1e6, 30e6)    # Hz, IF range of the NF plot
+
+
+def read_sweep(path, name):
+    """Frequency and one named column of a wrdata table, as arrays."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RunError(f"unreadable sweep {path}: {error}") from None
+    if names != ["frequency", name] or rows.shape[1] != 2 or len(rows) < 2:
+        raise RunError(f"{path} does not hold frequency and {name}")
+    frequency, values = rows[:, 0], rows[:, 1]
+    if not (np.all(np.isfinite(rows)) and np.all(np.diff(frequency) > 0) and np.all(values >= 0)):
+        raise RunError(f"{path} holds a garbled sweep")
+    return frequency, values
+
+
+def noise_runs(folder, header, netlist, z_bb):
+    """Noise densities of the RF side and of the TIA at the run's corner.
+
+    s_gm is the differential current PSD into vg_x at each odd LO harmonic
+    (A^2/Hz), s_tia the TIA's differential output PSD (V^2/Hz) with the
+    running quad's baseband impedance z_bb a side.
+    """
+    sweep_file = Path(folder) / "tia_noise" / "tia_noise.txt"
+    sweep_file.unlink(missing_ok=True)
+    rf = Run("rf_noise", folder, header, netlist)
+    tia = Run("tia_noise", folder, header, netlist, {"zbb": z_bb})
+
+    # Both runs are waited for before either error is raised
+    rf_keys = [f"s_gm_{n}" for n in mixer.ODD_HARMONICS]
+    results, errors = [], []
+    for run, keys in ((rf, rf_keys), (tia, ["s_tia_5mhz", "tia_noise_points"])):
+        try:
+            results.append(run.result(keys))
+        except RunError as error:
+            errors.append(error)
+    if errors:
+        raise errors[0]
+    rf_figures, tia_figures = results
+
+    frequency, density = read_sweep(sweep_file, "s_tia")
+    if len(frequency) != tia_figures["tia_noise_points"]:
+        raise RunError(f"{sweep_file} is not the sweep of this run")
+    return {
+        "s_gm": [rf_figures[key] for key in rf_keys],
+        "s_tia": tia_figures["s_tia_5mhz"],
+        "s_tia_sweep": (frequency, density),
+    }
+
+
+def corner_temperature():
+    """The corner's temperature in kelvin, from SIGNOFF_TEMP in Celsius."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    try:
+        celsius = float(text)
+    except (TypeError, ValueError):
+        raise RunError(f"SIGNOFF_TEMP is {text!r}, not a temperature") from None
+    if not -60 <= celsius <= 200:
+        raise RunError(f"SIGNOFF_TEMP {celsius} C is out of range")
+    return celsius + 273.15
+
+
+def noise_figure(noise, gain, divider, z_t_sweep, gap, temperature):
+    """DSB noise figure at 5 MHz, and against IF over the TIA's sweep.
+
+    gain is the linear conversion gain at 5 MHz and gap the commutation
+    factor (mixer.gap_factor). At another IF the gain is scaled by
+    |z_t(f)| / |z_t(5 MHz)|, as the RF side is flat there. z_t_sweep is
+    (frequency, z_t) and must span the TIA's sweep. Returns nf_dsb_db and
+    (frequency, nf_db).
+    """
+    if temperature <= 0 or gain <= 0:
+        raise ValueError("temperature and gain must be positive")
+    z_frequency = np.asarray(z_t_sweep[0], dtype=float)
+    z_magnitude = np.abs(np.asarray(z_t_sweep[1]))
+    order = np.argsort(z_frequency)
+    z_frequency, z_magnitude = z_frequency[order], z_magnitude[order]
+    frequency, density = (np.asarray(values, dtype=float) for values in noise["s_tia_sweep"])
+    low, high = min(frequency[0], NOISE_IF), max(frequency[-1], NOISE_IF)
+    if z_frequency[0] > low * (1 + 1e-9) or z_frequency[-1] < high * (1 - 1e-9):
+        raise ValueError("the z_t sweep does not span the noise sweep")
+    z_t_reference = np.interp(NOISE_IF, z_frequency, z_magnitude)
+
+    def at(f_if, s_tia):
+        z_t = np.interp(f_if, z_frequency, z_magnitude)
+        gain_if = gain * z_t / z_t_reference
+        source = mixer.source_noise_out(gain_if, divider, temperature)
+        folded = mixer.folded_noise_out(mixer.ODD_HARMONICS, noise["s_gm"], z_t, gap)
+        return mixer.noise_figure_db(source, folded + s_tia)
+
+    nf_dsb_db = at(NOISE_IF, noise["s_tia"])
+    band = (frequency >= NOISE_BAND[0] * (1 - 1e-9)) & (frequency <= NOISE_BAND[1] * (1 + 1e-9))
+    nf_db = np.array([at(f, s) for f, s in zip(frequency[band], density[band])])
+    return nf_dsb_db, (frequency[band], nf_db)
+
+
+# ==============================================================================
 # Command line
 # ==============================================================================
 
