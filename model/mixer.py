@@ -15,6 +15,7 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 R_SOURCE = 100.0            # ohm, differential source of the bench
+T_REFERENCE = 290.0         # K, source temperature of a noise figure
 ODD_HARMONICS = (1, 3, 5, 7, 9)
 
 
