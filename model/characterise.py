@@ -102,6 +102,98 @@ def simulate(name, folder, header, netlist, params=None, expect=()):
 
 
 # ==============================================================================
+# Gain block runs
+# ==============================================================================
+
+for _folder in (ROOT / "model", ROOT / "tb"):
+    if str(_folder) not in sys.path:
+        sys.path.insert(0, str(_folder))
+
+import numpy as np                                        # noqa: E402
+
+import mixer                                              # noqa: E402
+from measure import MeasureError, in_window, read_table   # noqa: E402
+
+F_LO = 1.5e9
+RF_HARMONIC = ("y_out", "z_switch")
+
+
+def rf_names():
+    """Figures that rf_path prints, as (real, imaginary) name pairs."""
+    spot = {"gm": ("gm_re_s", "gm_im_s"), "divider": ("divider_re", "divider_im"),
+            "z_path": ("z_path_re", "z_path_im"), "t_rf": ("t_rf_re_s", "t_rf_im_s")}
+    for term in RF_HARMONIC:
+        for n in mixer.ODD_HARMONICS:
+            spot[f"{term}_{n}"] = (f"{term}_re_{n}", f"{term}_im_{n}")
+    return spot
+
+
+def complex_figure(figures, real_name, imaginary_name):
+    return complex(figures[real_name], figures[imaginary_name])
+
+
+def results(*runs):
+    """Waits for every run, then raises one error for all that failed."""
+    collected, errors = [], []
+    for run, expect in runs:
+        try:
+            collected.append(run.result(expect))
+        except RunError as error:
+            collected.append(None)
+            errors.append(str(error))
+    if errors:
+        raise RunError("; ".join(errors))
+    return collected
+
+
+def zt_sweep(folder):
+    """Frequency and complex Z_T of the baseband sweep that tia_bb wrote."""
+    try:
+        table = read_table(Path(folder) / "tia_bb" / "zt.txt")
+        return np.real(table["frequency"]), table["z_t"]
+    except (MeasureError, KeyError) as error:
+        raise RunError(f"tia_bb sweep: {error}") from None
+
+
+def gain_runs(folder, header, netlist):
+    """Every term of the conversion gain at the run's corner, and the gain."""
+    names = rf_names()
+    rf_expect = [name for pair in names.values() for name in pair]
+    rf_figures, lo_figures = results(
+        (Run("rf_path", folder, header, netlist), rf_expect),
+        (Run("tb/lo_driver_tran", folder, header, netlist), ("gap_ps",)))
+    rf = {term: complex_figure(rf_figures, *pair) for term, pair in names.items()}
+    y_out = [rf[f"y_out_{n}"] for n in mixer.ODD_HARMONICS]
+    z_switch = [rf[f"z_switch_{n}"] for n in mixer.ODD_HARMONICS]
+
+    try:
+        z_baseband = mixer.z_bb(mixer.ODD_HARMONICS,
+                                [mixer.y_rf(y, z) for y, z in zip(y_out, z_switch)])
+    except ValueError as error:
+        raise RunError(f"z_bb: {error}") from None
+
+    tia_expect = ("z_t_re", "z_t_im", "r_f_ohm", "loop_gain_5mhz", "loop_gain_10mhz",
+                  "vcm_if", "vcm_vg")
+    tia = simulate("tia_bb", folder, header, netlist, {"zbb": z_baseband}, tia_expect)
+    if not in_window(tia["vcm_if"], tia["vcm_vg"]):
+        raise RunError(f"tia_bb: idle point vcm_if {tia['vcm_if']:.3f} V, "
+                       f"vcm_vg {tia['vcm_vg']:.3f} V is outside the window")
+    z_t = complex_figure(tia, "z_t_re", "z_t_im")
+
+    gap_s = lo_figures["gap_ps"] * 1e-12
+    share = mixer.eta(y_out[0], rf["z_path"])
+    gain = mixer.conversion_gain(rf["gm"], share, z_t, mixer.gap_factor(gap_s, F_LO))
+    return {
+        "g_m": rf["gm"], "divider": rf["divider"], "y_out": y_out, "z_switch": z_switch,
+        "z_path": rf["z_path"], "t_rf": rf["t_rf"], "z_bb": z_baseband, "z_t": z_t,
+        "z_t_sweep": zt_sweep(folder), "r_f": tia["r_f_ohm"],
+        "loop_gain_5mhz": tia["loop_gain_5mhz"], "loop_gain_10mhz": tia["loop_gain_10mhz"],
+        "gap_s": gap_s, "vcm_if": tia["vcm_if"], "vcm_vg": tia["vcm_vg"],
+        "gain_db": mixer.db20(gain),
+    }
+
+
+# ==============================================================================
 # Command line
 # ==============================================================================
 
