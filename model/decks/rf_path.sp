@@ -93,6 +93,20 @@ rsrc_m_t  emf_m_t  rf_m_t  50
 set noaskquit
 
 * ==============================================================================
+* Idle point
+* ==============================================================================
+
+* The path figures are printed only with both TIA copies within 0.1 V of their
+* planned common modes, because a failed operating point can leave one latched.
+op
+let shift_vg = max(abs((v(vg_p_z) + v(vg_m_z)) / 2 - 0.30), abs((v(vg_p_t) + v(vg_m_t)) / 2 - 0.30))
+let shift_if = max(abs((v(if_p_z) + v(if_m_z)) / 2 - 0.45), abs((v(if_p_t) + v(if_m_t)) / 2 - 0.45))
+set idle = 0
+if shift_vg < 0.1 & shift_if < 0.1
+  set idle = 1
+end
+
+* ==============================================================================
 * RF tone
 * ==============================================================================
 
@@ -117,11 +131,11 @@ if abs(gm_s) > 1e-4 & abs(divider) > 0.1
   echo "divider_re = $&divider_re"
   echo "divider_im = $&divider_im"
 end
-if z_path_re > 0
+if z_path_re > 0 & $idle = 1
   echo "z_path_re = $&z_path_re"
   echo "z_path_im = $&z_path_im"
 end
-if abs(t_rf_s) > 1e-4
+if abs(t_rf_s) > 1e-4 & $idle = 1
   echo "t_rf_re_s = $&t_rf_re_s"
   echo "t_rf_im_s = $&t_rf_im_s"
 end
