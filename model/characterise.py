@@ -111,7 +111,7 @@ for _folder in (ROOT / "model", ROOT / "tb"):
 import measure  # noqa: E402
 import mixer  # noqa: E402
 
-GM_EMF = 0.0275         # V, differential per tone; IM3 slope 2.9:1 from here to 2x at tt
+GM_EMF = 0.055          # V, differential per tone, IM3 slope 3.00:1 against half at tt
 TIA_CURRENT = 50e-6     # A a side per tone, 10.6 dB under the TIA's compression at slow_cold
 STIMULUS = ("f_lo", "f_rf1", "f_rf2", "p_rf", "t_start", "t_stop")
 

@@ -6,14 +6,14 @@ gm_two_tone: transconductor in two tones into the quad held in one state
 * ------------------------------------------------------------------------------
 * Tones
 * ------------------------------------------------------------------------------
-* 1.50 and 1.55 GHz beat at 50 MHz, and every tone and product sits on that
-* grid. The window holds two beat periods, because a window of exactly one
-* can round to just under one period. The differential source amplitude per
-* tone (emf) comes from the caller.
-.param f_rf1   = 1.50e9
-.param f_rf2   = 1.55e9
-.param t_start = 40n
-.param t_stop  = 80n
+* The tones are the whole circuit's, 2.5 MHz apart. Keep that beat: tones
+* 50 MHz apart gave an intercept 6.7 dB lower at tt (0.82 against 1.78 V).
+* The window is one beat period after the gate bias settles. The caller gives
+* emf, the differential source amplitude per tone.
+.param f_rf1   = 1.505e9
+.param f_rf2   = 1.5075e9
+.param t_start = 200n
+.param t_stop  = 600n
 .param t_step  = 2p
 
 .csparam f_rf1   = {f_rf1}
