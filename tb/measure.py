@@ -131,7 +131,7 @@ def fourier(time, signal, frequency, start, stop):
     integral is taken by trapezoids on the clipped samples.
     """
     periods = (stop - start) * frequency
-    if periods < 1 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
         raise MeasureError(f"window holds {periods:.6f} periods of {frequency:g} Hz, "
                            "not a whole number")
     t, x = _clip(time, signal, start, stop)
@@ -361,7 +361,7 @@ def intermodulation(time, signal, f_a, f_b, start, stop):
     """
     f_low, f_high = sorted((f_a, f_b))
     beats = (stop - start) * (f_high - f_low)
-    if beats < 1 or abs(beats - round(beats)) > 1e-6 * max(1.0, beats):
+    if round(beats) < 1 or abs(beats - round(beats)) > 1e-6 * max(1.0, beats):
         raise MeasureError(f"window holds {beats:.6f} beat periods, not a whole number")
     tone_low = abs(fourier(time, signal, f_low, start, stop))
     tone_high = abs(fourier(time, signal, f_high, start, stop))

@@ -70,6 +70,17 @@ def test_fourier_refuses_a_window_of_broken_periods():
         measure.fourier(time, np.sin(time), 5e6, 0.1e-6, 0.35e-6)
 
 
+def test_fourier_takes_one_period_short_by_rounding():
+    # 20 ns at 50 MHz works out to 0.9999999999999997 periods
+    start, stop, frequency = 0.1e-6, 0.12e-6, 50e6
+    assert (stop - start) * frequency < 1
+    time = np.linspace(0, 0.2e-6, 20001)
+    phasor = measure.fourier(time, np.cos(2 * math.pi * frequency * time), frequency, start, stop)
+    assert abs(phasor) == pytest.approx(1, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.fourier(time, np.cos(time), frequency, start, start + 0.4 / frequency)
+
+
 def test_fourier_refuses_a_window_outside_the_run():
     time = np.linspace(0, 1e-6, 1000)
     with pytest.raises(measure.MeasureError):
