@@ -272,3 +272,26 @@ its cause and its fix. Figures are from the schematic.
     through if_x, vg_x and the input pair's tail.
     Fix: none yet. tia_cm1_loop prints the signed ratio, and the item is
     listed as open.
+
+6. Model
+--------
+
+6.1 Transconductor intercept read 6.7 dB low
+    Cause: the first transconductor two-tone deck put its tones 50 MHz apart
+    to keep the run short. It gave an intercept of 0.82 V at the pins at tt
+    (-0.02 dBm), a product slope of only 2.83:1 and a figure that moved with
+    level. The same deck at the whole circuit's 2.5 MHz spacing gives 1.78 V
+    with a 3.00:1 slope, and a 5 MHz spacing gave 1.41 V. The mechanism that
+    makes the term depend on the spacing was not isolated.
+    Fix: the deck uses the whole circuit's tones (1.505 GHz and 1.5075 GHz),
+    at about 100 s of one core a corner instead of 14 s.
+
+6.2 Two drive levels gave the same intercept
+    Cause: a default .param in a deck's body came after the parameters that
+    the model bench inserts, and overrode them.
+    Fix: a parameter that the bench passes has no default in its deck.
+
+6.3 Noise density missing after a swept .noise
+    Cause: a swept .noise leaves its integrated-noise plot current, so the
+    deck read no onoise_spectrum.
+    Fix: the deck returns to the density plot before it reads it.
