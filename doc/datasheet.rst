@@ -31,6 +31,9 @@ corners. The CMFB senses a resistive average of the two outputs, so the
 differential swing does not leak into the common mode that the switches'
 sources follow.
 
+The specification asks for no logic. lo_en is a static pin, so the IP holds no
+SystemVerilog, goes through no OpenROAD flow and has no logic fault.
+
 2. Pins
 -------
 
@@ -83,47 +86,64 @@ tia         Folded-cascode first stage with a pfet_01v8_lvt pair,        3.20 mA
             CMFB on the PMOS loads from the averaged outputs
 =========== ============================================================ =========
 
-4. Results
-----------
+4. Electrical characteristics
+-----------------------------
 
-Every figure below comes from a run of 2026-12-23 at commit 34a005a with
-``signoff sim signoff/mixer.toml BENCH --corner CORNER``. The quad and the
-TIA were simulated from their extracted layouts (capacitance only) and the
-other blocks from their schematics, with junction areas and estimated wire
-loads. The mismatch figures are the samples that the same command runs. No
-figure is from the model yet.
+The table below gives every row of the specification and the main figures
+beside them at the three corners: tt (1.5 V, 27 C), slow_cold (ss, 1.35 V,
+0 C, resistors and capacitors high) and fast_hot (ff, 1.65 V, 70 C, resistors
+and capacitors low). Every run is of 2026-12-23 and was made with ``signoff
+sim signoff/mixer.toml BENCH --corner CORNER``. "Extracted" means that the quad
+and the TIA were simulated from their extracted layouts (capacitance only) and
+the other blocks from their schematics, with junction areas and estimated wire
+loads. "Model" means the model bench of section 5. The transistor figures are
+from commit 34a005a and the model's from commit 1a7d6ab, which changes no
+circuit.
 
-=============================== ======== ========= ======== ============ ============
-Figure                          tt       slow_cold fast_hot Limit        Bench
-=============================== ======== ========= ======== ============ ============
-Conversion gain (dB)            23.89    23.81     23.80    >= 18        mixer_tran
-IIP3, -40 dBm per tone (dBm)    -1.71    -3.83     -0.74    >= -10       two_tone
-Supply power (mW)               12.10    8.51      18.25    <= 14 at tt  mixer_tran
-LO driver power (mW)            3.63     2.75      4.86     unbound      mixer_tran
-vcm_if (V)                      0.447    0.414     0.486    0.45 +- 0.1  mixer_tran
-vcm_vg (V)                      0.303    0.298     0.297    0.30 +- 0.1  mixer_tran
-TIA phase margin, DM (deg)      70.9     71.6      69.2     >= 55        tia_loop
-TIA phase margin, CM (deg)      76.5     82.9      71.4     >= 55        tia_loop
-DM margin, worst of 20 samples  69.8     70.2      68.4     >= 55        tia_loop
-Start-up, slowest start (us)    1.99     2.84      1.66     <= 10        powerup
-=============================== ======== ========= ======== ============ ============
+================================ ======== ========= ======== ============= ========== =========
+Figure                           tt       slow_cold fast_hot Limit         Bench      Source
+================================ ======== ========= ======== ============= ========== =========
+Conversion gain (dB)             23.89    23.81     23.80    >= 18         mixer_tran extracted
+Model gain (dB)                  23.88    23.80     23.74                  model      model
+Model less transistors (dB)      -0.01    -0.01     -0.05    within +-1    model      model
+IIP3 (dBm)                       -2.85    -4.81     -2.09    >= -10        model      model
+IIP3 of the whole circuit (dBm)  -1.73    -3.87     -0.79    >= -10 (own)  model      extracted
+DSB noise figure (dB)            7.02     7.01      7.31     <= 15 at tt   model      model
+Supply power (mW)                12.10    8.51      18.25    <= 14 at tt   mixer_tran extracted
+LO driver power (mW)             3.63     2.75      4.86     unbound       mixer_tran extracted
+vcm_if (V)                       0.447    0.414     0.486    0.45 +- 0.1   mixer_tran extracted
+vcm_vg (V)                       0.303    0.298     0.297    0.30 +- 0.1   mixer_tran extracted
+TIA phase margin, DM (deg)       70.9     71.6      69.2     >= 55         tia_loop   extracted
+TIA phase margin, CM (deg)       76.5     82.9      71.4     >= 55         tia_loop   extracted
+DM margin, worst of 20 samples   69.8     70.2      68.4     >= 55         tia_loop   extracted
+Start-up, slowest start (us)     1.99     2.84      1.66     <= 10         powerup    extracted
+(2/pi) gm R_F, stand-in quad     24.22    24.42     23.97    >= 19.5 (own) gm_inverter_ac schematic
+================================ ======== ========= ======== ============= ========== =========
 
-The IIP3 row above is the project's own (iip3_transistors), on the whole
-circuit. The specification's IIP3 row is judged on the model. The two tones
-sit at 1.505 and 1.5075 GHz, and IM3 rose about 3 dB for each dB of input
-between -46 and -34 dBm at slow_cold (schematic, before the repair of the
-transconductor bias).
+The noise figure meets the stretch limit of 12 dB as well. The specification
+binds it at tt only, and the other corners are printed for information. The
+static output offset at slow_cold, over 40 mismatch samples with the LO
+parked, is 2.62 mV at one sigma and 7.90 mV at 3 sigma against the limit of
+40 mV (offset bench, extracted, commit 34a005a). The last row is the
+transconductor's share of the gain budget, a row of the project's own
+(gm_inverter_ac at commit 77e0e87, which changes no circuit).
 
-At tt the conversion gain is 23.72 dB at 1.35 V and 24.01 dB at 1.65 V, and
-the supply power 10.39 mW and 13.93 mW (mixer_tran with ``--at
-vdd=1.35,1.65``). The static output offset at slow_cold, over 40 mismatch
-samples with the LO parked, is 2.62 mV at one sigma and 7.90 mV at 3 sigma
-against the limit of 40 mV (offset bench).
+The gain against supply at the three corners is given below, from mixer_tran
+with ``--at vdd=1.35,1.5,1.65`` (extracted, commit 1f899e4, which changes no
+circuit since 34a005a). The gain moves at most 0.32 dB over the supply range.
+
+========= ======== ======== ======== ================ ================
+Corner    1.35 V   1.5 V    1.65 V   Power at 1.35 V  Power at 1.65 V
+========= ======== ======== ======== ================ ================
+tt        23.72    23.89    24.01    10.39 mW         13.93 mW
+slow_cold 23.81    24.01    24.13    8.51 mW          11.64 mW
+fast_hot  23.51    23.68    23.80    13.91 mW         18.25 mW
+========= ======== ======== ======== ================ ================
 
 The inner loops of the reference and the transconductor were run alone with
-Tian's injection at the three corners (bias_ref_loop and gm_servo_loop, same
-date and commit). Their phase margins and their slowest start from three
-starting states are given below.
+Tian's injection at the three corners (bias_ref_loop and gm_servo_loop, commit
+34a005a). Their phase margins and their slowest start from three starting
+states are given below.
 
 ================================== ======== ========= ========
 Figure                             tt       slow_cold fast_hot
@@ -142,10 +162,89 @@ there was met. The lowest figures are a gain of 23.34 dB (slow_cold_rc_low),
 a differential margin of 67.5 degrees (slow_cold_rc_low), an IIP3 of
 -5.06 dBm (fast_hot_1v35) and a sink margin of 0.035 V over V_dsat
 (fast_hot_1v35). signoff sim words each verdict "on the schematic" because
-no such run is a sign-off; the quad and the TIA were extracted there as in
+no such run is a sign-off. The quad and the TIA were extracted there as in
 the table above.
 
-5. Layout
+5. Model
+--------
+
+The Python model (model/mixer.py) computes the conversion gain, the DSB noise
+figure and IIP3 from block simulations at each corner. Its command bench,
+model/characterise.py (bench ``model``), runs the block decks of model/decks
+with the corner's header and netlist, so the quad and the TIA are their
+extracted netlists there as in every other bench. It then runs the whole
+circuit once with two RF tones for the comparison, and prints the figures
+below. Each block run writes only into the bench's own folder.
+
+The gain is CG = (2/pi) |g_m eta| |Z_T| k_gap, differential IF over
+differential RF at the pins. The terms are taken as follows:
+
+================= ============================================================
+Term              Source
+================= ============================================================
+g_m               Short-circuit transconductance a side at 1.505 GHz,
+                  referred to the pin, with the gate coupling included
+eta               1 / (1 + Y_out Z_path), from the transconductor's output
+                  admittance and the held quad into the extracted TIA
+Z_T               TIA at 5 MHz, driven by a current beside the running
+                  quad's baseband impedance Z_bb
+k_gap             cos(pi t_gap f_LO), with t_gap the time both switch pairs
+                  are off (lo_driver_tran)
+Z_bb              1 / ((8/pi^2) sum Re Y_RF(n f_LO) / n^2) over n = 1 to 9,
+                  the ninth harmonic standing for those above it
+================= ============================================================
+
+The noise figure is an estimate from .noise, because ngspice has no periodic
+noise analysis. The transconductor's noise current into the held quad is taken
+at the first five odd LO harmonics and folded with (2/(n pi))^2 from both
+sidebands of each. The TIA's output noise comes from .noise with the quad held
+in one state and the running Z_bb placed at vg_x as a noiseless resistor, so
+the OTA sees the noise gain 1 + Z_F/Z_bb that it has with the LO running. The
+source is 100 Ohm at 290 K, counted in both sidebands (DSB).
+
+IIP3 combines three third-order terms on the pin amplitude,
+1/A^2 = 1/A_gm^2 + 1/A_TIA^2 + 1/A_quad^2, and refers the result to the
+available power of the source. The transconductor's term comes from a two-tone
+run of the transconductor into the held quad. The TIA's term comes from a
+two-tone run at 5 MHz and 7.5 MHz driven through Z_bb, referred to the pins by
+the model's gain. The quad's term comes from the whole-circuit two-tone run:
+the third-order share that the quad adds is the difference between the
+product-to-tone ratio of the IF current into the TIA and that of the RF
+current into the quad, taken as complex ratios.
+
+The terms at each corner are given below, from the model bench's block runs
+(commit 1a7d6ab, quad and TIA extracted). The gain terms are per side, and
+each intercept is referred to the available source power.
+
+=============================== ======== ========= ========
+Term                            tt       slow_cold fast_hot
+=============================== ======== ========= ========
+g_m at the pins (mS)            15.41    14.04     17.36
+eta (dB)                        -0.82    -0.84     -0.95
+R_F, Z_T at 100 kHz (kOhm)      1.791    1.991     1.575
+abs(Z_T) at 5 MHz (kOhm)        1.753    1.928     1.553
+Switch gap (ps)                 10.6     29.5      4.1
+Z_bb a side (Ohm)               599      706       461
+TIA loop gain at 5 / 10 MHz     16.1/8.1 12.8/6.4  17.4/9.0
+Transconductor's IIP3 (dBm)     +6.02    +5.15     +6.04
+TIA's IIP3 (dBm)                +0.81    -0.88     +1.19
+Quad's IIP3 (dBm)               +0.73    -1.74     +2.17
+1 + R_F/Z_bb                    3.99     3.82      4.42
+=============================== ======== ========= ========
+
+The model's gain is within 0.05 dB of the whole circuit at every corner. Its
+IIP3 reads 1.0 dB to 1.3 dB under the whole circuit's, because the terms are
+added as if their products were in phase. The baseband impedance is lower than
+the 1 kOhm that the plan estimated, so the OTA's noise gain and the running
+offset gain (1 + R_F/Z_bb) are near 4 rather than 2.4. The TIA's loop gain at
+10 MHz is 6.4 at slow_cold against the 10 that the plan assumed, and the TIA
+and the quad are now the two largest third-order terms.
+
+At tt the transconductor's folded channel noise is the largest part of F - 1,
+and the TIA's output noise is the second. In the TIA the fold devices and the
+input sinks give most of it (by .noise contributions at 5 MHz, tt).
+
+6. Layout
 ---------
 
 The quad and the TIA are drawn by klayout.db scripts (layout/quad.py and
@@ -182,12 +281,27 @@ margin against its schematic at tt (76.5 against 85.4 degrees).
 
    The TIA, drawn by layout/tia.py.
 
-6. Plots
+7. Plots
 --------
 
-The plots are drawn by doc/plots/make_plots.py (``make plots``) from runs at
-tt with the quad and the TIA extracted, and the layout plots by
-layout/render.py (``make layout-plots``).
+The plots are drawn by doc/plots/make_plots.py (``make plots``) from the runs
+named in section 4, all with the quad and the TIA extracted, and the layout
+plots by layout/render.py (``make layout-plots``).
+
+.. figure:: plots/gain_supply.png
+
+   Conversion gain against supply at the three corners (mixer_tran).
+
+.. figure:: plots/gain_if.png
+
+   Conversion gain against IF from 1 MHz to 30 MHz (model). The model scales
+   its gain at 5 MHz by the TIA's transimpedance through Z_bb, so the RF side
+   is taken as flat over the band.
+
+.. figure:: plots/nf_if.png
+
+   DSB noise figure against IF (model estimate from .noise). The dashed line
+   is the limit at tt and the dotted line the stretch limit.
 
 .. figure:: plots/if_output.png
 
@@ -201,10 +315,10 @@ layout/render.py (``make layout-plots``).
 
 .. figure:: plots/two_tone.png
 
-   Output spectrum for two tones of -40 dBm available each. IM3 falls at
-   2.5 MHz and 10 MHz.
+   Output spectrum for two tones of -40 dBm available each at tt (two_tone,
+   window 0.4 us to 1.2 us). IM3 falls at 2.5 MHz and 10 MHz.
 
-7. Measurement
+8. Measurement
 --------------
 
 The benches print their figures through tb/measure.py. The gain is the ratio
@@ -222,13 +336,18 @@ operating point, and from the reference's gate lines held at zero current at
 full supply. It prints the settling time of each only when all three end in
 the same state inside the window.
 
-8. Open items
+The model's whole-circuit run uses the two_tone stimulus over 0.8 us, with
+the window 0.4 us to 0.8 us (one beat period). Its gain is read at the 5 MHz
+tone as mixer_tran reads it, and the whole circuit's IIP3 as two_tone reads
+it. The two_tone bench itself, with its window of two beat periods, is kept
+for the spectrum plot and is not run in CI.
+
+9. Open items
 -------------
 
-The open items are listed in signoff/pending and printed by every CI run. The
-Python model and its rows (IIP3, noise figure, model against transistors) and
-the second circuit fault, which must move a figure of the model, are not
-built yet. Three cases of the review of the whole circuit stay open:
+The open items are listed in signoff/pending and printed by every CI run.
+Three cases of the review of the whole circuit stay open, and one rule of the
+review of the plan is not met:
 
 - At slow_cold the LO's rising edge is still the slower one (80.8 ps against
   44.3 ps), and both switch pairs are off for 29.5 ps at each crossing.
@@ -238,6 +357,11 @@ built yet. Three cases of the review of the whole circuit stay open:
 - The first stage's local CM loop has no margin from a run. Broken at the
   fold gates, its return ratio is negative at DC, so no phase margin can be
   read there.
+- With the LO running, the output offset is the OTA's offset times
+  1 + R_F/Z_bb, 3.82 at slow_cold. Applied to the whole static offset of
+  7.90 mV at 3 sigma, that bounds the running offset at 30.2 mV, over the
+  tenth of the swing (25 mV) that the input pair was to keep it under. The
+  static offset was not split into the OTA's and the sinks' shares.
 
 Known weaknesses that no row catches:
 

@@ -76,21 +76,33 @@ before the repairs of section 4, which gives the later figures.
      - The OTA's noise gain with the LO running is about 3, set by the
        running quad's baseband impedance, not the 1.5 seen with the quad held.
      - The model applies the running impedance to the TIA's held-quad noise.
-     - The model, not built yet (listed as pending).
+     - The model bench (commit 1a7d6ab, quad and TIA extracted) computes
+       Z_bb from the transconductor's output admittance and the held quad at
+       the first five odd harmonics, 599, 706 and 461 Ohm a side at tt,
+       slow_cold and fast_hot, and places it at vg_x as a noiseless resistor
+       in the TIA's .noise. nf_dsb 7.02 dB at tt. tests/test_model.py checks
+       that a pure conductance gives Z_bb equal to its resistance.
    * - R7
      - low
      - Typical R and C were kept in the slow_cold budget, which overstates
        the loop gain at 10 MHz.
      - Budgets carry R and C at each corner, the model takes the TIA's loop
        gain from its own AC run at each corner.
-     - The model, not built yet (listed as pending).
+     - The model bench at each corner (commit 1a7d6ab): the TIA's own AC run
+       through Z_bb gives a loop gain at 10 MHz of 8.1, 6.4 and 9.0 at tt,
+       slow_cold and fast_hot, under the 10 assumed. The corner's R and C
+       are in every block run. Model IIP3 -2.85, -4.81 and -2.09 dBm, and
+       model less transistors -0.01, -0.01 and -0.05 dB.
    * - R8
      - low
      - With the LO running, the output carries the OTA offset times about 2.4.
      - Input pair sized so that the running offset at 3 sigma stays under a
        tenth of the swing.
-     - The model's running offset, not built yet (listed as pending). The
-       static offset is the offset row.
+     - The model prints 1 + R_F/Z_bb, 3.99, 3.82 and 4.42 at tt, slow_cold
+       and fast_hot, against 2.4 planned. With the whole static offset of
+       7.90 mV at 3 sigma (offset, slow_cold) the running offset is at most
+       30.2 mV, over the tenth of the swing (25 mV). Not met; listed in
+       signoff/pending as running_offset.
 
 2. Second review
 ----------------
@@ -127,7 +139,11 @@ A second reading of the plan gave two more cases. Both held for the plan.
        and the switching instant, a third-order term that no model row sees.
      - The model must take the quad's third-order term from a two-tone
        transient of the transconductor, running quad and TIA at each corner.
-     - The model, not built yet (listed as pending with this rule).
+     - The model bench runs the whole circuit with two tones at every corner
+       and reads the quad's own term as the difference between the complex
+       product ratios of the IF current into the TIA and the RF current into
+       the quad: +0.73, -1.74 and +2.17 dBm at tt, slow_cold and fast_hot
+       (commit 1a7d6ab). It is the smallest intercept at slow_cold.
 
 3. Changes since the plan
 -------------------------
@@ -219,8 +235,10 @@ TIA's hierarchy, but no device.
        amplifier and the LO driver (W2) were added together. A larger coupling MIM (4 pF) gave
        -6.55 dBm at fast_hot and wider switches (72 um) -9.10 dBm, so both
        were set aside.
-     - iip3_transistors (two_tone, every corner), extracted: -1.71, -3.83
-       and -0.74 dBm, beat 0.16, 0.37 and 0.05 mV. Slope at slow_cold on
+     - two_tone at every corner, extracted: -1.71, -3.83 and -0.74 dBm,
+       beat 0.16, 0.37 and 0.05 mV. The row iip3_transistors now reads the
+       model bench's whole-circuit run (window of one beat period): -1.73,
+       -3.87 and -0.79 dBm (commit 1a7d6ab). Slope at slow_cold on
        the schematic: IM3 rose 16.2 dB from -46 to -40 dBm and 17.1 dB from
        -40 to -34 dBm, about 3:1. Gain at slow_cold 23.81 dB (mixer_tran,
        extracted), power 12.10 mW at tt.

@@ -115,28 +115,15 @@ def model_curves(runs):
     return curves
 
 
-def gain_against_if(curves, path):
+def against_if(curves, column, label, title, limits, path):
     figure, axis = plt.subplots(figsize=(6, 3))
     for corner, data in curves.items():
-        axis.semilogx(data[:, 0] / 1e6, data[:, 1], label=corner)
-    axis.axhline(18, color="gray", linewidth=0.8, linestyle="--")
+        axis.semilogx(data[:, 0] / 1e6, data[:, column], label=corner)
+    for limit, style in zip(limits, ("--", ":")):
+        axis.axhline(limit, color="gray", linewidth=0.8, linestyle=style)
     axis.set_xlabel("IF (MHz)")
-    axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("Gain against IF, model from block runs (quad and TIA extracted)", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(True, which="both", alpha=0.3)
-    save(figure, path)
-
-
-def noise_against_if(curves, path):
-    figure, axis = plt.subplots(figsize=(6, 3))
-    for corner, data in curves.items():
-        axis.semilogx(data[:, 0] / 1e6, data[:, 2], label=corner)
-    axis.axhline(15, color="gray", linewidth=0.8, linestyle="--")
-    axis.axhline(12, color="gray", linewidth=0.8, linestyle=":")
-    axis.set_xlabel("IF (MHz)")
-    axis.set_ylabel("DSB noise figure (dB)")
-    axis.set_title("DSB NF against IF, model estimate from .noise (quad held)", fontsize=9)
+    axis.set_ylabel(label)
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
     save(figure, path)
@@ -148,8 +135,12 @@ def main(runs, out):
     two_tone_spectrum(os.path.join(runs, "two_tone", "spec", "two_tone", "tt"), os.path.join(out, "two_tone.png"))
     gain_against_supply(runs, os.path.join(out, "gain_supply.png"))
     curves = model_curves(runs)
-    gain_against_if(curves, os.path.join(out, "gain_if.png"))
-    noise_against_if(curves, os.path.join(out, "nf_if.png"))
+    against_if(curves, 1, "conversion gain (dB)",
+               "Gain against IF, model from block runs (quad and TIA extracted)", (18,),
+               os.path.join(out, "gain_if.png"))
+    against_if(curves, 2, "DSB noise figure (dB)",
+               "DSB NF against IF, model estimate from .noise (quad held)", (15, 12),
+               os.path.join(out, "nf_if.png"))
 
 
 if __name__ == "__main__":

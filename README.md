@@ -23,21 +23,26 @@ gm against the same res_high_po units that build R_F, so the conversion gain
 
 ## Results
 
-The table gives the main figures. Each was made on 2026-12-23 at commit
-34a005a by `signoff sim signoff/mixer.toml BENCH --corner CORNER` (with
-`--at vdd=1.35,1.65` for the supply ends), with the quad and the TIA simulated
-from their extracted layouts (capacitance only) and the other blocks from
-their schematics. The mismatch figures come from the samples that the same
-command runs. The R_on and transimpedance rows come from `signoff run
-signoff/quad.toml` and `signoff run signoff/tia.toml`. No figure is from the
-model yet.
+The table gives the main figures. Each was made on 2026-12-23 by `signoff sim
+signoff/mixer.toml BENCH --corner CORNER` (with `--at vdd=1.35,1.65` for the
+supply ends), with the quad and the TIA simulated from their extracted layouts
+(capacitance only) and the other blocks from their schematics. The transistor
+figures are from commit 34a005a, and the model's (bench `model`) from commit
+1a7d6ab, which changes no circuit. The mismatch figures come from the samples
+that the same command runs. The R_on and transimpedance rows come from
+`signoff run signoff/quad.toml` and `signoff run signoff/tia.toml`.
 
 | figure | tt | slow_cold | fast_hot | limit | bench | source |
 |---|---|---|---|---|---|---|
 | conversion gain (dB) | 23.89 | 23.81 | 23.80 | ≥ 18 | mixer_tran | extracted |
 | conversion gain at 1.35 V / 1.65 V (dB) | 23.72 / 24.01 | | | | mixer_tran | extracted |
-| IIP3, two tones of -40 dBm (dBm) | -1.71 | -3.83 | -0.74 | ≥ -10 (own row) | two_tone | extracted |
+| model gain (dB) | 23.88 | 23.80 | 23.74 | | model | model |
+| model less transistors (dB) | -0.01 | -0.01 | -0.05 | within ±1 | model | model and extracted |
+| IIP3 (dBm) | -2.85 | -4.81 | -2.09 | ≥ -10 | model | model |
+| IIP3 of the whole circuit, two tones of -40 dBm (dBm) | -1.73 | -3.87 | -0.79 | ≥ -10 (own row) | model | extracted |
+| DSB noise figure (dB), estimate from .noise | 7.02 | 7.01 | 7.31 | ≤ 15 at tt (stretch ≤ 12) | model | model |
 | output CM at the 2.5 MHz beat (mV) | 0.16 | 0.37 | 0.05 | unbound | two_tone | extracted |
+| (2/π)·gm·R_F into a stand-in quad (dB), commit 77e0e87 | 24.22 | 24.42 | 23.97 | ≥ 19.5 (own row) | gm_inverter_ac | schematic |
 | supply power (mW) | 12.10 | 8.51 | 18.25 | ≤ 14 at tt | mixer_tran | extracted |
 | supply power at 1.35 V / 1.65 V (mW) | 10.39 / 13.93 | | | unbound | mixer_tran | extracted |
 | LO driver power (mW) | 3.63 | 2.75 | 4.86 | unbound | mixer_tran | extracted |
@@ -50,8 +55,12 @@ model yet.
 | switch R_on (Ω) | 24.9 | 35.5 | 21.1 | ≤ 40 (own row) | quad_ron | extracted |
 | TIA transimpedance at 5 MHz (kΩ) | 1.790 | 1.975 | 1.588 | 1.55 to 2.05 (own row) | tia_zt | extracted |
 
-The specification's IIP3, noise-figure and model-agreement rows wait for the
-model. iip3_transistors, quad_ron and tia_zt are rows of the project's own.
+The model (model/mixer.py, with its command bench model/characterise.py)
+computes gain, noise figure and IIP3 from block runs at each corner and runs
+the whole circuit once for the comparison. The noise figure is an estimate from
+.noise with the quad held in one state, because ngspice has no periodic noise
+analysis. iip3_transistors, gm_budget, quad_ron and tia_zt are rows of the
+project's own.
 Every open item stands in `signoff/pending`. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst), and the runs at the crossings of the
 supply, temperature and passive ranges are in
@@ -91,5 +100,6 @@ packages are numpy, scipy, pytest, matplotlib and klayout, all served by PyPI.
 | layout/ | quad.py and tia.py, which draw the two blocks with klayout.db, their device drawers in devices.py, and render.py for the layout plots |
 | tb/ | one ngspice deck a bench, measure.py, which turns their output into figures, and crossings.py with its configuration crossings.toml |
 | signoff/ | mixer.toml, quad.toml and tia.toml, the locked mixer.limits.toml and corners.toml, pending |
-| tests/ | pytest of the measurements; faults/ holds the planted faults |
+| model/ | mixer.py, the model's equations, and characterise.py, its command bench, with the block decks in decks/ |
+| tests/ | pytest of the measurements and the model; faults/ holds the planted faults |
 | doc/ | datasheet.rst, design_review.rst, failures.rst, crossings.rst (generated), plots/ |
