@@ -28,7 +28,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 
 F_LO = 1.5e9
-ODD_HARMONICS = mixer.ODD_HARMONICS
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
