@@ -211,15 +211,13 @@ NOISE_BAND = (1e6, 30e6)    # Hz, IF range of the NF plot
 def read_sweep(path, name):
     """Frequency and one named column of a wrdata table, as arrays."""
     try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RunError(f"unreadable sweep {path}: {error}") from None
-    if names != ["frequency", name] or rows.shape[1] != 2 or len(rows) < 2:
+        table = read_table(path)
+    except MeasureError as error:
+        raise RunError(f"unreadable sweep: {error}") from None
+    if list(table) != ["frequency", name]:
         raise RunError(f"{path} does not hold frequency and {name}")
-    frequency, values = rows[:, 0], rows[:, 1]
-    if not (np.all(np.isfinite(rows)) and np.all(np.diff(frequency) > 0) and np.all(values >= 0)):
+    frequency, values = table["frequency"], table[name]
+    if not (np.all(np.diff(frequency) > 0) and np.all(values >= 0)):
         raise RunError(f"{path} holds a garbled sweep")
     return frequency, values
 
@@ -236,17 +234,8 @@ def noise_runs(folder, header, netlist, z_bb):
     rf = Run("rf_noise", folder, header, netlist)
     tia = Run("tia_noise", folder, header, netlist, {"zbb": z_bb})
 
-    # Both runs are waited for before either error is raised
     rf_keys = [f"s_gm_{n}" for n in mixer.ODD_HARMONICS]
-    results, errors = [], []
-    for run, keys in ((rf, rf_keys), (tia, ["s_tia_5mhz", "tia_noise_points"])):
-        try:
-            results.append(run.result(keys))
-        except RunError as error:
-            errors.append(error)
-    if errors:
-        raise errors[0]
-    rf_figures, tia_figures = results
+    rf_figures, tia_figures = results((rf, rf_keys), (tia, ["s_tia_5mhz", "tia_noise_points"]))
 
     frequency, density = read_sweep(sweep_file, "s_tia")
     if len(frequency) != tia_figures["tia_noise_points"]:
@@ -441,12 +430,12 @@ def run_model(folder, header, netlist):
         gain_lin = 10 ** (gain["gain_db"] / 20)
         noise = noise_runs(folder, header, netlist, gain["z_bb"])
         linear = linearity_runs(folder, header, netlist, gain["z_bb"], gain_lin)
+        gap = mixer.gap_factor(gain["gap_s"], F_LO)
+        nf_db, nf_curve = noise_figure(noise, gain_lin, gain["divider"], gain["z_t_sweep"], gap,
+                                       mixer.T_REFERENCE)
     except (RunError, ValueError):
         whole.stop()
         raise
-    gap = mixer.gap_factor(gain["gap_s"], F_LO)
-    nf_db, nf_curve = noise_figure(noise, gain_lin, gain["divider"], gain["z_t_sweep"], gap,
-                                   mixer.T_REFERENCE)
     transistors = whole_figures(whole)
 
     divider = abs(gain["divider"])
