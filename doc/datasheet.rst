@@ -242,7 +242,9 @@ and the quad are now the two largest third-order terms.
 
 At tt the transconductor's folded channel noise is the largest part of F - 1,
 and the TIA's output noise is the second. In the TIA the fold devices and the
-input sinks give most of it (by .noise contributions at 5 MHz, tt).
+input sinks give most of it. These shares are from per-device .noise
+contributions at 5 MHz at tt (quad and TIA extracted), in a run outside the
+model bench with a stand-in Z_bb of 1 kOhm.
 
 6. Layout
 ---------
