@@ -25,10 +25,12 @@ xmn2d   nd2       ngate   nsrc    vss     sky130_fd_pr__nfet_01v8     w=35 l=4 n
 xrref1  nsrc      vss     vss     sky130_fd_pr__res_high_po   w=1 l=10
 xrref2  nsrc      vss     vss     sky130_fd_pr__res_high_po   w=1 l=10
 
-* PMOS pair. The amplifier holds nd2 at ngate, so both see V_SD 0.60 V
-* against V_dsat 0.22 V at slow_cold.
-xmp1    ngate     pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32
-xmp2    nd2       pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32
+* PMOS pair, each in two halves drawn ABBA. The amplifier holds nd2 at ngate,
+* so both see V_SD 0.60 V against V_dsat 0.22 V at slow_cold.
+xmp1a   ngate     pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16
+xmp1b   ngate     pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16
+xmp2a   nd2       pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16
+xmp2b   nd2       pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16
 
 * ------------------------------------------------------------------------------
 * Drain-equalising amplifier
@@ -57,8 +59,9 @@ xrcomp  comp      nd2     vss     sky130_fd_pr__res_high_po   w=0.35 l=30
 
 * Source into the gm_inverter reference copy, 1:1 copy of MP2. Moves -0.8 %
 * from 1.35 to 1.65 V at tt, because its V_SD stays near 0.88 V while the
-* pair's follows vdd.
-xmp3    ibias_gm  pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32
+* pair's follows vdd. Drawn in two halves at the ends of the pair's row.
+xmp3a   ibias_gm  pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16
+xmp3b   ibias_gm  pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16
 
 * Sink from the tia diode, 1:1 copy of MN1. V_DS 0.62 V against V_dsat
 * 0.16 V at slow_cold.
@@ -69,7 +72,7 @@ xmn3    ibias_tia ngate   vss     vss     sky130_fd_pr__nfet_01v8     w=35 l=4 n
 * ------------------------------------------------------------------------------
 
 * Always-on pull-up, 0.62 uA at tt and 1.1 uA at fast_hot
-xms1    kick      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xms1    kick      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * Discharges kick once ngate reaches a V_GS, to 27 mV at fast_hot
 xms2    kick      ngate   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -77,15 +80,6 @@ xms2    kick      ngate   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=1 as
 * Pulls the PMOS gate line low while the core is off. From gate lines held
 * off, the output settles to 1 % in 1.5 us at slow_cold.
 xms3    pgate     kick    vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cw_ibias_gm  ibias_gm  vss  20f
-cw_ibias_tia ibias_tia vss  20f
-cw_drv       drv       vss  5f
-cw_kick      kick      vss  5f
 
 .ends bias_ref_core
 

@@ -72,20 +72,6 @@ xrp_m   out_m   gp_m    vss     sky130_fd_pr__res_high_po   w=0.35 l=40
 xmn_m   out_m   gn_m    vss     vss     sky130_fd_pr__nfet_01v8     w=90 l=0.15 nf=25 as=13.57 ad=13.57 ps=101.14 pd=101.14
 xmp_m   out_m   gp_m    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 nf=5 as=7.83 ad=7.83 ps=55.74 pd=55.74
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cw_rf_p   rf_p   vss  10f
-cw_rf_m   rf_m   vss  10f
-cw_out_p  out_p  vss  15f
-cw_out_m  out_m  vss  15f
-cw_ibias  ibias  vss  10f
-cw_ngate  ngate  vss  10f
-cw_rep    rep    vss  5f
-cw_drv    drv    vss  5f
-cw_kick   kick   vss  5f
-
 .ends gm_inverter_core
 
 * ------------------------------------------------------------------------------

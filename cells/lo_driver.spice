@@ -64,20 +64,20 @@ xp2b_m  s2_m  vdd    vdd   vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 * the output stage raise the duty more at slow_cold than at tt, so the
 * slow_cold duty sits above the tt one (51.0 against 50.3 points).
 xn3a_p  s3_p  s2_p   n3_p  vss  sky130_fd_pr__nfet_01v8_lvt  w=14  l=0.15  nf=2
-+ ad=4.06  as=4.06  pd=15.16  ps=15.16
++ ad=2.03  as=4.06  pd=14.58  ps=29.16
 xn3b_p  n3_p  vdd    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=14  l=0.15  nf=2
-+ ad=4.06  as=4.06  pd=15.16  ps=15.16
++ ad=2.03  as=4.06  pd=14.58  ps=29.16
 xp3a_p  s3_p  s2_p   vdd   vdd  sky130_fd_pr__pfet_01v8      w=30  l=0.15  nf=4
-+ ad=8.7  as=8.7  pd=32.32  ps=32.32
++ ad=4.35  as=6.525  pd=31.16  ps=46.74
 xp3b_p  s3_p  vdd    vdd   vdd  sky130_fd_pr__pfet_01v8      w=2   l=0.15
 + ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 xn3a_m  s3_m  s2_m   n3_m  vss  sky130_fd_pr__nfet_01v8_lvt  w=14  l=0.15  nf=2
-+ ad=4.06  as=4.06  pd=15.16  ps=15.16
++ ad=2.03  as=4.06  pd=14.58  ps=29.16
 xn3b_m  n3_m  lo_en  vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=14  l=0.15  nf=2
-+ ad=4.06  as=4.06  pd=15.16  ps=15.16
++ ad=2.03  as=4.06  pd=14.58  ps=29.16
 xp3a_m  s3_m  s2_m   vdd   vdd  sky130_fd_pr__pfet_01v8      w=30  l=0.15  nf=4
-+ ad=8.7  as=8.7  pd=32.32  ps=32.32
++ ad=4.35  as=6.525  pd=31.16  ps=46.74
 xp3b_m  s3_m  lo_en  vdd   vdd  sky130_fd_pr__pfet_01v8      w=2   l=0.15
 + ad=0.58  as=0.58  pd=4.58  ps=4.58
 
@@ -103,20 +103,12 @@ xpx_mp  s3_p  s3_m   vdd   vdd  sky130_fd_pr__pfet_01v8  w=5.2  l=0.15
 * tt. Above vg_x + V_th (1.0 V at slow_cold) the PMOS is in triode, and its
 * 23 ps from mid-rail to that level is most of the 29 ps gap.
 xn4_p   lo_p  s3_p   vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=36  l=0.15  nf=4
-+ ad=10.44  as=10.44  pd=38.32  ps=38.32
++ ad=5.22  as=7.83  pd=37.16  ps=55.74
 xp4_p   lo_p  s3_p   vdd   vdd  sky130_fd_pr__pfet_01v8      w=88  l=0.15  nf=10
-+ ad=25.52  as=25.52  pd=93.8  ps=93.8
++ ad=12.76  as=15.312  pd=90.9  ps=109.08
 xn4_m   lo_m  s3_m   vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=36  l=0.15  nf=4
-+ ad=10.44  as=10.44  pd=38.32  ps=38.32
++ ad=5.22  as=7.83  pd=37.16  ps=55.74
 xp4_m   lo_m  s3_m   vdd   vdd  sky130_fd_pr__pfet_01v8      w=88  l=0.15  nf=10
-+ ad=25.52  as=25.52  pd=93.8  ps=93.8
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_s3_p  s3_p  vss  5f
-cw_s3_m  s3_m  vss  5f
-cw_lo_p  lo_p  vss  20f
-cw_lo_m  lo_m  vss  20f
++ ad=12.76  as=15.312  pd=90.9  ps=109.08
 
 .ends lo_driver

@@ -79,9 +79,9 @@ def parse_figures(text):
 class Run:
     """One ngspice run of a block deck in its own folder below the bench's."""
 
-    def __init__(self, name, folder, header, netlist, params=None):
-        self.name = name
-        self.folder = Path(folder) / Path(name).name
+    def __init__(self, name, folder, header, netlist, params=None, label=None):
+        self.name = label or name
+        self.folder = Path(folder) / (label or Path(name).name)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "run.sp").write_text(build_deck(name, header, netlist, params or {}))
         self.log = open(self.folder / "run.log", "w")
@@ -288,6 +288,16 @@ def noise_figure(noise, gain, divider, z_t_sweep, gap, temperature):
 
 GM_EMF = 0.055          # V, differential per tone, IM3 slope 3.00:1 against half at tt
 TIA_CURRENT = 50e-6     # A a side per tone, 10.6 dB under the TIA's compression at slow_cold
+
+# Tone plans: in band, the whole circuit's tones 2.5 MHz apart; out of band,
+# two blockers 55 and 105 MHz above the LO whose lower product lands on 5 MHz.
+# Each window holds whole periods of every tone and product.
+GM_IN_BAND = {"f_rf1": 1.505e9, "f_rf2": 1.5075e9, "t_start": 200e-9, "t_stop": 600e-9}
+GM_OUT_OF_BAND = {"f_rf1": 1.555e9, "f_rf2": 1.605e9, "t_start": 200e-9, "t_stop": 400e-9}
+TIA_IN_BAND = {"f_if1": 5e6, "f_if2": 7.5e6, "t_start": 400e-9, "t_stop": 1200e-9,
+               "t_step": 0.5e-9}
+TIA_OUT_OF_BAND = {"f_if1": 55e6, "f_if2": 105e6, "t_start": 400e-9, "t_stop": 600e-9,
+                   "t_step": 0.1e-9}
 STIMULUS = ("f_lo", "f_rf1", "f_rf2", "p_rf", "t_start", "t_stop")
 
 
@@ -374,43 +384,103 @@ def whole_figures(run):
         raise RunError(f"whole_two_tone: {error}") from None
 
 
-def gm_term(table, stimulus):
+def lower_product(time, signal, f_near, f_far, start, stop):
+    """Product 2 f_near - f_far over the tone f_near, as a plain ratio.
+
+    Out of band only this product of the two blockers lands on the IF.
+    """
+    beats = (stop - start) * abs(f_far - f_near)
+    if round(beats) < 1 or abs(beats - round(beats)) > 1e-6 * max(1.0, beats):
+        raise measure.MeasureError(f"window holds {beats:.6f} beat periods, not a whole number")
+    tone = abs(measure.fourier(time, signal, f_near, start, stop))
+    if tone <= 0:
+        raise measure.MeasureError(f"no tone at {f_near:g} Hz")
+    return abs(measure.fourier(time, signal, 2 * f_near - f_far, start, stop)) / tone
+
+
+def gm_term(table, stimulus, out_of_band=False):
     """Intercept amplitude at the pins of the transconductor alone."""
     time = measure.vector(table, "time")
     f_a, f_b = stimulus["f_rf1"], stimulus["f_rf2"]
     start, stop = stimulus["t_start"], stimulus["t_stop"]
-    ratio, _ = im3_ratio(time, measure.vector(table, "i_out"), f_a, f_b, start, stop)
+    current = measure.vector(table, "i_out")
+    if out_of_band:
+        ratio = lower_product(time, current, f_a, f_b, start, stop)
+    else:
+        ratio, _ = im3_ratio(time, current, f_a, f_b, start, stop)
     amplitude = tone_amplitude(time, measure.vector(table, "pin"), f_a, f_b, start, stop)
     return mixer.iip3_amplitude(amplitude, ratio)
 
 
-def tia_term(table, stimulus, gain_lin):
-    """Intercept amplitude of the TIA, referred to the pins by the linear gain."""
+def tia_output(table, stimulus):
+    """Time, differential output and window of a TIA run inside the plan."""
     time = measure.vector(table, "time")
     start, stop = stimulus["t_start"], stimulus["t_stop"]
     vcm_if, vcm_vg = measure.common_modes(table, start, stop)
     if not measure.in_window(vcm_if, vcm_vg):
         raise measure.MeasureError(f"TIA common modes {vcm_if:.3f} V and {vcm_vg:.3f} V "
                                    "are outside the plan")
+    out = measure.vector(table, "if_p") - measure.vector(table, "if_m")
+    return time, out, start, stop
+
+
+def tia_term(table, stimulus, gain_lin):
+    """Intercept amplitude of the TIA, referred to the pins by the linear gain."""
     if not gain_lin > 0:
         raise ValueError(f"linear gain {gain_lin} is not positive")
-    out = measure.vector(table, "if_p") - measure.vector(table, "if_m")
+    time, out, start, stop = tia_output(table, stimulus)
     ratio, tone = im3_ratio(time, out, stimulus["f_if1"], stimulus["f_if2"], start, stop)
     return mixer.iip3_amplitude(tone / gain_lin, ratio)
 
 
-def linearity_runs(folder, header, netlist, z_bb, gain_lin):
-    """Intercept amplitudes at the pins of the transconductor and the TIA."""
-    gm = Run("gm_two_tone", folder, header, netlist, {"emf": GM_EMF})
-    tia = Run("tia_two_tone", folder, header, netlist, {"zbb": z_bb, "ibb": TIA_CURRENT})
-    gm_stimulus, tia_stimulus = results((gm, ("f_rf1", "f_rf2", "t_start", "t_stop")),
-                                        (tia, ("f_if1", "f_if2", "t_start", "t_stop")))
+def tia_blocker_term(table, stimulus, gain_lin, z_t, current):
+    """Intercept amplitude of the TIA for blockers at its IF tones, at the pins.
+
+    The blockers' current (current a side, so 2 current differential) is
+    referred to the pins by the converting transconductance gain_lin / |z_t|,
+    and their product at the IF by the linear gain.
+    """
+    if not (gain_lin > 0 and abs(z_t) > 0 and current > 0):
+        raise ValueError("gain, transimpedance and blocker current must be positive")
+    time, out, start, stop = tia_output(table, stimulus)
+    f_near, f_far = stimulus["f_if1"], stimulus["f_if2"]
+    ratio = lower_product(time, out, f_near, f_far, start, stop)
+    tone = abs(measure.fourier(time, out, f_near, start, stop))
+    blocker_pin = 2 * current * abs(z_t) / gain_lin
+    product_pin = ratio * tone / gain_lin
+    return mixer.iip3_amplitude(blocker_pin, product_pin / blocker_pin)
+
+
+def linearity_runs(folder, header, netlist, z_bb, gain_lin, z_t):
+    """Intercept amplitudes at the pins of the transconductor and the TIA.
+
+    In band the tones are the whole circuit's; out of band they are two
+    blockers whose product lands on the IF.
+    """
+    tia_drive = {"zbb": z_bb, "ibb": TIA_CURRENT}
+    runs = {
+        "gm": Run("gm_two_tone", folder, header, netlist, {"emf": GM_EMF, **GM_IN_BAND}),
+        "tia": Run("tia_two_tone", folder, header, netlist, {**tia_drive, **TIA_IN_BAND}),
+        "gm_oob": Run("gm_two_tone", folder, header, netlist, {"emf": GM_EMF, **GM_OUT_OF_BAND},
+                      label="gm_blocker"),
+        "tia_oob": Run("tia_two_tone", folder, header, netlist, {**tia_drive, **TIA_OUT_OF_BAND},
+                       label="tia_blocker"),
+    }
+    gm_keys = ("f_rf1", "f_rf2", "t_start", "t_stop")
+    tia_keys = ("f_if1", "f_if2", "t_start", "t_stop")
+    stimuli = dict(zip(runs, results(*[(run, gm_keys if name.startswith("gm") else tia_keys)
+                                       for name, run in runs.items()])))
     try:
-        a_gm = gm_term(measure.read_table(gm.folder / "tran.txt"), gm_stimulus)
-        a_tia = tia_term(measure.read_table(tia.folder / "tran.txt"), tia_stimulus, gain_lin)
+        tables = {name: measure.read_table(run.folder / "tran.txt") for name, run in runs.items()}
+        return {
+            "a_gm": gm_term(tables["gm"], stimuli["gm"]),
+            "a_tia": tia_term(tables["tia"], stimuli["tia"], gain_lin),
+            "a_gm_oob": gm_term(tables["gm_oob"], stimuli["gm_oob"], out_of_band=True),
+            "a_tia_oob": tia_blocker_term(tables["tia_oob"], stimuli["tia_oob"], gain_lin, z_t,
+                                          TIA_CURRENT),
+        }
     except (measure.MeasureError, ValueError) as error:
         raise RunError(f"linearity: {error}") from None
-    return {"a_gm": a_gm, "a_tia": a_tia}
 
 
 # ==============================================================================
@@ -429,7 +499,7 @@ def run_model(folder, header, netlist):
         gain = gain_runs(folder, header, netlist)
         gain_lin = 10 ** (gain["gain_db"] / 20)
         noise = noise_runs(folder, header, netlist, gain["z_bb"])
-        linear = linearity_runs(folder, header, netlist, gain["z_bb"], gain_lin)
+        linear = linearity_runs(folder, header, netlist, gain["z_bb"], gain_lin, gain["z_t"])
         gap = mixer.gap_factor(gain["gap_s"], F_LO)
         nf_db, nf_curve = noise_figure(noise, gain_lin, gain["divider"], gain["z_t_sweep"], gap,
                                        mixer.T_REFERENCE)
@@ -452,6 +522,12 @@ def run_model(folder, header, netlist):
                         "iip3_transistors_dbm": transistors["iip3_dbm"]})
     figures.update({f"iip3_{name}_dbm": mixer.available_dbm(value / divider)
                     for name, value in terms.items()})
+
+    # Out of band the quad's own term has no block run, so it is left out
+    blockers = {"gm": linear["a_gm_oob"], "tia": linear["a_tia_oob"]}
+    figures["iip3_oob_dbm"] = mixer.available_dbm(mixer.combine_iip3(blockers.values()) / divider)
+    figures.update({f"iip3_oob_{name}_dbm": mixer.available_dbm(value / divider)
+                    for name, value in blockers.items()})
     figures.update({"z_bb_ohm": gain["z_bb"],
                     "running_offset_gain": mixer.running_offset_gain(gain["r_f"], gain["z_bb"]),
                     "loop_gain_10mhz": gain["loop_gain_10mhz"],

@@ -394,8 +394,45 @@ def two_tone(folder):
     return figures
 
 
+def blocker(folder):
+    """IIP3 of two far blockers whose product lands on the IF, with the gain.
+
+    The product 2 f_near - f_far of the blockers sits at the IF, and the
+    wanted tone's gain refers it to the pins. The intercept is that of the
+    blockers at the pins, referred to available power through the source's
+    divider at the near blocker.
+    """
+    params, table, time, start, stop = read_transient(folder)
+    f_lo, f_wt = params["f_lo"], params["f_wt"]
+    f_near, f_far = sorted((params["f_b1"], params["f_b2"]))
+    f_im3 = 2 * f_near - f_far
+    if min(f_near, f_wt, f_im3) <= f_lo:
+        raise MeasureError("blockers, wanted tone and product must lie above the LO")
+    pin = vector(table, "pin")
+    out = vector(table, "if_p") - vector(table, "if_m")
+    wanted_pin = abs(fourier(time, pin, f_wt, start, stop))
+    blocker_pin = abs(fourier(time, pin, f_near, start, stop))
+    if min(wanted_pin, blocker_pin) <= 0:
+        raise MeasureError("a tone is missing at the transconductor pins")
+    gain = abs(fourier(time, out, f_wt - f_lo, start, stop)) / wanted_pin
+    product = abs(fourier(time, out, f_im3 - f_lo, start, stop))
+    if gain <= 0 or product <= 0:
+        raise MeasureError("no wanted tone or no product at the IF")
+    vcm_if, vcm_vg = common_modes(table, start, stop)
+    vg = vector(table, "vg_p") - vector(table, "vg_m")
+    figures = {"vcm_if": vcm_if, "vcm_vg": vcm_vg,
+               "vg_blocker_mv": abs(fourier(time, vg, f_near - f_lo, start, stop)) * 1e3}
+    if in_window(vcm_if, vcm_vg):
+        product_pin = product / gain
+        intercept_pin = math.sqrt(blocker_pin**3 / product_pin)
+        figures["gain_db"] = 20 * math.log10(gain)
+        figures["im3_in_dbc"] = 20 * math.log10(product_pin / blocker_pin)
+        figures["iip3_oob_dbm"] = params["p_b"] + 20 * math.log10(intercept_pin / blocker_pin)
+    return figures
+
+
 BENCHES = {"mixer_tran": mixer_tran, "tia_loop": tia_loop, "offset": offset, "powerup": powerup,
-           "two_tone": two_tone, "tia_cm1_loop": tia_cm1_loop}
+           "two_tone": two_tone, "tia_cm1_loop": tia_cm1_loop, "blocker": blocker}
 
 
 def emit(figures, stream=sys.stdout):

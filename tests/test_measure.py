@@ -472,3 +472,67 @@ def test_missing_vector_fails(tmp_path):
     with open(path, "w") as handle:
         handle.write(text.replace("i_lo", "i_xx", 1))
     assert measure.main(["mixer_tran", str(tmp_path)]) == 1
+
+
+# ==============================================================================
+# Far blockers
+# ==============================================================================
+
+BLOCKER_PLAN = {"f_lo": 1.5e9, "f_b1": 1.555e9, "f_b2": 1.605e9, "f_wt": 1.5075e9,
+                "p_b": -30.0, "t_start": 4e-7, "t_stop": 8e-7}
+
+
+def write_blocker_run(folder, iip3_dbm, gain=16.0, divider=0.9, plan=BLOCKER_PLAN, stop=8e-7,
+                      vcm_if=0.45):
+    """A run whose blockers of p_b dBm make a product of a known intercept.
+
+    The pins see the source EMF times divider; the IF carries the wanted tone
+    at the gain, the blockers filtered and the product at 5 MHz.
+    """
+    time = uneven_time(stop, 200000)
+    blocker = emf_for_dbm(plan["p_b"]) * divider
+    intercept = emf_for_dbm(iip3_dbm) * divider
+    wanted = emf_for_dbm(-50) * divider
+    f_lo, f_b1, f_b2, f_wt = plan["f_lo"], plan["f_b1"], plan["f_b2"], plan["f_wt"]
+    f_near, f_far = sorted((f_b1, f_b2))
+    pin = cosine(time, f_b1, blocker) + cosine(time, f_b2, blocker) + cosine(time, f_wt, wanted)
+    product = blocker ** 3 / intercept ** 2
+    out = (gain * cosine(time, f_wt - f_lo, wanted) + 0.3 * gain * cosine(time, f_near - f_lo, blocker)
+           + 0.1 * gain * cosine(time, f_far - f_lo, blocker)
+           + gain * cosine(time, 2 * f_near - f_far - f_lo, product))
+    write_table(os.path.join(folder, "tran.txt"), {
+        "time": time, "pin": pin, "if_p": vcm_if + out / 2, "if_m": vcm_if - out / 2,
+        "vg_p": 0.30 + 0.01 * out, "vg_m": 0.30 - 0.01 * out})
+    write_params(os.path.join(folder, "params.txt"), dict(plan, t_stop=stop))
+
+
+@pytest.mark.parametrize("iip3_dbm", [0.0, -6.0])
+def test_blocker_gives_the_intercept_and_gain(tmp_path, iip3_dbm):
+    write_blocker_run(str(tmp_path), iip3_dbm)
+    figures = measure.blocker(str(tmp_path))
+    assert figures["iip3_oob_dbm"] == pytest.approx(iip3_dbm, abs=0.05)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(16), abs=0.01)
+    assert figures["im3_in_dbc"] == pytest.approx(2 * (-30 - iip3_dbm), abs=0.1)
+
+
+def test_blocker_takes_the_near_blocker_in_either_order(tmp_path):
+    swapped = dict(BLOCKER_PLAN, f_b1=BLOCKER_PLAN["f_b2"], f_b2=BLOCKER_PLAN["f_b1"])
+    write_blocker_run(str(tmp_path), -4.0, plan=swapped)
+    assert measure.blocker(str(tmp_path))["iip3_oob_dbm"] == pytest.approx(-4.0, abs=0.05)
+
+
+def test_blocker_refuses_broken_periods(tmp_path):
+    write_blocker_run(str(tmp_path), -4.0, stop=7.9e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.blocker(str(tmp_path))
+
+
+def test_blocker_prints_no_intercept_when_latched(tmp_path):
+    write_blocker_run(str(tmp_path), -4.0, vcm_if=1.5)
+    figures = measure.blocker(str(tmp_path))
+    assert "iip3_oob_dbm" not in figures and "gain_db" not in figures
+
+
+def test_blocker_missing_file_fails(tmp_path):
+    write_params(os.path.join(str(tmp_path), "params.txt"), BLOCKER_PLAN)
+    assert measure.main(["blocker", str(tmp_path)]) == 1

@@ -245,3 +245,58 @@ def test_whole_figures_refuse_a_missing_stimulus(tmp_path):
     del stimulus["f_lo"]
     with pytest.raises(characterise.RunError):
         characterise.whole_figures(FinishedRun(tmp_path, stimulus))
+
+
+# ==============================================================================
+# Out-of-band terms
+# ==============================================================================
+
+BLOCKER_STIMULUS = {"f_if1": 55e6, "f_if2": 105e6, "t_start": 0.4e-6, "t_stop": 0.6e-6}
+
+
+def test_gm_term_out_of_band_reads_the_lower_product_alone():
+    # a cubic with an extra upper product: only 2 f1 - f2 counts out of band
+    time = uniform_time(0.5e-6, 20e-12)
+    stimulus = {"f_rf1": 1.555e9, "f_rf2": 1.605e9, "t_start": 0.2e-6, "t_stop": 0.4e-6}
+    pin = 0.02 * (np.cos(2 * math.pi * 1.555e9 * time) + np.cos(2 * math.pi * 1.605e9 * time))
+    current = cubic(pin, 10e-3, 4e-3) + 1e-6 * np.cos(2 * math.pi * 1.655e9 * time)
+    table = {"time": time, "pin": pin, "i_out": current}
+    intercept = math.sqrt(4 * 10 / 12)
+    assert characterise.gm_term(table, stimulus, out_of_band=True) == pytest.approx(intercept,
+                                                                                    rel=2e-3)
+    assert characterise.gm_term(table, stimulus) < intercept
+
+
+def blocker_table(ratio, tone=0.05, vcm_if=0.45):
+    """TIA output with the near blocker at tone and its product at ratio of it."""
+    time = uniform_time(0.7e-6, 0.05e-9)
+    out = (tone * np.cos(2 * math.pi * 55e6 * time) + 0.5 * tone * np.cos(2 * math.pi * 105e6 * time)
+           + ratio * tone * np.cos(2 * math.pi * 5e6 * time + 0.4))
+    return {"time": time, "if_p": vcm_if + out / 2, "if_m": vcm_if - out / 2,
+            "vg_p": np.full_like(time, 0.30), "vg_m": np.full_like(time, 0.30)}
+
+
+@pytest.mark.parametrize("gain, z_t", [(16.0, 1800.0), (12.0, 2400.0)])
+def test_tia_blocker_term_refers_current_and_product_to_the_pins(gain, z_t):
+    current = 50e-6
+    ratio = 1e-3
+    blocker_pin = 2 * current * z_t / gain
+    product_pin = ratio * 0.05 / gain
+    expected = math.sqrt(blocker_pin ** 3 / product_pin)
+    term = characterise.tia_blocker_term(blocker_table(ratio), BLOCKER_STIMULUS, gain, z_t, current)
+    assert term == pytest.approx(expected, rel=2e-3)
+
+
+def test_tia_blocker_term_refuses_a_latched_tia_and_bad_inputs():
+    with pytest.raises(measure.MeasureError):
+        characterise.tia_blocker_term(blocker_table(1e-3, vcm_if=1.4), BLOCKER_STIMULUS, 16.0,
+                                      1800.0, 50e-6)
+    with pytest.raises(ValueError):
+        characterise.tia_blocker_term(blocker_table(1e-3), BLOCKER_STIMULUS, 16.0, 0.0, 50e-6)
+
+
+def test_lower_product_refuses_broken_beat_periods():
+    time = uniform_time(0.7e-6, 0.05e-9)
+    signal = np.cos(2 * math.pi * 55e6 * time)
+    with pytest.raises(measure.MeasureError):
+        characterise.lower_product(time, signal, 55e6, 105e6, 0.4e-6, 0.59e-6)

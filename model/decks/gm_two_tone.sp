@@ -6,14 +6,10 @@ gm_two_tone: transconductor in two tones into the quad held in one state
 * ------------------------------------------------------------------------------
 * Tones
 * ------------------------------------------------------------------------------
-* The tones are the whole circuit's, 2.5 MHz apart. Keep that beat: tones
-* 50 MHz apart gave an intercept 6.7 dB lower at tt (0.82 against 1.78 V).
-* The window is one beat period after the gate bias settles. The caller gives
-* emf, the differential source amplitude per tone.
-.param f_rf1   = 1.505e9
-.param f_rf2   = 1.5075e9
-.param t_start = 200n
-.param t_stop  = 600n
+* The caller gives the tones f_rf1 and f_rf2, the window t_start to t_stop
+* (whole periods of the beat, after the gate bias settles) and emf, the
+* differential source amplitude per tone. The intercept falls as the tones
+* move apart: 0.82 V with tones 50 MHz apart against 1.78 V at 2.5 MHz (tt).
 .param t_step  = 2p
 
 .csparam f_rf1   = {f_rf1}

@@ -6,14 +6,9 @@ tia_two_tone: TIA in two IF tones, driven through the quad's baseband impedance
 * ------------------------------------------------------------------------------
 * Tones
 * ------------------------------------------------------------------------------
-* The window holds two periods of the 2.5 MHz beat. The caller gives zbb (ohm
-* a side) and ibb, the current per side and tone into the virtual ground.
-.param f_if1   = 5e6
-.param f_if2   = 7.5e6
-.param t_start = 400n
-.param t_stop  = 1200n
-.param t_step  = 0.5n
-
+* The caller gives the IF tones f_if1 and f_if2, the window t_start to t_stop
+* (whole periods of every tone and product), the step t_step, zbb (ohm a
+* side) and ibb, the current per side and tone into the virtual ground.
 .csparam f_if1   = {f_if1}
 .csparam f_if2   = {f_if2}
 .csparam t_start = {t_start}
