@@ -8,14 +8,14 @@ CORNER  ?= tt
 
 # any Python with the klayout module draws the layouts
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-LAYOUTS       := quad tia
+LAYOUTS       := bias_ref gm_inverter quad lo_driver tia
 
 # every configuration but the locked fragments that others include
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: all setup build gds run test unit signoff sim plots layout-plots crossings clean
+.PHONY: all setup build gds run test unit signoff sim plots layout-plots floorplan blocker crossings clean
 
 all: build
 
@@ -43,8 +43,14 @@ gds:
 	done
 
 layout-plots: gds
-	$(LAYOUT_PYTHON) layout/render.py build/gds/quad.gds doc/plots/quad_layout.png
-	$(LAYOUT_PYTHON) layout/render.py build/gds/tia.gds doc/plots/tia_layout.png
+	@for cell in $(LAYOUTS); do \
+	    $(LAYOUT_PYTHON) layout/render.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
+
+# placement of the drawn blocks and the route table of the datasheet
+floorplan: gds
+	$(LAYOUT_PYTHON) layout/floorplan.py build/gds build/gds/floorplan.gds doc/floorplan.rst
+	$(LAYOUT_PYTHON) layout/render.py build/gds/floorplan.gds doc/plots/floorplan.png
 
 # ==============================================================================
 # Simulation

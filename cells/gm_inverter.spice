@@ -51,9 +51,16 @@ xcn_p   rf_p    gn_p    sky130_fd_pr__cap_mim_m3_1  w=17.3 l=17.3
 * 0.54 pF, 4.8 times the PMOS gate at fast_hot
 xcp_p   rf_p    gp_p    sky130_fd_pr__cap_mim_m3_1  w=16.2 l=16.2
 
-* Bias feeds, 37 kohm at fast_hot, far above the coupling reactance at RF
+* NMOS bias feed, 37 kohm at fast_hot, far above the coupling reactance at RF
 xrn_p   ngate   gn_p    vss     sky130_fd_pr__res_high_po   w=0.35 l=40
-xrp_p   out_p   gp_p    vss     sky130_fd_pr__res_high_po   w=0.35 l=40
+
+* PMOS gate fed from both outputs, so the difference cancels at the gate and the
+* output common mode sees the PMOS as a diode at the blockers' beat. Fed from its
+* own output alone the common mode at the 50 MHz beat gave the out-of-band IM3
+* (transconductor term +0.29 dBm, tt, gm_blocker block run). l=11 gives +6.15 dBm
+* for 0.15 dB of divider loss; l=5.5 gave +6.77 dBm for 0.5 dB.
+xrp_p   out_p   gp_p    vss     sky130_fd_pr__res_high_po   w=1 l=11
+xrp_px  out_m   gp_p    vss     sky130_fd_pr__res_high_po   w=1 l=11
 
 * NMOS carries most of the gm, its gm per gate capacitance 4.7x the PMOS at slow_cold
 xmn_p   out_p   gn_p    vss     vss     sky130_fd_pr__nfet_01v8     w=90 l=0.15 nf=25 as=13.57 ad=13.57 ps=101.14 pd=101.14
@@ -68,7 +75,8 @@ xmp_p   out_p   gp_p    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 
 xcn_m   rf_m    gn_m    sky130_fd_pr__cap_mim_m3_1  w=17.3 l=17.3
 xcp_m   rf_m    gp_m    sky130_fd_pr__cap_mim_m3_1  w=16.2 l=16.2
 xrn_m   ngate   gn_m    vss     sky130_fd_pr__res_high_po   w=0.35 l=40
-xrp_m   out_m   gp_m    vss     sky130_fd_pr__res_high_po   w=0.35 l=40
+xrp_m   out_m   gp_m    vss     sky130_fd_pr__res_high_po   w=1 l=11
+xrp_mx  out_p   gp_m    vss     sky130_fd_pr__res_high_po   w=1 l=11
 xmn_m   out_m   gn_m    vss     vss     sky130_fd_pr__nfet_01v8     w=90 l=0.15 nf=25 as=13.57 ad=13.57 ps=101.14 pd=101.14
 xmp_m   out_m   gp_m    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 nf=5 as=7.83 ad=7.83 ps=55.74 pd=55.74
 

@@ -115,16 +115,24 @@ Xrf_m1       if_m  vg_m  vss  sky130_fd_pr__res_high_po  w=1 l=10  $ two units i
 Xrf_m2       if_m  vg_m  vss  sky130_fd_pr__res_high_po  w=1 l=10  $ two units in parallel, 1.81 kohm
 
 * C_F and input shunt
-* Each is four equal units in parallel, because the kit's DRC flags a MIM
+* Each is built of equal units in parallel, because the kit's DRC flags a MIM
 * plate whose narrower side is over 40 um.
-Xcf_p1       if_p  vg_p        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ 3.4 pF for the four at tt, R_F*C_F pole near 25 MHz
+Xcf_p1       if_p  vg_p        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ 6.8 pF for the eight at tt, R_F*C_F pole near 13 MHz
 Xcf_p2       if_p  vg_p        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 Xcf_p3       if_p  vg_p        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 Xcf_p4       if_p  vg_p        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-Xcf_m1       if_m  vg_m        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ 3.4 pF for the four at tt, R_F*C_F pole near 25 MHz
+Xcf_p5       if_p  vg_p        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+Xcf_p6       if_p  vg_p        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+Xcf_p7       if_p  vg_p        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+Xcf_p8       if_p  vg_p        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+Xcf_m1       if_m  vg_m        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ 6.8 pF for the eight at tt, R_F*C_F pole near 13 MHz
 Xcf_m2       if_m  vg_m        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 Xcf_m3       if_m  vg_m        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 Xcf_m4       if_m  vg_m        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+Xcf_m5       if_m  vg_m        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+Xcf_m6       if_m  vg_m        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+Xcf_m7       if_m  vg_m        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+Xcf_m8       if_m  vg_m        sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 Xshunt1      vg_p  vg_m        sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5  $ 4.9 pF for the four at tt, holds vg_x as a voltage node at RF
 Xshunt2      vg_p  vg_m        sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 Xshunt3      vg_p  vg_m        sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5

@@ -4,8 +4,10 @@
 # ==============================================================================
 """The two sides are one half cell placed twice, mirrored about x = 0. Each
 half holds its main NMOS under its main PMOS, the coupling MIMs in a column
-beside their gates and the two bias feeds between them. The servo's replica
-and reference copy stand on the centre line. out_x leaves at the top edge,
+beside their gates and the NMOS bias feed between them. The PMOS gate feeds
+lie in two rows above the PMOS, the lower one from the side's own output and
+the upper one from the other side's. The servo's replica and reference copy
+stand on the centre line. out_x leaves at the top edge,
 rf_x enters at the bottom edge. A channel of met3 tracks under the core
 feeds the gate MIM, the error amplifier (left) and the start-up (right).
 
@@ -42,11 +44,12 @@ START_PULL = Size("nfet_01v8",     0.42, 15,   1)    # xmspd
 # ------------------------------------------------------------------------------
 # Passives
 # ------------------------------------------------------------------------------
-COUPLE_N        = 17.3        # xcn_x plate
-COUPLE_P        = 16.2        # xcp_x plate
-GATE_C          = 38.0        # xcgate plate
-FEED_W, FEED_L  = 0.35, 40    # xrn_x, xrp_x
-TAIL_W, TAIL_L  = 0.35, 80    # xrtail
+COUPLE_N            = 17.3        # xcn_x plate
+COUPLE_P            = 16.2        # xcp_x plate
+GATE_C              = 38.0        # xcgate plate
+FEED_N_W, FEED_N_L  = 0.35, 40    # xrn_x
+FEED_P_W, FEED_P_L  = 1,    11    # xrp_x, xrp_xx
+TAIL_W, TAIL_L      = 0.35, 80    # xrtail
 
 # ==============================================================================
 # Floor plan (um)
@@ -63,10 +66,13 @@ MAIN_STRAP    = 1.0       # drain strap of the main devices
 OUT_WIDTH     = 5.0
 LANDING       = 0.8       # gate landing stacks
 LANDING_CLEAR = 1.0       # main NMOS to its landings
-STUB_X        = -19.75    # out_x down to its bias feed
-STUB_WIDTH    = 0.5
-FEED_P_X      = -21.0     # xrp_x body, left edge
 FEED_N_X      = -23.0     # xrn_x body, left edge
+FEED_P_X      = -17.9     # xrp_x and xrp_xx bodies, left edge
+FEED_P_RISE   = 1.5       # PMOS gate landing to the xrp_x row
+FEED_P_PITCH  = 2.4       # xrp_x row to the xrp_xx row
+CROSS_RISE    = 1.6       # xrp_xx row to the lower cross track
+CROSS_PITCH   = 1.0
+CROSS_WIDTH   = 0.6
 MIM_EDGE      = -25.0     # inner capm edge of the coupling MIMs
 MIM_BOTTOM    = -9.0      # capm bottom of xcn_x
 MIM_GAP       = 2.0
@@ -311,9 +317,14 @@ class Plan:
         self.gn_y = sum(self.n_bar) / 2
         self.gp_y = sum(self.p_bar) / 2
 
-        # bias feeds: upper heads on the landing heights
-        self.feed_n_y = self.gn_y - FEED_L - 1.0
-        self.feed_p_y = self.gp_y - FEED_L - 1.0
+        # NMOS feed's upper head on its landing, PMOS feed rows above the PMOS
+        self.feed_n_y = self.gn_y - FEED_N_L - 1.0
+        self.own_y = self.gp_y + FEED_P_RISE
+        self.cross_y = self.own_y + FEED_P_PITCH
+        self.feed_gate_x = FEED_P_X - 1.0
+        self.feed_out_x = FEED_P_X + FEED_P_L + 1.0
+        low = self.cross_y + CROSS_RISE
+        self.cross_tracks = (low, low + CROSS_PITCH)
 
         # coupling MIMs, inner edges aligned
         self.couple_n = rect(MIM_EDGE - COUPLE_N, MIM_BOTTOM, MIM_EDGE, MIM_BOTTOM + COUPLE_N)
@@ -336,6 +347,7 @@ class Plan:
         ring_inside = self.lane_left - RING_CLEAR
         self.ring = rect(ring_inside - RING_WIDTH, self.tail_y - 0.5 - RING_CLEAR - RING_WIDTH,
                          -ring_inside + RING_WIDTH, self.couple_p.top + 0.2 + RING_CLEAR + RING_WIDTH)
+        assert self.cross_tracks[1] + CROSS_WIDTH / 2 + 1.0 < self.ring.top - RING_WIDTH, "cross tracks in the ring"
 
 
 # ==============================================================================
@@ -366,35 +378,38 @@ def draw_half(cell, plan, channel):
         cuts(cell, "via2", rect(max(strap.left, out.left), strap.bottom, min(strap.right, out.right), strap.top))
 
     # bias feeds
-    feed_n = dev.poly_resistor(cell, FEED_N_X, plan.feed_n_y, FEED_W, FEED_L)
-    feed_p = dev.poly_resistor(cell, FEED_P_X, plan.feed_p_y, FEED_W, FEED_L)
-    margin = (1.27 - FEED_W) / 2
-    joint = rect(FEED_N_X - margin, plan.feed_p_y - 2.3, FEED_P_X + FEED_W + margin, plan.feed_n_y + FEED_L + 2.3)
-    dev.draw(cell, "rpm", joint)
-    dev.draw(cell, "psdm", joint)
+    feed_n = dev.poly_resistor(cell, FEED_N_X, plan.feed_n_y, FEED_N_W, FEED_N_L)
+    for y, name in ((plan.own_y, "gm_inverter_feed_own"), (plan.cross_y, "gm_inverter_feed_cross")):
+        horizontal_resistor(cell, FEED_P_X, y - FEED_P_W / 2, FEED_P_W, FEED_P_L, name)
 
     # coupling MIMs
     couple_n, _ = dev.mim(cell, plan.couple_n.left, plan.couple_n.bottom, COUPLE_N, COUPLE_N)
     couple_p, _ = dev.mim(cell, plan.couple_p.left, plan.couple_p.bottom, COUPLE_P, COUPLE_P)
 
-    # gate nodes: plate tab over the feed's head to a landing beside the gate bar
-    for plate, y, mos, head in ((couple_n, plan.gn_y, main_n, feed_n[1]), (couple_p, plan.gp_y, main_p, feed_p[1])):
+    # gate nodes: plate tab to a landing beside the gate bar
+    for plate, y, mos in ((couple_n, plan.gn_y, main_n), (couple_p, plan.gp_y, main_p)):
         low, high = y - LANDING / 2, y + LANDING / 2
         box(cell, "met3", plate.right - 0.5, low, plan.landing_right, high)
         stack(cell, plan.landing_left, low, plan.landing_right, high, "met1", "met3")
-        centre = head.center().x
-        stack(cell, centre - LANDING / 2, low, centre + LANDING / 2, high, "met1", "met3")
         bar = mos.gate
         box(cell, "met1", plan.landing_left, bar.bottom, bar.right, bar.top)
 
-    # out_x down to the PMOS feed's lower head
-    head = feed_p[0]
-    stub_left, stub_right = STUB_X - STUB_WIDTH / 2, STUB_X + STUB_WIDTH / 2
-    middle = head.center().y
-    box(cell, "met2", stub_left, n_strap.bottom, n_strap.left, n_strap.top)
-    box(cell, "met2", stub_left, middle - 0.4, stub_right, n_strap.top)
-    box(cell, "met2", head.left, middle - 0.4, stub_right, middle + 0.4)
-    cuts(cell, "via", rect(head.left, middle - 0.4, head.right, middle + 0.4))
+    # NMOS feed's upper head on the gn tab
+    centre = feed_n[1].center().x
+    stack(cell, centre - LANDING / 2, plan.gn_y - LANDING / 2, centre + LANDING / 2, plan.gn_y + LANDING / 2, "met1", "met3")
+
+    # PMOS feeds' gate heads up from the gp tab
+    x = plan.feed_gate_x
+    half = LANDING / 2
+    box(cell, "met3", x - half, plan.gp_y - half, x + half, plan.cross_y + half)
+    for y in (plan.own_y, plan.cross_y):
+        stack(cell, x - half, y - half, x + half, y + half, "met1", "met3")
+
+    # own output's feed head onto the out bar, the other side's head left as a pad
+    x = plan.feed_out_x
+    for y in (plan.own_y, plan.cross_y):
+        stack(cell, x - half, y - half, x + half, y + half, "met1", "met3")
+    box(cell, "met3", out.right - 0.1, plan.own_y - half, x + half, plan.own_y + half)
 
     # ngate up from the NMOS feed's lower head
     head = feed_n[0]
@@ -409,6 +424,31 @@ def draw_half(cell, plan, channel):
         middle = capm.center().y
         box(cell, "met4", lane.right - 0.1, middle - 2.0, capm.left + 1.0, middle + 2.0)
     return main_n, main_p, out, lane
+
+
+# ==============================================================================
+# Cross feeds over the centre line
+# ==============================================================================
+
+def draw_cross(cell, plan, out):
+    """Each output to the far side's xrp_xx pad: a met2 track, then a met3 drop.
+
+    The wires are mirror images except for their tracks, out_m to side p on
+    the lower one and out_p to side m on the upper one. Both drops reach the
+    upper track, so each is the same length and each crosses the other's
+    track once.
+    """
+    low, high = plan.cross_tracks
+    half = LANDING / 2
+    for sign, track in ((1, low), (-1, high)):
+        bar_x = -sign * out.center().x
+        bar_edge = -sign * out.right
+        pad_x = sign * plan.feed_out_x
+        bottom, top = track - CROSS_WIDTH / 2, track + CROSS_WIDTH / 2
+        box(cell, "met2", min(bar_x, pad_x - half), bottom, max(bar_x, pad_x + half), top)
+        cuts(cell, "via2", rect(min(bar_x, bar_edge), bottom, max(bar_x, bar_edge), top))
+        box(cell, "met3", pad_x - half, plan.cross_y - half, pad_x + half, high + CROSS_WIDTH / 2)
+        cuts(cell, "via2", rect(pad_x - half, bottom, pad_x + half, top))
 
 
 # ==============================================================================
@@ -591,6 +631,7 @@ def draw_gm_inverter(layout):
     for net in list(channel.spans):
         left, right = channel.spans[net]
         channel.reach(net, -right, -left)
+    draw_cross(top, plan, out)
 
     draw_centre(top, plan, channel)
     draw_gate_cap(top, plan, channel)

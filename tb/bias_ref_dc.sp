@@ -45,14 +45,14 @@ xptia   tia_diode tia_diode vdd       vdd        sky130_fd_pr__pfet_01v8_lvt w=6
 .option method=gear
 
 .control
-save all @m.xref.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
+save all
 tran 10n 20u
 
 * Sentinels, since a failed measure keeps the old value
 let igm_final    = -1
 let itia_final   = -1
 let idd_final    = -1
-let istart_final = -1
+let kick_final   = -1
 let vgm_final    = -1
 let error_final  = -1
 
@@ -60,7 +60,8 @@ let error_final  = -1
 meas tran igm_final    avg i(vigm)  from=18u to=20u
 meas tran itia_final   avg i(vitia) from=18u to=20u
 meas tran idd_final    avg i(vidd)  from=18u to=20u
-meas tran istart_final avg @m.xref.xcore.xms3.msky130_fd_pr__nfet_01v8[id] from=18u to=20u
+* The start-up's gate, since a device current can't be probed on the extracted netlist
+meas tran kick_final   avg v(xref.xcore.kick) from=18u to=20u
 meas tran vgm_final    avg v(ibias_gm) from=18u to=20u
 * Offset by 1 V so that a negative error can't pass for the sentinel
 let drain_error = v(xref.xcore.nd2) - v(xref.ngate) + 1
@@ -76,7 +77,7 @@ let ibias_gm_ua  = igm_final * 1e6
 let ibias_tia_ua = itia_final * 1e6
 let idd_ua       = idd_final * 1e6
 let start_us     = start_time * 1e6
-let istart_ua    = abs(istart_final) * 1e6
+let kick_v       = kick_final
 let drain_error_mv = (error_final - 1) * 1e3
 if igm_final > 0
   echo "ibias_gm_ua = $&ibias_gm_ua"
@@ -90,8 +91,8 @@ end
 if start_time > 0
   echo "start_us = $&start_us"
 end
-if istart_final > -1
-  echo "istart_ua = $&istart_ua"
+if kick_final > -1
+  echo "kick_v = $&kick_v"
 end
 if vgm_final > 0
   echo "vgm_v = $&vgm_final"
