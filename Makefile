@@ -75,6 +75,24 @@ plots: build gds
 	done
 	$(PYTHON) doc/plots/make_plots.py build/plots doc/plots
 
+# Far-blocker run at the three corners, side by side, outside CI. Each log is
+# kept in build/blocker and printed; a failed corner fails the target once all
+# three have ended.
+blocker: build gds
+	@mkdir -p build/blocker; \
+	for corner in tt slow_cold fast_hot; do \
+	    $(SIGNOFF) sim signoff/mixer.toml blocker --corner $$corner --out build/blocker/$$corner \
+	        > build/blocker/$$corner.log 2>&1 & \
+	    echo "$$!" > build/blocker/$$corner.pid; \
+	done; \
+	status=0; \
+	for corner in tt slow_cold fast_hot; do \
+	    wait $$(cat build/blocker/$$corner.pid) || status=1; \
+	    echo "== blocker $$corner"; \
+	    cat build/blocker/$$corner.log; \
+	done; \
+	exit $$status
+
 # every block bench and the whole-circuit benches at the crossings of the
 # ranges, outside CI; writes doc/crossings.rst
 crossings: build gds

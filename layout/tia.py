@@ -118,8 +118,9 @@ COMP_W, COMP_L     = 4.0, 6.0
 REF_W, REF_L       = 0.35, 40.0
 CAS_W, CAS_L       = 1.0, 27.0
 
-# MIM plates (um): the large ones as 2 x 2 arrays of units
+# MIM plates (um): C_F as two columns of four units a side, the shunt as 2 x 2
 CF_UNIT     = 20.5
+CF_ROWS     = 4
 SHUNT_UNIT  = 24.5
 COMP_C      = 22.0
 REF_BYPASS  = 22.0
@@ -502,11 +503,11 @@ def mim_unit(cell, x, y, size):
     return db.DBox(x, y, x + size, y + size), bottom, top
 
 
-def mim_quad(cell, x, y, size):
-    """A 2 x 2 array of units; returns its outline, shared bottom plate and a top plate."""
-    plate, tops = dev.mim_array(cell, x, y, size, size, 2, 2)
+def mim_block(cell, x, y, size, columns, rows):
+    """An array of units; returns its outline, shared bottom plate and top plates."""
+    plate, tops = dev.mim_array(cell, x, y, size, size, columns, rows)
     gap = 1.2
-    outline = db.DBox(x, y, x + 2 * size + gap, y + 2 * size + gap)
+    outline = db.DBox(x, y, x + columns * (size + gap) - gap, y + rows * (size + gap) - gap)
     return outline, plate, tops
 
 
@@ -547,14 +548,15 @@ def draw_tia(layout):
     top = layout.create_cell("tia")
 
     # large MIMs at the bottom
-    cf_size = 2 * CF_UNIT + 1.2
+    cf_width = 2 * CF_UNIT + 1.2
     shunt_size = 2 * SHUNT_UNIT + 1.2
-    shunt = mim_quad(top, -shunt_size / 2, 0, SHUNT_UNIT)
-    cf_p = mim_quad(top, -shunt_size / 2 - PLATE_GAP - cf_size, 0, CF_UNIT)
-    cf_m = mim_quad(top, shunt_size / 2 + PLATE_GAP, 0, CF_UNIT)
+    shunt = mim_block(top, -shunt_size / 2, 0, SHUNT_UNIT, 2, 2)
+    cf_p = mim_block(top, -shunt_size / 2 - PLATE_GAP - cf_width, 0, CF_UNIT, 2, CF_ROWS)
+    cf_m = mim_block(top, shunt_size / 2 + PLATE_GAP, 0, CF_UNIT, 2, CF_ROWS)
+    plates_top = max(cf_p[0].top, shunt[0].top)
 
     # channels around the resistor bank
-    low = Channel(shunt_size + PLATE_CLEAR, NETS_LOW)
+    low = Channel(plates_top + PLATE_CLEAR, NETS_LOW)
     bank_bottom = low.top + 1.0
     bank_top = bank_bottom + 2 * HEAD + max(SENSE_L, AVG_L, REF_L, CAS_L)
     lower_tier = low.top + PLATE_CLEAR
@@ -628,7 +630,8 @@ def draw_tia(layout):
         (*cf_m, "if_m", "vg_m", (60.0, 40.0)),
     ):
         top_x, bottom_x = xs
-        upper = [t for t in tops if t.top > outline.center().y]
+        top_row = max(unit.top for unit in tops)
+        upper = [unit for unit in tops if unit.top == top_row]
         plate_top = min(upper, key=lambda t: abs(t.center().x - top_x))
         plate_stub(top, low, top_net, top_x, None, top_plate=plate_top)
         plate_stub(top, low, bottom_net, bottom_x, plate.top)
