@@ -6,7 +6,8 @@ Design failures
 ===============
 
 Each failure met while the blocks were designed and joined is kept below with
-its cause and its fix. Figures are from the schematic.
+its cause and its fix. Figures are from the schematic unless the entry says
+otherwise.
 
 1. TIA
 ------
@@ -232,6 +233,19 @@ its cause and its fix. Figures are from the schematic.
     two_tone 17, against 80 s for mixer_tran on the schematic alone.
     Fix: none. The whole-circuit benches run in parallel in CI.
 
+4.6 The reference's planted faults no longer caught once it was drawn
+    Cause: both slips (one R_ref unit left out, the start-up detector on the
+    wrong gate line) were patches of the reference's schematic, which no
+    bench simulates once the reference runs from its extracted layout.
+    Fix: the same slips are planted in the reference's drawing
+    (layout/bias_ref.py), so the extracted netlist carries them.
+
+4.7 Start-up probe void on the extracted reference
+    Cause: bias_ref_dc read the start-up current from a device name
+    (xms3), which extraction renumbers, so every corner failed.
+    Fix: the bench reads the average voltage of the kick node from 18 us to
+    20 us (0.020 V at tt, extracted), which a start-up left on lifts.
+
 5. Benches
 ----------
 
@@ -295,3 +309,51 @@ its cause and its fix. Figures are from the schematic.
     Cause: a swept .noise leaves its integrated-noise plot current, so the
     deck read no onoise_spectrum.
     Fix: the deck returns to the density plot before it reads it.
+
+7. Linearity against far blockers
+---------------------------------
+
+Two blockers 55 and 105 MHz above the LO put their third-order product on
+the 5 MHz IF. The figures in this section are the model's terms from its
+block decks at that spacing (gm_two_tone at the 50 MHz beat, tia_two_tone
+driven at the blocker IFs), on the schematic, referred to available power.
+Before any repair the transconductor's term was +0.29 dBm and the TIA's
+-1.55 dBm at tt, -3.74 dBm together. The target was 0 dBm at every corner
+without losing an in-band row.
+
+7.1 Transconductor's output common mode free at the beat
+    Cause: the PMOS gates were fed from their own side's output through
+    42 kOhm, so above the self-bias loop's bandwidth (about 8 MHz) the
+    inverter outputs had no common-mode load, and the 50 MHz beat rode on
+    both. An ideal 20 mS common-mode load on the outputs raised the term to
+    +10.24 dBm, which located the cause.
+    Fix (attempt 1, kept): each PMOS gate is fed from both outputs through
+    two res_high_po of 1 x 11 um, so the feeds load the output common mode
+    and leave the differential signal alone. The transconductor's term rose
+    to +6.15, +4.92 and +4.44 dBm at tt, slow_cold and fast_hot, at a cost
+    of 0.17 dB of gain at tt (feeds of 5.5 um gave +6.77 dBm but lost
+    0.5 dB in the input divider, 22 um gave +4.81 dBm). The TIA's term
+    stayed at -1.43, -2.61 and -1.51 dBm, so the sum reached only -2.13,
+    -3.32 and -2.49 dBm.
+
+7.2 TIA input swinging at the blocker IFs
+    Cause: at 55 MHz the loop gain is small, and the vg shunt alone holds
+    vg_p - vg_m.
+    Attempt 2 (set aside): the vg shunt doubled to 9.8 pF. The TIA's term
+    rose to +0.37 dBm at tt and the sum to -0.65, -0.91 and -1.83 dBm at
+    tt, slow_cold and fast_hot, but the in-band term fell (sum -1.13 and
+    -3.05 dBm at tt and slow_cold, against -0.63 and -2.26 before), and a
+    larger shunt lowers the loop's feedback factor, which the gain steps of
+    the plan keep fixed.
+
+7.3 Blockers passed above the R_F*C_F pole
+    Cause: with C_F at 3.4 pF a side the feedback network's pole sat near
+    26 MHz, so the TIA's outputs still swung with the blockers (0.15 V at tt
+    in the review's probe) and its nonlinearity acted on that swing.
+    Fix (attempt 3, kept): C_F of eight units a side (6.8 pF), pole near
+    13 MHz. With attempt 1, the model bench (signoff sim signoff/mixer.toml
+    model --schematic) gives iip3_oob of +2.27, +0.90 and +1.42 dBm at tt,
+    slow_cold and fast_hot, the in-band model IIP3 -0.66, -2.36 and
+    -0.84 dBm, and the gain 23.28, 22.98 and 23.29 dB. The TIA loop's
+    margins on the schematic fell to 65.6, 67.3 and 64.9 degrees
+    (differential) and rose to 83.4, 88.6 and 80.0 degrees (common mode).

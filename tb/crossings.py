@@ -19,7 +19,7 @@ CORNERS = ["slow_cold_1v65", "fast_hot_1v35", "slow_cold_rc_low", "fast_hot_rc_h
 # figures shown for each bench, in order
 BENCHES = {
     "bias_ref_dc":    ["ibias_gm_ua", "ibias_tia_ua", "start_us"],
-    "gm_inverter_ac": ["id_ma", "vout_dc_v", "gm_eff_ms", "zin_ohm", "gain_est_db"],
+    "gm_inverter_ac": ["idd_gm_ma", "vout_dc_v", "gm_eff_ms", "zin_ohm", "gain_est_db"],
     "quad_ron":       ["ron_ohm", "vov_v", "cgate_ff"],
     "lo_driver_tran": ["rise_ps", "fall_ps", "duty_pct", "duty_m_pct", "gap_ps", "idd_ma"],
     "tia_ac":         ["vcm_if_v", "vcm_vg_v", "zt_if_5mhz_kohm", "f3db_mhz", "idd_ma"],

@@ -52,7 +52,6 @@ vunit   unit    0       dc 1
 xrunit  unit    0       0       sky130_fd_pr__res_high_po   w=1 l=4.4
 
 .control
-save all @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmn_m.msky130_fd_pr__nfet_01v8[id]
 
 * ------------------------------------------------------------------------------
 * Operating point from a transient
@@ -61,8 +60,6 @@ save all @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmn_m.ms
 tran 1n 1u
 
 * Sentinels, since a failed measure keeps the old value
-let idp        = -1
-let idm        = -1
 let idd_gm     = -1
 let vout       = -1
 let vgsn       = -1
@@ -70,24 +67,18 @@ let vgp        = -1
 let vsupply_gm = -1
 let iunit      = 1
 
-meas tran idp        avg @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8[id] from=0.8u to=1u
-meas tran idm        avg @m.xdut.xcore.xmn_m.msky130_fd_pr__nfet_01v8[id] from=0.8u to=1u
 meas tran idd_gm     avg i(vidd_gm)   from=0.8u to=1u
 meas tran vout       avg v(out_p)     from=0.8u to=1u
 meas tran vgsn       avg v(xdut.xcore.gn_p) from=0.8u to=1u
 meas tran vgp        avg v(xdut.xcore.gp_p) from=0.8u to=1u
 meas tran vsupply_gm avg v(vdd_gm)    from=0.8u to=1u
 meas tran iunit      avg i(vunit)     from=0.8u to=1u
-let id_ma       = idp * 1e3
-let id_m_ma     = idm * 1e3
 let idd_gm_ma   = idd_gm * 1e3
 let vout_dc_v   = vout
 let vgsn_v      = vgsn
 let vsgp_v      = vsupply_gm - vgp
 let vdsn_v      = vout
 let r_unit_ohm  = -1 / iunit
-set id_ma       = $&id_ma
-set id_m_ma     = $&id_m_ma
 set idd_gm_ma   = $&idd_gm_ma
 set vout_dc_v   = $&vout_dc_v
 set vgsn_v      = $&vgsn_v
@@ -141,12 +132,6 @@ set cout_ff = $&cout_ff
 * Report
 * ------------------------------------------------------------------------------
 
-if $id_ma > 0
-  echo "id_ma = $id_ma"
-end
-if $id_m_ma > 0
-  echo "id_m_ma = $id_m_ma"
-end
 if ($idd_gm_ma > 0) & ($vout_dc_v > 0) & ($vgsn_v > 0) & ($vsgp_v < 2)
   echo "idd_gm_ma = $idd_gm_ma"
   echo "vout_dc_v = $vout_dc_v"

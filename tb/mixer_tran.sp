@@ -4,6 +4,10 @@ mixer_tran: whole-circuit conversion gain and supply power
 * ==============================================================================
 .include cells/mixer.spice
 
+* KLU solves the whole circuit's matrix faster, with the same waveforms
+* (within 0.2 uV over the first 60 ns of mixer_tran at tt).
+.option klu
+
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------

@@ -29,7 +29,8 @@ rsrc_m  src_m  rf_m  50  noisy=0
 * Transconductor and held quad
 * ------------------------------------------------------------------------------
 
-xgm    vdd  0  rf_p  rf_m  ibias_gm  out_p  out_m  gm_inverter
+vidd_gm  vdd  vdd_gm  0
+xgm    vdd_gm  0  rf_p  rf_m  ibias_gm  out_p  out_m  gm_inverter
 vlo_p  lo_p  0  {vdd}
 vlo_m  lo_m  0  0
 xquad  0  out_p  out_m  lo_p  lo_m  vg_p  vg_m  quad
@@ -50,11 +51,11 @@ set noaskquit
 * Bias check
 * A reference stuck at zero current leaves the transconductor at microamps.
 op
-let id_gm_ma = @m.xgm.xcore.xmn_p.msky130_fd_pr__nfet_01v8[id] * 1e3
+let idd_gm_ma = i(vidd_gm) * 1e3
 set biased = 0
-if id_gm_ma > 0.1
+if idd_gm_ma > 0.2
   set biased = 1
-  echo "id_gm_ma = $&id_gm_ma"
+  echo "idd_gm_ma = $&idd_gm_ma"
 end
 
 * One noise run a harmonic. A run that fails leaves an older plot current, so
