@@ -63,16 +63,30 @@ run: build gds
 sim: build gds
 	$(SIGNOFF) sim signoff/mixer.toml $(BENCH) --corner $(CORNER)
 
-# datasheet plots, committed with their generator
+# Datasheet plots, committed with their generator. The runs go side by side,
+# one ngspice thread each, and the plots are drawn once every run has ended.
+PLOT_RUNS := "mixer_tran --corner tt --out build/plots/mixer_tran" \
+             "tia_loop --corner tt --samples 0 --out build/plots/tia_loop" \
+             "two_tone --corner tt --out build/plots/two_tone" \
+             $(foreach corner,tt slow_cold fast_hot, \
+                 "mixer_tran --corner $(corner) --at vdd=1.35,1.5,1.65 --out build/plots/supply_$(corner)" \
+                 "model --corner $(corner) --out build/plots/model_$(corner)")
+
 plots: build gds
-	$(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner tt --out build/plots/mixer_tran
-	$(SIGNOFF) sim signoff/mixer.toml tia_loop --corner tt --samples 0 --out build/plots/tia_loop
-	$(SIGNOFF) sim signoff/mixer.toml two_tone --corner tt --out build/plots/two_tone
-	@for corner in tt slow_cold fast_hot; do \
-	    $(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner $$corner --at vdd=1.35,1.5,1.65 \
-	        --out build/plots/supply_$$corner || exit 1; \
-	    $(SIGNOFF) sim signoff/mixer.toml model --corner $$corner --out build/plots/model_$$corner || exit 1; \
-	done
+	@mkdir -p build/plots; \
+	rm -f build/plots/run_*; \
+	index=0; \
+	for run in $(PLOT_RUNS); do \
+	    index=$$((index + 1)); \
+	    $(SIGNOFF) sim signoff/mixer.toml $$run > build/plots/run_$$index.log 2>&1 & \
+	    echo "$$!" > build/plots/run_$$index.pid; \
+	done; \
+	status=0; \
+	for log in build/plots/run_*.log; do \
+	    wait $$(cat $${log%.log}.pid) || status=1; \
+	    cat $$log; \
+	done; \
+	[ $$status -eq 0 ] || exit 1; \
 	$(PYTHON) doc/plots/make_plots.py build/plots doc/plots
 
 # Far-blocker run at the three corners, side by side, outside CI. Each log is

@@ -237,8 +237,9 @@ otherwise.
     Cause: both slips (one R_ref unit left out, the start-up detector on the
     wrong gate line) were patches of the reference's schematic, which no
     bench simulates once the reference runs from its extracted layout.
-    Fix: the same slips are planted in the reference's drawing
-    (layout/bias_ref.py), so the extracted netlist carries them.
+    Fix: each patch now plants the same slip in the reference's schematic
+    and in its drawing (layout/bias_ref.py) alike, so the extracted netlist
+    carries it; both patched copies still pass LVS with the slip in place.
 
 4.7 Start-up probe void on the extracted reference
     Cause: bias_ref_dc read the start-up current from a device name

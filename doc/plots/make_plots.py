@@ -42,7 +42,7 @@ def if_output(run, path):
     axis.axvspan(params["t_start"] * 1e9, params["t_stop"] * 1e9, alpha=0.1, color="gray")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("if_p - if_m (mV)")
-    axis.set_title("IF output, -40 dBm at 1.505 GHz, LO 1.5 GHz (tt, quad and TIA extracted)", fontsize=9)
+    axis.set_title("IF output, -40 dBm at 1.505 GHz, LO 1.5 GHz (tt, every block extracted)", fontsize=9)
     axis.grid(True, alpha=0.3)
     save(figure, path)
 
@@ -55,7 +55,7 @@ def loop_gain(run, path):
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), label=label)
     magnitude.axhline(0, color="gray", linewidth=0.5)
     magnitude.set_ylabel("|T| (dB)")
-    magnitude.set_title("TIA loop gain, Tian's injection (tt, quad and TIA extracted)", fontsize=9)
+    magnitude.set_title("TIA loop gain, Tian's injection (tt, every block extracted)", fontsize=9)
     magnitude.legend(fontsize=8)
     phase.axhline(-180, color="gray", linewidth=0.5)
     phase.set_ylabel("phase (deg)")
@@ -79,7 +79,7 @@ def two_tone_spectrum(run, path):
     axis.set_ylim(-160, 0)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("if_p - if_m (dBV)")
-    axis.set_title("Two tones at -40 dBm each, IF 5 and 7.5 MHz (tt, quad and TIA extracted)", fontsize=9)
+    axis.set_title("Two tones at -40 dBm each, IF 5 and 7.5 MHz (tt, every block extracted)", fontsize=9)
     axis.grid(True, alpha=0.3)
     save(figure, path)
 
@@ -99,7 +99,7 @@ def gain_against_supply(runs, path):
     axis.set_ylim(17, 25)
     axis.set_xlabel("vdd (V)")
     axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("Gain against supply, mixer_tran (quad and TIA extracted)", fontsize=9)
+    axis.set_title("Gain against supply, mixer_tran (every block extracted)", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(True, alpha=0.3)
     save(figure, path)
@@ -136,7 +136,7 @@ def main(runs, out):
     gain_against_supply(runs, os.path.join(out, "gain_supply.png"))
     curves = model_curves(runs)
     against_if(curves, 1, "conversion gain (dB)",
-               "Gain against IF, model from block runs (quad and TIA extracted)", (18,),
+               "Gain against IF, model from block runs (every block extracted)", (18,),
                os.path.join(out, "gain_if.png"))
     against_if(curves, 2, "DSB noise figure (dB)",
                "DSB NF against IF, model estimate from .noise (quad held)", (15, 12),

@@ -77,9 +77,11 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make sim BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner,
-`make gds` draws the quad and the TIA into build/gds, `make plots` and
-`make layout-plots` redraw the datasheet's plots, and `make crossings` runs
-every bench at the crossings of the ranges and writes doc/crossings.rst.
+`make gds` draws the five blocks into build/gds, `make floorplan` places them
+and writes the route table, `make plots` and `make layout-plots` redraw the
+datasheet's plots, `make blocker` runs the far-blocker bench at the three
+corners, and `make crossings` runs every bench at the crossings of the ranges
+and writes doc/crossings.rst.
 `.ci/run` installs what it needs, prints `signoff/pending` and calls
 `make test`.
 
@@ -97,9 +99,9 @@ packages are numpy, scipy, pytest, matplotlib and klayout, all served by PyPI.
 | path | contents |
 |---|---|
 | cells/ | bias_ref, gm_inverter, quad, lo_driver, tia, and the top level mixer.spice |
-| layout/ | quad.py and tia.py, which draw the two blocks with klayout.db, their device drawers in devices.py, and render.py for the layout plots |
+| layout/ | bias_ref.py, gm_inverter.py, quad.py, lo_driver.py and tia.py, which draw the five blocks with klayout.db, their device drawers in devices.py, floorplan.py for the floor plan and its route table, and render.py for the layout plots |
 | tb/ | one ngspice deck a bench, measure.py, which turns their output into figures, and crossings.py with its configuration crossings.toml |
-| signoff/ | mixer.toml, quad.toml and tia.toml, the locked mixer.limits.toml and corners.toml, pending |
+| signoff/ | mixer.toml, one configuration a drawn block (bias_ref.toml, gm_inverter.toml, quad.toml, lo_driver.toml, tia.toml), the locked mixer.limits.toml and corners.toml, pending |
 | model/ | mixer.py, the model's equations, and characterise.py, its command bench, with the block decks in decks/ |
 | tests/ | pytest of the measurements and the model; faults/ holds the planted faults |
-| doc/ | datasheet.rst, design_review.rst, failures.rst, crossings.rst (generated), plots/ |
+| doc/ | datasheet.rst, design_review.rst, failures.rst, crossings.rst and floorplan.rst (generated), plots/ |
