@@ -59,8 +59,11 @@ apart from if_x and the LO driver's supply apart from vdd for the benches,
 and mixer joins them at the IP pins. The reference, the transconductor and
 the TIA each wrap a core subcircuit that brings one inner loop out on two
 pins, which the block joins, so a bench can break that loop. The currents
-below are at tt from the block benches (run 2026-12-23 at commit 34a005a,
-``signoff sim signoff/mixer.toml BENCH --corner tt``, quad and TIA extracted).
+below are at tt from the block benches, with every block simulated from its
+extracted layout (runs of 2026-12-23, ``signoff sim signoff/mixer.toml BENCH
+--corner tt`` or inside ``signoff run signoff/mixer.toml``, commit cfa5426).
+The TIA's current is mixer_tran's supply current at tt less those of the
+other blocks (8.24 mA less 2.59, 2.26 and 0.16 mA).
 
 =========== ============================================================ =========
 Cell        Function                                                     Current
@@ -70,19 +73,22 @@ bias_ref    Beta multiplier, K = 4 of separate instances, L = 4 um, an   0.155 m
             turns off once the core conducts. Sources 50.4 uA on
             ibias_gm, sinks 50.5 uA on ibias_tia
 gm_inverter Two split-gate inverters, nfet_01v8 90/0.15 and              2.26 mA
-            pfet_01v8_lvt 45/0.35, each gate on its own MIM. PMOS gate
-            tied to its own output through 42 kOhm. NMOS gates from a
-            replica half-inverter servo. gm_eff 14.1 mS a side,
-            543 Ohm input a pin at 1.5 GHz
+            pfet_01v8_lvt 45/0.35, each gate on its own MIM. Each PMOS
+            gate fed from both outputs through two res_high_po of
+            1 x 11 um, which load the output common mode at the
+            blockers' beat. NMOS gates from a replica half-inverter
+            servo. gm_eff 13.5 mS a side, 458 Ohm input a pin at
+            1.5 GHz
 quad        Two 2 pF MIM couplings into four nfet_01v8_lvt 48/0.15       0
             switches, R_on 24.9 Ohm at tt and 35.5 Ohm at slow_cold
-lo_driver   Self-biased lvt input inverter, two NAND2 stages, a          2.42 mA
+lo_driver   Self-biased lvt input inverter, two NAND2 stages, a          2.57 mA
             cross-coupled pair and the output inverter per side, LVT
-            NMOS in the last two stages. Edges 57 ps and 35 ps, duty
-            50.3 %
-tia         Folded-cascode first stage with a pfet_01v8_lvt pair,        3.20 mA
+            NMOS in the last two stages. Edges 58 ps and 36 ps, duty
+            50.5 % into the drawn quad and its route loads
+tia         Folded-cascode first stage with a pfet_01v8_lvt pair,        3.23 mA
             NMOS second stage, Miller 1 pF with 590 Ohm, R_F 1.81 kOhm
-            and C_F 3.4 pF, 4.9 pF input shunt, 79 uA input sinks,
+            and C_F 6.8 pF (eight MIM units a side, pole near 13 MHz),
+            4.9 pF input shunt, 79 uA input sinks,
             CMFB on the PMOS loads from the averaged outputs
 =========== ============================================================ =========
 
@@ -92,67 +98,82 @@ tia         Folded-cascode first stage with a pfet_01v8_lvt pair,        3.20 mA
 The table below gives every row of the specification and the main figures
 beside them at the three corners: tt (1.5 V, 27 C), slow_cold (ss, 1.35 V,
 0 C, resistors and capacitors high) and fast_hot (ff, 1.65 V, 70 C, resistors
-and capacitors low). Every run is of 2026-12-23 and was made with ``signoff
-sim signoff/mixer.toml BENCH --corner CORNER``. "Extracted" means that the quad
-and the TIA were simulated from their extracted layouts (capacitance only) and
-the other blocks from their schematics, with junction areas and estimated wire
-loads. "Model" means the model bench of section 5. The transistor figures are
-from commit 34a005a and the model's from commit 1a7d6ab, which changes no
-circuit.
+and capacitors low). Every figure is from one run, ``signoff run
+signoff/mixer.toml`` at commit cfa5426 on 2026-12-23, which ended in SIGNOFF
+PASS. "Extracted" means that all five blocks were simulated from their
+extracted layouts (capacitance only), with the route loads of section 6 on
+the wires between them. "Model" means the model bench of section 5, whose
+block runs use the same extracted netlists.
 
 ================================ ======== ========= ======== ============= ========== =========
 Figure                           tt       slow_cold fast_hot Limit         Bench      Source
 ================================ ======== ========= ======== ============= ========== =========
-Conversion gain (dB)             23.89    23.81     23.80    >= 18         mixer_tran extracted
-Model gain (dB)                  23.88    23.80     23.74                  model      model
-Model less transistors (dB)      -0.01    -0.01     -0.05    within +-1    model      model
-IIP3 (dBm)                       -2.85    -4.81     -2.09    >= -10        model      model
-IIP3 of the whole circuit (dBm)  -1.73    -3.87     -0.79    >= -10 (own)  model      extracted
-DSB noise figure (dB)            7.02     7.01      7.31     <= 15 at tt   model      model
-Supply power (mW)                12.10    8.51      18.25    <= 14 at tt   mixer_tran extracted
-LO driver power (mW)             3.63     2.75      4.86     unbound       mixer_tran extracted
+Conversion gain (dB)             22.92    22.32     23.15    >= 18         mixer_tran extracted
+Model gain (dB)                  22.93    22.34     23.11                  model      model
+Model less transistors (dB)      0.00     0.01      -0.06    within +-1    model      model
+IIP3 (dBm)                       -1.49    -2.47     -1.18    >= -10        model      model
+IIP3 of the whole circuit (dBm)  -0.17    -0.86     +0.07    >= -10 (own)  model      extracted
+IIP3, far blockers (dBm)         +2.37    +1.29     +1.30    >= -10 (own)  model      model
+DSB noise figure (dB)            7.66     7.76      7.95     <= 15 at tt   model      model
+Supply power (mW)                12.35    8.55      18.77    <= 14 at tt   mixer_tran extracted
+LO driver power (mW)             3.89     2.90      5.23     unbound       mixer_tran extracted
 vcm_if (V)                       0.447    0.414     0.486    0.45 +- 0.1   mixer_tran extracted
 vcm_vg (V)                       0.303    0.298     0.297    0.30 +- 0.1   mixer_tran extracted
-TIA phase margin, DM (deg)       70.9     71.6      69.2     >= 55         tia_loop   extracted
-TIA phase margin, CM (deg)       76.5     82.9      71.4     >= 55         tia_loop   extracted
-DM margin, worst of 20 samples   69.8     70.2      68.4     >= 55         tia_loop   extracted
-Start-up, slowest start (us)     1.99     2.84      1.66     <= 10         powerup    extracted
-(2/pi) gm R_F, stand-in quad     24.22    24.42     23.97    >= 19.5 (own) gm_inverter_ac schematic
+TIA phase margin, DM (deg)       65.4     67.1      64.9     >= 55         tia_loop   extracted
+TIA phase margin, CM (deg)       73.4     79.5      68.4     >= 55         tia_loop   extracted
+DM margin, worst of 20 samples   65.2     66.8      64.2     >= 55         tia_loop   extracted
+Start-up, slowest start (us)     2.05     2.91      1.71     <= 10         powerup    extracted
+(2/pi) gm R_F, stand-in quad     23.86    23.86     23.73    >= 19.5 (own) gm_inverter_ac extracted
 ================================ ======== ========= ======== ============= ========== =========
 
 The noise figure meets the stretch limit of 12 dB as well. The specification
 binds it at tt only, and the other corners are printed for information. The
 static output offset at slow_cold, over 40 mismatch samples with the LO
-parked, is 2.62 mV at one sigma and 7.90 mV at 3 sigma against the limit of
-40 mV (offset bench, extracted, commit 34a005a). The last row is the
-transconductor's share of the gain budget, a row of the project's own
-(gm_inverter_ac at commit 77e0e87, which changes no circuit).
+parked, lies between -9.27 mV and +8.48 mV at 3 sigma (2.96 mV at one sigma)
+against the limit of 40 mV (offset bench, extracted, same run). The far-blocker
+row and the last row are of the project's own: the model's intercept for two
+blockers 55 and 105 MHz above the LO (section 5), and the transconductor's
+share of the gain budget.
+
+Against the figures with only the quad and the TIA drawn (commit 34a005a),
+the gain fell by 0.97, 1.49 and 0.65 dB at tt, slow_cold and fast_hot. C_F,
+doubled for the far blockers, moves the R_F*C_F pole from about 26 MHz to
+13 MHz, which costs 0.44 dB at 5 MHz (0.60 dB against 0.16 dB, computed for
+a single pole). The rest was not split between the transconductor's
+cross-fed PMOS gates (0.17 dB at tt on the schematic, doc/failures.rst 7.1),
+the three blocks drawn since and the route loads. The in-band intercepts rose
+by 0.9 to 3.0 dB, and the TIA's differential margin fell by 4.3 to 5.5
+degrees.
 
 The gain against supply at the three corners is given below, from mixer_tran
-with ``--at vdd=1.35,1.5,1.65`` (extracted, commit 1f899e4, which changes no
-circuit since 34a005a). The gain moves at most 0.32 dB over the supply range.
+with ``--at vdd=1.35,1.5,1.65`` (``make plots`` at commit cfa5426, 2026-12-23,
+every block extracted). The gain moves at most 0.34 dB over the supply range.
+The power at 1.65 V is above 14 mW at tt and fast_hot; the specification
+bounds power at tt and 1.5 V only.
 
 ========= ======== ======== ======== ================ ================
 Corner    1.35 V   1.5 V    1.65 V   Power at 1.35 V  Power at 1.65 V
 ========= ======== ======== ======== ================ ================
-tt        23.72    23.89    24.01    10.39 mW         13.93 mW
-slow_cold 23.81    24.01    24.13    8.51 mW          11.64 mW
-fast_hot  23.51    23.68    23.80    13.91 mW         18.25 mW
+tt        22.72    22.92    23.05    10.58 mW         14.25 mW
+slow_cold 22.32    22.53    22.67    8.55 mW          11.81 mW
+fast_hot  22.81    23.01    23.15    14.26 mW         18.77 mW
 ========= ======== ======== ======== ================ ================
 
 The inner loops of the reference and the transconductor were run alone with
-Tian's injection at the three corners (bias_ref_loop and gm_servo_loop, commit
-34a005a). Their phase margins and their slowest start from three starting
-states are given below.
+Tian's injection at the three corners (bias_ref_loop and gm_servo_loop,
+schematic, because only the schematic brings each loop out on two pins), and
+each block's start from three starting states (bias_ref_startup and
+gm_servo_startup, extracted). All are ``signoff sim`` runs of 2026-12-23 at
+commit cfa5426. The slowest of the three starts is given below.
 
-================================== ======== ========= ========
-Figure                             tt       slow_cold fast_hot
-================================== ======== ========= ========
-Reference loop margin (deg)        85.1     91.1      80.0
-Reference start (us)               1.87     2.70      1.63
-Transconductor servo margin (deg)  74.4     72.2      83.1
-Transconductor servo start (us)    2.04     2.89      1.69
-================================== ======== ========= ========
+================================== ======== ========= ======== =========
+Figure                             tt       slow_cold fast_hot Source
+================================== ======== ========= ======== =========
+Reference loop margin (deg)        85.1     91.1      80.1     schematic
+Reference start (us)               1.94     2.81      1.68     extracted
+Transconductor servo margin (deg)  81.4     79.9      87.6     schematic
+Transconductor servo start (us)    2.10     2.97      1.75     extracted
+================================== ======== ========= ======== =========
 
 The whole-circuit benches and every block bench were also run at four
 crossings of the ranges: slow and cold at 1.65 V, fast and hot at 1.35 V, and
@@ -162,8 +183,10 @@ there was met. The lowest figures are a gain of 23.34 dB (slow_cold_rc_low),
 a differential margin of 67.5 degrees (slow_cold_rc_low), an IIP3 of
 -5.06 dBm (fast_hot_1v35) and a sink margin of 0.035 V over V_dsat
 (fast_hot_1v35). signoff sim words each verdict "on the schematic" because
-no such run is a sign-off. The quad and the TIA were extracted there as in
-the table above.
+no such run is a sign-off. Those runs predate this datasheet's circuit: they
+were made with only the quad and the TIA drawn, before the transconductor's
+gates were cross-fed and C_F was doubled, and ``make crossings`` was not run
+again with every block drawn.
 
 5. Model
 --------
@@ -171,8 +194,8 @@ the table above.
 The Python model (model/mixer.py) computes the conversion gain, the DSB noise
 figure and IIP3 from block simulations at each corner. Its command bench,
 model/characterise.py (bench ``model``), runs the block decks of model/decks
-with the corner's header and netlist, so the quad and the TIA are their
-extracted netlists there as in every other bench. It then runs the whole
+with the corner's header and netlist, so every block is its extracted
+netlist there as in every other bench. It then runs the whole
 circuit once with two RF tones for the comparison, and prints the figures
 below. Each block run writes only into the bench's own folder.
 
@@ -212,68 +235,94 @@ the third-order share that the quad adds is the difference between the
 product-to-tone ratio of the IF current into the TIA and that of the RF
 current into the quad, taken as complex ratios.
 
+The out-of-band intercept (iip3_oob, a row of the project's own) is for two
+blockers 55 and 105 MHz above the LO, whose product 2 f_1 - f_2 lands on the
+5 MHz IF. It combines two terms in the same way. The transconductor's term
+comes from its two-tone run into the held quad at 1.555 GHz and 1.605 GHz,
+so the tones beat at 50 MHz, and the product is read at 1.505 GHz. The TIA's
+term comes from a two-tone run at the blockers' IFs, 55 MHz and 105 MHz,
+driven through Z_bb with the current that the blockers carry into the quad,
+and is referred to the pins by the model's gain. The quad has no block run at
+that spacing, and its term is left out, so the model reads high against the
+whole circuit (section 8).
+
 The terms at each corner are given below, from the model bench's block runs
-(commit 1a7d6ab, quad and TIA extracted). The gain terms are per side, and
-each intercept is referred to the available source power.
+in ``signoff run signoff/mixer.toml`` at commit cfa5426 (2026-12-23, every
+block extracted). The gain terms are per side, and each intercept is referred
+to the available source power. g_m, eta and abs(Z_T) were read from the block
+runs' logs in that run's folder; the model prints the rest.
 
-=============================== ======== ========= ========
-Term                            tt       slow_cold fast_hot
-=============================== ======== ========= ========
-g_m at the pins (mS)            15.41    14.04     17.36
-eta (dB)                        -0.82    -0.84     -0.95
-R_F, Z_T at 100 kHz (kOhm)      1.791    1.991     1.575
-abs(Z_T) at 5 MHz (kOhm)        1.753    1.928     1.553
-Switch gap (ps)                 10.6     29.5      4.1
-Z_bb a side (Ohm)               599      706       461
-TIA loop gain at 5 / 10 MHz     16.1/8.1 12.8/6.4  17.4/9.0
-Transconductor's IIP3 (dBm)     +6.02    +5.15     +6.04
-TIA's IIP3 (dBm)                +0.81    -0.88     +1.19
-Quad's IIP3 (dBm)               +0.73    -1.74     +2.17
-1 + R_F/Z_bb                    3.99     3.82      4.42
-=============================== ======== ========= ========
+=============================== ========= ========= =========
+Term                            tt        slow_cold fast_hot
+=============================== ========= ========= =========
+g_m at the pins (mS)            15.20     13.46     17.46
+eta (dB)                        -1.06     -1.06     -1.23
+R_F, Z_T at 100 kHz (kOhm)      1.787     1.987     1.571
+abs(Z_T) at 5 MHz (kOhm)        1.637     1.745     1.483
+Switch gap (ps)                 9.6       30.6      3.2
+Z_bb a side (Ohm)               482       569       380
+TIA loop gain at 5 / 10 MHz     14.2/8.0  11.6/6.7  15.2/8.5
+Transconductor's IIP3 (dBm)     +7.98     +6.76     +6.86
+TIA's IIP3 (dBm)                +2.18     +1.42     +1.97
+Quad's IIP3 (dBm)               +1.91     +0.79     +3.26
+Transconductor, far (dBm)       +6.03     +5.53     +5.18
+TIA, far (dBm)                  +4.81     +3.34     +3.58
+1 + R_F/Z_bb                    4.71      4.49      5.14
+=============================== ========= ========= =========
 
-The model's gain is within 0.05 dB of the whole circuit at every corner. Its
-IIP3 reads 1.0 dB to 1.3 dB under the whole circuit's, because the terms are
+The model's gain is within 0.06 dB of the whole circuit at every corner. Its
+IIP3 reads 1.2 dB to 1.6 dB under the whole circuit's, because the terms are
 added as if their products were in phase. The baseband impedance is lower than
-the 1 kOhm that the plan estimated, so the OTA's noise gain and the running
-offset gain (1 + R_F/Z_bb) are near 4 rather than 2.4. The TIA's loop gain at
-10 MHz is 6.4 at slow_cold against the 10 that the plan assumed, and the TIA
-and the quad are now the two largest third-order terms.
+the 1 kOhm that the plan estimated, and lower than the 599 Ohm at tt with
+only the quad and the TIA drawn (the change was not split between the
+transconductor's drawn layout and its cross-fed gates), so the OTA's noise gain and the running offset gain
+(1 + R_F/Z_bb) are near 4.7 rather than 2.4. The TIA and the quad are the two
+largest in-band third-order terms, and the TIA the larger far one.
 
 At tt the transconductor's folded channel noise is the largest part of F - 1,
 and the TIA's output noise is the second. In the TIA the fold devices and the
 input sinks give most of it. These shares are from per-device .noise
 contributions at 5 MHz at tt (quad and TIA extracted), in a run outside the
-model bench with a stand-in Z_bb of 1 kOhm.
+model bench with a stand-in Z_bb of 1 kOhm, made before C_F was doubled and
+the other blocks were drawn, and not repeated since.
 
 6. Layout
 ---------
 
-The quad and the TIA are drawn by klayout.db scripts (layout/quad.py and
-layout/tia.py, ``make gds``), which share the device drawers of
+All five leaf blocks are drawn by klayout.db scripts (layout/quad.py,
+layout/tia.py, layout/gm_inverter.py, layout/lo_driver.py and
+layout/bias_ref.py, ``make gds``), which share the device drawers of
 layout/devices.py. Each passes the kit's KLayout DRC deck and Magic's full
 rules with zero errors, matches its schematic in LVS, and is simulated from
 Magic's capacitance extraction in every bench that uses it. The figures below
-are from ``signoff run signoff/quad.toml`` at commit a3a9bb9 and ``signoff
-run signoff/tia.toml`` at commit fa4df02, both on 2026-12-23, each with one
-row of the project's own on the block alone. Later commits change no drawn
-shape and no device of either block.
+are from ``signoff run signoff/CELL.toml`` for each cell at commit cfa5426 on
+2026-12-23, each ending in SIGNOFF PASS with one row of the project's own on
+the block alone.
 
-===== ============== ============ =================================== ========================
-Cell  Size (um)      Wiring (fF)  Row, tt / slow_cold / fast_hot      Limit
-===== ============== ============ =================================== ========================
-quad  64.8 x 45.8    286          R_on 24.9 / 35.5 / 21.1 Ohm         at most 40 Ohm
-tia   156.0 x 240.3  2826         Z_T 1.790 / 1.975 / 1.588 kOhm      1.55 kOhm to 2.05 kOhm
-===== ============== ============ =================================== ========================
+=========== ============= =========== ============================================ ====================
+Cell        Size (um)     Wiring (fF) Row, tt / slow_cold / fast_hot               Limit
+=========== ============= =========== ============================================ ====================
+quad        64.8 x 45.8   285         R_on 24.9 / 35.5 / 21.1 Ohm                  at most 40 Ohm
+tia         156.0 x 275.7 3192        Z_T 1.691 / 1.814 / 1.532 kOhm               1.49 to 1.88 kOhm
+gm_inverter 96.5 x 90.1   498         gm_eff 13.54 / 14.15 / 11.95 mS              11.5 to 15.5 mS
+lo_driver   40.6 x 68.8   318         duty 50.60 / 51.10 / 49.82 %                 48 % to 52 %
+bias_ref    132.0 x 83.0  628         gm R_ref 0.837 / 0.858 / 0.808 (worse line) 0.758 to 0.926
+=========== ============= =========== ============================================ ====================
 
 The quad is one half cell placed twice, mirrored about its centre line, with
 the four switches in one row, shorted dummies at the row ends, equal LO and IF
 routes for both phases and the two coupling MIMs placed alike. The TIA's input
 pair is a common-centroid row (dummy, p, m, m, p, dummy), the R_F units
 alternate between the sides, the CMFB pair, the second stage and the Miller
-networks are mirrored about the centre line, and C_F and the input shunt are
-2 x 2 arrays of MIM units. The extracted TIA costs about 10 degrees of CM
-margin against its schematic at tt (76.5 against 85.4 degrees).
+networks are mirrored about the centre line, C_F is two columns of four MIM
+units a side and the input shunt a 2 x 2 array. The transconductor's two
+sides mirror about one axis, each coupling MIM beside its gate, with the
+servo's replica and reference copy between the two main NMOS. The LO driver's
+two phases mirror about one axis, with the last stage at the edge that faces
+the quad. The reference's MN1 and four MN2 units sit in one row with MN1 in the
+middle, and its two R_ref units are drawn like the R_F units (same width,
+length, heads and orientation). The TIA's extracted differential margin is
+65.4 degrees at tt in the whole circuit (section 4).
 
 .. figure:: plots/quad_layout.png
 
@@ -283,12 +332,38 @@ margin against its schematic at tt (76.5 against 85.4 degrees).
 
    The TIA, drawn by layout/tia.py.
 
+.. figure:: plots/gm_inverter_layout.png
+
+   The transconductor, drawn by layout/gm_inverter.py.
+
+.. figure:: plots/lo_driver_layout.png
+
+   The LO driver, drawn by layout/lo_driver.py.
+
+.. figure:: plots/bias_ref_layout.png
+
+   The reference, drawn by layout/bias_ref.py.
+
+The top level is not drawn. layout/floorplan.py (``make floorplan``) places
+the five drawn blocks 10 um apart and measures each route between them from
+pin to pin, and cells/mixer.spice loads each route at 0.1 fF/um (cw_*). The
+route table below is generated with it.
+
+.. include:: floorplan.rst
+
+.. figure:: plots/floorplan.png
+
+   The five blocks as placed by layout/floorplan.py: the TIA at the top, the
+   quad and the LO driver below it, the reference and the transconductor at
+   the bottom.
+
 7. Plots
 --------
 
-The plots are drawn by doc/plots/make_plots.py (``make plots``) from the runs
-named in section 4, all with the quad and the TIA extracted, and the layout
-plots by layout/render.py (``make layout-plots``).
+The plots are drawn by doc/plots/make_plots.py (``make plots``, run on
+2026-12-23 at commit cfa5426) from its own runs of the benches named, with
+every block extracted, and the layout plots by layout/render.py (``make
+layout-plots`` and ``make floorplan``).
 
 .. figure:: plots/gain_supply.png
 
@@ -344,32 +419,75 @@ tone as mixer_tran reads it, and the whole circuit's IIP3 as two_tone reads
 it. The two_tone bench itself, with its window of two beat periods, is kept
 for the spectrum plot and is not run in CI.
 
+The far-blocker bench (tb/blocker.sp, ``make blocker``) is too long for CI
+and runs the three corners side by side, keeping each log in build/blocker.
+It drives the whole circuit with two blockers of -30 dBm available each at
+1.555 GHz and 1.605 GHz, 55 and 105 MHz above the LO, whose product
+2 f_1 - f_2 falls on 1.505 GHz and so on the 5 MHz IF, and a wanted tone of
+-50 dBm at 1.5075 GHz, whose 7.5 MHz IF gives the gain in the same run. The
+window, 0.4 us to 0.8 us, holds two periods of the product and three of the
+wanted tone. The product at the IF is referred to the pins through the
+wanted tone's gain, and the intercept to the available power of a blocker.
+It also prints the blocker's differential swing on vg_x at 55 MHz. The run
+below was made on 2026-12-23 at commit cfa5426, with every block extracted,
+and every corner ended with its figures printed (none failed).
+
+=================================== ======== ========= ======== =========
+Figure                              tt       slow_cold fast_hot Source
+=================================== ======== ========= ======== =========
+Far-blocker IIP3 (dBm)              -0.33    -1.20     -1.41    extracted
+IM3 at the pins (dBc)               -59.35   -57.60    -57.19   extracted
+Gain at 7.5 MHz (dB)                22.04    21.14     22.53    extracted
+vg_p - vg_m at 55 MHz (mV)          14.5     15.2      14.5     extracted
+Model's iip3_oob (dBm)              +2.37    +1.29     +1.30    model
+Review's probe, before repair (dBm) -4.7     -5.8                extracted
+=================================== ======== ========= ======== =========
+
+The gain at 7.5 MHz is 0.6 dB to 1.2 dB under mixer_tran's at 5 MHz, because
+the R_F*C_F pole sits near 13 MHz, so the product is referred through too
+little gain and the intercept reads 0.3 dB to 0.6 dB low. The model reads
+2.5 dB to 2.7 dB higher than the whole circuit: it has no term for the quad
+at this spacing. The review's probe was of the circuit with only the quad
+and the TIA drawn, before the three attempts of doc/failures.rst section 7;
+it was not repeated on that circuit, so the comparison spans the layout
+change as well as the repair. The 0 dBm target on transistors is missed at
+every corner and stays open in signoff/pending (iip3_oob_target).
+
 9. Open items
 -------------
 
 The open items are listed in signoff/pending and printed by every CI run.
-Three cases of the review of the whole circuit stay open, and one rule of the
-review of the plan is not met:
+Three cases of the review of the whole circuit stay open, one rule of the
+review of the plan is not met, and one target of the project's own is missed:
 
-- At slow_cold the LO's rising edge is still the slower one (80.8 ps against
-  44.3 ps), and both switch pairs are off for 29.5 ps at each crossing.
+- At slow_cold the LO's rising edge is still the slower one (80.9 ps against
+  44.8 ps into the drawn quad with its route loads), and both switch pairs
+  are off for 30.6 ps at each crossing.
 - The split between the TIA's output and input common modes is still the
   constant-gm current through R_F, and the cascodes have no V_dsat-tracking
-  bias. Every device keeps at least 0.07 V of V_DS over V_dsat.
+  bias. Every device keeps at least 0.07 V of V_DS over V_dsat (tia_op,
+  schematic, commit cfa5426; the bench reads schematic device names).
 - The first stage's local CM loop has no margin from a run. Broken at the
   fold gates, its return ratio is negative at DC, so no phase margin can be
   read there.
 - With the LO running, the output offset is the OTA's offset times
-  1 + R_F/Z_bb, 3.82 at slow_cold. Applied to the whole static offset of
-  7.90 mV at 3 sigma, that bounds the running offset at 30.2 mV, over the
+  1 + R_F/Z_bb, 4.49 at slow_cold. Applied to the whole static offset of
+  9.27 mV at 3 sigma, that bounds the running offset at 41.6 mV, over the
   tenth of the swing (25 mV) that the input pair was to keep it under. The
   static offset was not split into the OTA's and the sinks' shares.
+- Against far blockers the whole circuit gives -0.33, -1.20 and -1.41 dBm
+  (section 8), short of the 0 dBm target at every corner after three
+  attempts (doc/failures.rst section 7).
 
 Known weaknesses that no row catches:
 
 - The CM loop has only about 15 dB of DC gain, so vcm_if sits up to 39 mV
-  from its reference (slow_cold).
-- The supply power at fast_hot is 18.25 mW. The specification bounds power at
+  from its reference (slow_cold, 0.414 V).
+- The supply power at fast_hot is 18.77 mW. The specification bounds power at
   tt only.
-- The TIA draws 3.2 mA against 2.9 mA planned, and the transconductor
+- The gain is 0.97 dB lower at tt than with only the quad and the TIA drawn,
+  mostly from the R_F*C_F pole moved to 13 MHz (section 4).
+- vg_p and vg_m reach the TIA by routes of 103.4 um and 86.4 um, so their
+  loads differ by 1.7 fF (doc/floorplan.rst). The top level is not drawn.
+- The TIA draws 3.23 mA against 2.9 mA planned, and the transconductor
   2.26 mA against 2.05 mA.

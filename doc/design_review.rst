@@ -295,3 +295,65 @@ TIA's hierarchy, but no device.
      - Open in signoff/pending. The whole circuit's stability is shown by
        tia_loop and by the transients, not for this loop alone.
 
+
+5. Routes and far blockers
+--------------------------
+
+The review of the whole circuit left two cases for the rest of the layout:
+the routes between blocks carried no load (W6), and two blockers far from
+the LO gave a lower intercept than the in-band tones (W7). The figures below
+are from ``signoff run signoff/mixer.toml`` at commit cfa5426 and from
+``make blocker`` at the same commit, both on 2026-12-23, with all five
+blocks simulated from their extracted layouts (capacitance only) and the
+route loads in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figures after the fix
+   * - W6
+     - medium
+     - cells/mixer.spice carried no wire load between blocks, so lo_p and
+       lo_m (1.5 GHz into four 48 um switch gates), out_p and out_m (RF
+       current) and vg_p and vg_m were free, while every block's own wiring
+       was extracted or estimated.
+     - layout/floorplan.py places the five drawn blocks 10 um apart
+       (301.4 x 431.5 um) and measures each route from pin to pin. Each
+       route has a cw_* load in cells/mixer.spice at 0.1 fF/um: out_p and
+       out_m 3.3 fF, lo_p and lo_m 4.9 fF, vg_p 10.3 fF, vg_m 8.6 fF,
+       ibias_gm 5.0 fF and ibias_tia 11.5 fF (doc/floorplan.rst, generated).
+     - lo_driver_tran on the drawn driver into the drawn quad with the
+       route loads: rise 57.9, 80.9 and 49.1 ps, fall 35.6, 44.8 and
+       32.9 ps, duty 50.48, 50.86 and 49.72 %, switch gap 9.6, 30.6 and
+       3.2 ps at tt, slow_cold and fast_hot (inside the model bench).
+       mixer_tran: gain 22.92, 22.32 and 23.15 dB. The slow_cold gap stays
+       open as lo_rising_edge in signoff/pending.
+   * - W7
+     - medium
+     - Blockers 55 and 105 MHz above the LO at -30 dBm available each put
+       their IM3 on the 5 MHz IF at an intercept of -4.7 dBm at tt and
+       -5.8 dBm at slow_cold (the review's probe), against -1.6 and
+       -3.8 dBm in band. The model's block runs at that spacing, on the
+       schematic, gave the transconductor +0.29 dBm and the TIA -1.55 dBm
+       at tt.
+     - Three attempts, each in doc/failures.rst section 7: the
+       transconductor's PMOS gates fed from both outputs through
+       res_high_po (kept), the vg shunt doubled (set aside), and C_F
+       doubled to eight units a side, moving the R_F*C_F pole from about
+       26 to 13 MHz (kept). A new bench, tb/blocker.sp (``make blocker``),
+       and a new model row, iip3_oob.
+     - iip3_oob in the model: +2.37, +1.29 and +1.30 dBm at tt, slow_cold
+       and fast_hot (transconductor +6.03, +5.53 and +5.18 dBm, TIA
+       +4.81, +3.34 and +3.58 dBm). make blocker on the whole circuit:
+       -0.33, -1.20 and -1.41 dBm. The 0 dBm target on transistors is
+       missed at every corner and stays open as iip3_oob_target in
+       signoff/pending. In band, iip3_transistors is -0.17, -0.86 and
+       +0.07 dBm, the gain 22.92, 22.32 and 23.15 dB and the power at tt
+       12.35 mW, against -1.73, -3.87 and -0.79 dBm, 23.89, 23.81 and
+       23.80 dB and 12.10 mW before the repair, when only the quad and
+       the TIA were drawn (commit 34a005a).

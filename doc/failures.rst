@@ -247,6 +247,24 @@ otherwise.
     Fix: the bench reads the average voltage of the kick node from 18 us to
     20 us (0.020 V at tt, extracted), which a start-up left on lifts.
 
+4.8 Whole-circuit runs timed out with every block extracted
+    Cause: with all five blocks extracted the whole circuit holds about
+    745 transistors, and an 800 ns run takes 160,000 steps of 5 ps.
+    mixer_tran passed signoff's default time-out of 30 minutes in the
+    first full run, with the other benches running beside it on eight
+    cores.
+    Fix: the whole-circuit decks solve with KLU, which gave the same
+    waveforms within 0.2 uV over the first 60 ns of mixer_tran at tt and
+    ran about 30 % faster (101 s against 143 s for those 60 ns, one
+    thread, no other load), and the long benches get 60 minutes (blocker
+    120) in signoff/mixer.toml. No window or step was shortened.
+
+4.9 Device probes void once the transconductor was drawn
+    Cause: rf_noise in the model and gm_inverter_ac read the
+    transconductor's current from device names, which extraction renames.
+    Fix: both read the current of a supply ammeter in series with the
+    transconductor's vdd (2.256 mA at tt, extracted).
+
 5. Benches
 ----------
 
@@ -358,3 +376,17 @@ without losing an in-band row.
     -0.84 dBm, and the gain 23.28, 22.98 and 23.29 dB. The TIA loop's
     margins on the schematic fell to 65.6, 67.3 and 64.9 degrees
     (differential) and rose to 83.4, 88.6 and 80.0 degrees (common mode).
+
+7.4 The whole circuit short of the target
+    The blocker bench (make blocker, every block extracted, 2026-12-23)
+    gives -0.33, -1.20 and -1.41 dBm at tt, slow_cold and fast_hot with
+    attempts 1 and 3 in place, against the review's -4.7 and -5.8 dBm at
+    tt and slow_cold, and the model bench's iip3_oob +2.37, +1.29 and
+    +1.30 dBm in the same circuit (signoff run signoff/mixer.toml,
+    2026-12-23). The model has no out-of-band term for the quad, and the
+    bench refers the product through the gain at its 7.5 MHz wanted tone,
+    which puts its figures 0.3 to 0.6 dB low. Not fixed: the 0 dBm target
+    stays open in signoff/pending (iip3_oob_target). The next step would
+    be a block run of the quad at the blocker spacing, to see whether its
+    share or the transconductor's output swing at the beat binds.
+

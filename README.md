@@ -23,48 +23,56 @@ gm against the same res_high_po units that build R_F, so the conversion gain
 
 ## Results
 
-The table gives the main figures. Each was made on 2026-12-23 by `signoff sim
-signoff/mixer.toml BENCH --corner CORNER` (with `--at vdd=1.35,1.65` for the
-supply ends), with the quad and the TIA simulated from their extracted layouts
-(capacitance only) and the other blocks from their schematics. The transistor
-figures are from commit 34a005a, and the model's (bench `model`) from commit
-1a7d6ab, which changes no circuit. The mismatch figures come from the samples
-that the same command runs. The R_on and transimpedance rows come from
-`signoff run signoff/quad.toml` and `signoff run signoff/tia.toml`.
+The table gives the main figures. All five blocks are drawn, and every
+figure is from their extracted layouts (capacitance only) with the route loads
+of the floor plan, unless its source says model. The figures were made on
+2026-12-23 at commit cfa5426 by `signoff run signoff/mixer.toml`, which ended
+in SIGNOFF PASS, with the mismatch figures from the samples it runs. The
+supply ends come from `make plots` (`signoff sim signoff/mixer.toml
+mixer_tran --at vdd=1.35,1.5,1.65`), the far-blocker row from `make blocker`,
+and the block rows from `signoff run signoff/CELL.toml`, all at the same
+commit.
 
 | figure | tt | slow_cold | fast_hot | limit | bench | source |
 |---|---|---|---|---|---|---|
-| conversion gain (dB) | 23.89 | 23.81 | 23.80 | ≥ 18 | mixer_tran | extracted |
-| conversion gain at 1.35 V / 1.65 V (dB) | 23.72 / 24.01 | | | | mixer_tran | extracted |
-| model gain (dB) | 23.88 | 23.80 | 23.74 | | model | model |
-| model less transistors (dB) | -0.01 | -0.01 | -0.05 | within ±1 | model | model and extracted |
-| IIP3 (dBm) | -2.85 | -4.81 | -2.09 | ≥ -10 | model | model |
-| IIP3 of the whole circuit, two tones of -40 dBm (dBm) | -1.73 | -3.87 | -0.79 | ≥ -10 (own row) | model | extracted |
-| DSB noise figure (dB), estimate from .noise | 7.02 | 7.01 | 7.31 | ≤ 15 at tt (stretch ≤ 12) | model | model |
-| output CM at the 2.5 MHz beat (mV) | 0.16 | 0.37 | 0.05 | unbound | two_tone | extracted |
-| (2/π)·gm·R_F into a stand-in quad (dB), commit 77e0e87 | 24.22 | 24.42 | 23.97 | ≥ 19.5 (own row) | gm_inverter_ac | schematic |
-| supply power (mW) | 12.10 | 8.51 | 18.25 | ≤ 14 at tt | mixer_tran | extracted |
-| supply power at 1.35 V / 1.65 V (mW) | 10.39 / 13.93 | | | unbound | mixer_tran | extracted |
-| LO driver power (mW) | 3.63 | 2.75 | 4.86 | unbound | mixer_tran | extracted |
+| conversion gain (dB) | 22.92 | 22.32 | 23.15 | ≥ 18 | mixer_tran | extracted |
+| conversion gain at 1.35 V / 1.65 V (dB) | 22.72 / 23.05 | 22.32 / 22.67 | 22.81 / 23.15 | | mixer_tran | extracted |
+| model gain (dB) | 22.93 | 22.34 | 23.11 | | model | model |
+| model less transistors (dB) | 0.00 | 0.01 | -0.06 | within ±1 | model | model and extracted |
+| IIP3 (dBm) | -1.49 | -2.47 | -1.18 | ≥ -10 | model | model |
+| IIP3 of the whole circuit, two tones of -40 dBm (dBm) | -0.17 | -0.86 | +0.07 | ≥ -10 (own row) | model | extracted |
+| IIP3 for blockers 55 and 105 MHz above the LO (dBm) | +2.37 | +1.29 | +1.30 | ≥ -10 (own row) | model | model |
+| the same on the whole circuit (dBm) | -0.33 | -1.20 | -1.41 | 0 target (own, pending) | blocker | extracted |
+| DSB noise figure (dB), estimate from .noise | 7.66 | 7.76 | 7.95 | ≤ 15 at tt (stretch ≤ 12) | model | model |
+| (2/π)·gm·R_F into a stand-in quad (dB) | 23.86 | 23.86 | 23.73 | ≥ 19.5 (own row) | gm_inverter_ac | extracted |
+| supply power (mW) | 12.35 | 8.55 | 18.77 | ≤ 14 at tt | mixer_tran | extracted |
+| supply power at 1.35 V / 1.65 V (mW) | 10.58 / 14.25 | 8.55 / 11.81 | 14.26 / 18.77 | unbound | mixer_tran | extracted |
+| LO driver power (mW) | 3.89 | 2.90 | 5.23 | unbound | mixer_tran | extracted |
 | vcm_if / vcm_vg (V) | 0.447 / 0.303 | 0.414 / 0.298 | 0.486 / 0.297 | 0.45 / 0.30 ± 0.1 | mixer_tran | extracted |
-| TIA phase margin, differential (deg) | 70.9 | 71.6 | 69.2 | ≥ 55 | tia_loop | extracted |
-| TIA phase margin, common mode (deg) | 76.5 | 82.9 | 71.4 | ≥ 55 | tia_loop | extracted |
-| differential margin, worst of 20 samples (deg) | 69.8 | 70.2 | 68.4 | ≥ 55 | tia_loop | extracted |
-| start-up, slowest of three starts (µs) | 1.99 | 2.84 | 1.66 | ≤ 10 | powerup | extracted |
-| output offset, 3σ of 40 samples (mV) | | 7.90 | | ≤ 40 | offset | extracted |
+| TIA phase margin, differential (deg) | 65.4 | 67.1 | 64.9 | ≥ 55 | tia_loop | extracted |
+| TIA phase margin, common mode (deg) | 73.4 | 79.5 | 68.4 | ≥ 55 | tia_loop | extracted |
+| differential margin, worst of 20 samples (deg) | 65.2 | 66.8 | 64.2 | ≥ 55 | tia_loop | extracted |
+| start-up, slowest of three starts (µs) | 2.05 | 2.91 | 1.71 | ≤ 10 | powerup | extracted |
+| output offset, 3σ of 40 samples (mV) | | -9.27 / +8.48 | | ≤ 40 | offset | extracted |
+| LO rise / fall into the drawn quad (ps) | 57.9 / 35.6 | 80.9 / 44.8 | 49.1 / 32.9 | | lo_driver_tran | extracted |
 | switch R_on (Ω) | 24.9 | 35.5 | 21.1 | ≤ 40 (own row) | quad_ron | extracted |
-| TIA transimpedance at 5 MHz (kΩ) | 1.790 | 1.975 | 1.588 | 1.55 to 2.05 (own row) | tia_zt | extracted |
+| TIA transimpedance at 5 MHz (kΩ) | 1.691 | 1.814 | 1.532 | 1.49 to 1.88 (own row) | tia_zt | extracted |
+| transconductor gm_eff a side (mS) | 13.54 | 14.15 | 11.95 | 11.5 to 15.5 (own row) | gm_eff | extracted |
+| LO duty at the quad pins (%) | 50.60 | 51.10 | 49.82 | 48 to 52 (own row) | lo_duty | extracted |
+| reference gm·R_ref, worse line | 0.837 | 0.858 | 0.808 | 0.758 to 0.926 (own row) | bias_gm_r | extracted |
 
 The model (model/mixer.py, with its command bench model/characterise.py)
 computes gain, noise figure and IIP3 from block runs at each corner and runs
 the whole circuit once for the comparison. The noise figure is an estimate from
 .noise with the quad held in one state, because ngspice has no periodic noise
-analysis. iip3_transistors, gm_budget, quad_ron and tia_zt are rows of the
-project's own.
+analysis. iip3_transistors, iip3_oob, gm_budget and the block rows are rows
+of the project's own. The far-blocker bench is too long for CI and runs as
+`make blocker`, whose results stand in the datasheet.
 Every open item stands in `signoff/pending`. The datasheet is
-[doc/datasheet.rst](doc/datasheet.rst), and the runs at the crossings of the
-supply, temperature and passive ranges are in
-[doc/crossings.rst](doc/crossings.rst).
+[doc/datasheet.rst](doc/datasheet.rst). The runs at the crossings of the
+supply, temperature and passive ranges in [doc/crossings.rst](doc/crossings.rst)
+predate the cross-fed transconductor gates, the doubled C_F and the three
+blocks drawn last, and were not made again.
 
 ## Use
 
