@@ -486,7 +486,11 @@ Known weaknesses that no row catches:
 - The supply power at fast_hot is 18.77 mW. The specification bounds power at
   tt only.
 - The gain is 0.97 dB lower at tt than with only the quad and the TIA drawn,
-  mostly from the R_F*C_F pole moved to 13 MHz (section 4).
+  partly from the R_F*C_F pole moved to 13 MHz (section 4). The IF band
+  narrowed with it: the model's gain falls 3 dB under its 1 MHz value at
+  11.9, 9.5 and 15.0 MHz at tt, slow_cold and fast_hot, and under 18 dB
+  above 18.9, 15.0 and 23.8 MHz (model curves of ``make plots``, commit
+  cfa5426). The specification binds the gain at 5 MHz only.
 - vg_p and vg_m reach the TIA by routes of 103.4 um and 86.4 um, so their
   loads differ by 1.7 fF (doc/floorplan.rst). The top level is not drawn.
 - The TIA draws 3.23 mA against 2.9 mA planned, and the transconductor
