@@ -43,6 +43,7 @@ commit.
 | IIP3 of the whole circuit, two tones of -40 dBm (dBm) | -0.17 | -0.86 | +0.07 | ≥ -10 (own row) | model | extracted |
 | IIP3 for blockers 55 and 105 MHz above the LO (dBm) | +2.37 | +1.29 | +1.30 | ≥ -10 (own row) | model | model |
 | the same on the whole circuit (dBm) | -0.33 | -1.20 | -1.41 | 0 target (own, pending) | blocker | extracted |
+| output CM at the 2.5 MHz beat (mV), `make plots` | 0.15 | | | unbound | two_tone | extracted |
 | DSB noise figure (dB), estimate from .noise | 7.66 | 7.76 | 7.95 | ≤ 15 at tt (stretch ≤ 12) | model | model |
 | (2/π)·gm·R_F into a stand-in quad (dB) | 23.86 | 23.86 | 23.73 | ≥ 19.5 (own row) | gm_inverter_ac | extracted |
 | supply power (mW) | 12.35 | 8.55 | 18.77 | ≤ 14 at tt | mixer_tran | extracted |
