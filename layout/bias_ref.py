@@ -20,7 +20,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices as dev  # noqa: E402
-from devices import box, cuts, label  # noqa: E402
+from devices import TRACK_PITCH, TRACK_WIDTH, Channel, box, cuts, label  # noqa: E402
 
 
 # ==============================================================================
@@ -110,8 +110,6 @@ RAIL_CLEAR    = 0.7       # rail to diffusion
 DEVICE_GAP    = 1.5       # diffusion to diffusion along a row
 BAR_TOP       = dev.STRAP_GAP + dev.STRAP_HEIGHT - 0.02
 CHANNEL_CLEAR = 0.6       # gate bar to first track
-TRACK_WIDTH   = 0.6
-TRACK_PITCH   = 1.1
 ROW_SPACE     = 0.6       # last track to the next rail
 STRAP_HEIGHT  = 0.5
 STRAP_EDGE    = 0.3
@@ -133,31 +131,6 @@ TIER_CLEAR    = 1.5       # ring to the passives
 # ==============================================================================
 # Channels and spines
 # ==============================================================================
-
-class Channel:
-    """Horizontal met3 tracks, one a net, that grow to cover what lands on them."""
-
-    def __init__(self, bottom, nets):
-        self.bottom = bottom
-        self.nets = list(nets)
-        self.spans = {}
-
-    def y(self, net):
-        low = self.bottom + self.nets.index(net) * TRACK_PITCH
-        return low, low + TRACK_WIDTH
-
-    @property
-    def top(self):
-        return self.bottom + (len(self.nets) - 1) * TRACK_PITCH + TRACK_WIDTH
-
-    def reach(self, net, left, right):
-        low, high = self.spans.get(net, (left, right))
-        self.spans[net] = (min(low, left), max(high, right))
-
-    def draw(self, cell):
-        for net, (left, right) in self.spans.items():
-            low, high = self.y(net)
-            box(cell, "met3", left, low, right, high)
 
 
 def gate_riser(cell, channel, net, x, start):

@@ -345,6 +345,49 @@ def mim_array(cell, x, y, w, l, columns, rows, gap=1.2):
 
 
 # ==============================================================================
+# Routing channel
+# ==============================================================================
+
+TRACK_WIDTH = 0.6    # met3 track, 0.3 um over the rule's width for the riser vias
+TRACK_PITCH = 1.1    # track to track, 0.5 um gap
+
+
+class Channel:
+    """Horizontal met3 tracks that grow to cover what lands on them.
+
+    rows lists the tracks from the bottom up, each as one net's name or as a
+    tuple of nets that share the track end to end.
+    """
+
+    def __init__(self, bottom, rows):
+        self.bottom = bottom
+        self.rows = [(row,) if isinstance(row, str) else tuple(row) for row in rows]
+        self.spans = {}
+
+    @property
+    def nets(self):
+        return [net for row in self.rows for net in row]
+
+    def y(self, net):
+        index = next(i for i, nets in enumerate(self.rows) if net in nets)
+        low = self.bottom + index * TRACK_PITCH
+        return low, low + TRACK_WIDTH
+
+    @property
+    def top(self):
+        return self.bottom + (len(self.rows) - 1) * TRACK_PITCH + TRACK_WIDTH
+
+    def reach(self, net, left, right):
+        low, high = self.spans.get(net, (left, right))
+        self.spans[net] = (min(low, left), max(high, right))
+
+    def draw(self, cell):
+        for net, (left, right) in self.spans.items():
+            low, high = self.y(net)
+            box(cell, "met3", left, low, right, high)
+
+
+# ==============================================================================
 # Output
 # ==============================================================================
 

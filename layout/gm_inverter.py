@@ -22,7 +22,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices as dev  # noqa: E402
-from devices import box, cuts, label  # noqa: E402
+from devices import TRACK_PITCH, TRACK_WIDTH, Channel, box, cuts, label  # noqa: E402
 
 
 # ==============================================================================
@@ -80,8 +80,6 @@ LANE_WIDTH    = 2.5
 LANE_CLEAR    = 1.5
 SPINE_WIDTH   = 0.8
 RISER         = 0.6
-TRACK_WIDTH   = 0.6
-TRACK_PITCH   = 1.1
 CHANNEL_CLEAR = 1.3       # coupling MIM plate to the channel
 ROW_CLEAR     = 0.6       # gate bar to the channel
 DEVICE_GAP    = 2.6       # diffusion to diffusion under the channel
@@ -121,32 +119,6 @@ def stripe_stack(cell, stripe, centre_y, high="met4"):
     dev.via_stack(cell, pad, "met2", high)
     return pad
 
-
-class Channel:
-    """Horizontal met3 tracks that grow to cover what lands on them."""
-
-    def __init__(self, bottom, rows):
-        self.bottom = bottom
-        self.rows = rows
-        self.spans = {}
-
-    def y(self, net):
-        index = next(i for i, nets in enumerate(self.rows) if net in nets)
-        low = self.bottom + index * TRACK_PITCH
-        return low, low + TRACK_WIDTH
-
-    @property
-    def top(self):
-        return self.bottom + (len(self.rows) - 1) * TRACK_PITCH + TRACK_WIDTH
-
-    def reach(self, net, left, right):
-        low, high = self.spans.get(net, (left, right))
-        self.spans[net] = (min(low, left), max(high, right))
-
-    def draw(self, cell):
-        for net, (left, right) in self.spans.items():
-            low, high = self.y(net)
-            box(cell, "met3", left, low, right, high)
 
 
 def spine(cell, channel, net, x, ends):
