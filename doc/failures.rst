@@ -259,6 +259,21 @@ otherwise.
     thread, no other load), and the long benches get 60 minutes (blocker
     120) in signoff/mixer.toml. No window or step was shortened.
 
+4.10 CI over its core-minute budget with every block extracted
+    Cause: .ci/run on a clean clone at commit c3682e8 took 27 min 51 s of
+    wall time on eight cores but 197.8 core-minutes of user time, over the
+    budget of about 180 that keeps CI within two hours on two cores. By
+    the runs' file times, the six 800 ns whole-circuit runs (mixer_tran and
+    the model's whole two-tone run, three corners each) took half of it,
+    then tia_loop's 63 AC runs and the transconductor's two-tone runs.
+    Fix: the AC decks (tia_loop, and rf_path and tia_bb in the model) solve
+    with KLU too. At tt, one thread each, tia_loop fell from 26.3 s to
+    10.9 s with the same margins to 0.001 degree, rf_path from 47.6 s to
+    32.0 s and tia_bb from 42.1 s to 17.5 s with every printed figure the
+    same to six digits. The transconductor's two-tone deck gained only 4 %
+    (316 s against 305 s), lo_driver_tran nothing, and both were left
+    alone. The noise decks stay without KLU, which breaks .noise.
+
 4.9 Device probes void once the transconductor was drawn
     Cause: rf_noise in the model and gm_inverter_ac read the
     transconductor's current from device names, which extraction renames.

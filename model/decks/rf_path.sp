@@ -3,6 +3,9 @@ rf_path: transconductance, output admittance, held quad and path into the TIA
 * rf_path.sp    RF path terms of the conversion gain
 * ==============================================================================
 
+* KLU: every printed term the same to six digits at tt, in two thirds the time.
+.option klu
+
 * Each fixture is its own copy with its own reference, so one AC run serves all.
 * The quads are held with lo_p high, so in_p reaches vg_p and in_m reaches vg_m.
 
