@@ -259,13 +259,20 @@ otherwise.
     thread, no other load), and the long benches get 60 minutes (blocker
     120) in signoff/mixer.toml. No window or step was shortened.
 
+4.9 Device probes void once the transconductor was drawn
+    Cause: rf_noise in the model and gm_inverter_ac read the
+    transconductor's current from device names, which extraction renames.
+    Fix: both read the current of a supply ammeter in series with the
+    transconductor's vdd (2.256 mA at tt, extracted).
+
 4.10 CI over its core-minute budget with every block extracted
     Cause: .ci/run on a clean clone at commit c3682e8 took 27 min 51 s of
     wall time on eight cores but 197.8 core-minutes of user time, over the
-    budget of about 180 that keeps CI within two hours on two cores. By
-    the runs' file times, the six 800 ns whole-circuit runs (mixer_tran and
-    the model's whole two-tone run, three corners each) took half of it,
-    then tia_loop's 63 AC runs and the transconductor's two-tone runs.
+    budget of about 180 that keeps CI within two hours on two cores. The
+    six 800 ns whole-circuit runs (mixer_tran and the model's whole
+    two-tone run, three corners each) took about 22 minutes of one core
+    each, about two thirds of it, by their files' times; tia_loop's 63 AC
+    runs and the transconductor's six two-tone runs came next.
     Fix: the AC decks (tia_loop, and rf_path and tia_bb in the model) solve
     with KLU too. At tt, one thread each, tia_loop fell from 26.3 s to
     10.9 s with the same margins to 0.001 degree, rf_path from 47.6 s to
@@ -273,12 +280,12 @@ otherwise.
     same to six digits. The transconductor's two-tone deck gained only 4 %
     (316 s against 305 s), lo_driver_tran nothing, and both were left
     alone. The noise decks stay without KLU, which breaks .noise.
-
-4.9 Device probes void once the transconductor was drawn
-    Cause: rf_noise in the model and gm_inverter_ac read the
-    transconductor's current from device names, which extraction renames.
-    Fix: both read the current of a supply ammeter in series with the
-    transconductor's vdd (2.256 mA at tt, extracted).
+    Not fixed in full: .ci/run on a clean clone at commit 9a90ad9 took
+    26 min 37 s of wall time and 189.7 core-minutes of user time, still
+    about 5 % over the budget. The next saving found is the
+    transconductor's two-tone decks (about 5 minutes of one core each, six
+    in CI), which carry the whole extracted reference through their
+    600 ns at 2 ps; it was not tried.
 
 5. Benches
 ----------
