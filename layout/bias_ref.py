@@ -33,33 +33,10 @@ PSTD = "pfet_01v8"
 PLVT = "pfet_01v8_lvt"
 
 
-class Fet:
-    """One drawn transistor: its size, the nets on its terminals and riser places.
-
-    gate_at and drain_at are fractions of the device's width, taken from the
-    right-hand edge when the device is placed mirrored. A drain riser is kept
-    over the drain strap whatever drain_at asks.
-    """
-
-    def __init__(self, name, kind, w, l, nf, drain, gate, source, gate_at=0.25, drain_at=0.5):
-        self.name = name
-        self.kind = kind
-        self.w = w
-        self.l = l
-        self.nf = nf
-        self.drain = drain
-        self.gate = gate
-        self.source = source
-        self.gate_at = gate_at
-        self.drain_at = drain_at
-
-    @property
-    def width(self):
-        return dev.mosfet_width(self.l, self.nf)
-
-    @property
-    def finger(self):
-        return self.w / self.nf
+class Fet(dev.Fet):
+    """A drawn transistor of the reference. A drain riser is kept over the
+    drain strap whatever drain_at asks, and a finger under 0.56 um is drawn
+    with one contact a side."""
 
     @property
     def narrow(self):

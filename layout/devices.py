@@ -345,6 +345,40 @@ def mim_array(cell, x, y, w, l, columns, rows, gap=1.2):
 
 
 # ==============================================================================
+# Drawn transistor
+# ==============================================================================
+
+class Fet:
+    """One drawn transistor: its schematic size and the nets on its terminals.
+
+    A device that the schematic gives as one instance may be drawn as several
+    pieces in parallel, which LVS merges. gate_at and drain_at place the
+    risers as fractions of the device's width, taken from the right-hand edge
+    when the device is placed mirrored.
+    """
+
+    def __init__(self, name, kind, w, l, nf, drain, gate, source, gate_at=0.25, drain_at=0.5):
+        self.name = name
+        self.kind = kind
+        self.w = w
+        self.l = l
+        self.nf = nf
+        self.drain = drain
+        self.gate = gate
+        self.source = source
+        self.gate_at = gate_at
+        self.drain_at = drain_at
+
+    @property
+    def width(self):
+        return mosfet_width(self.l, self.nf)
+
+    @property
+    def finger(self):
+        return self.w / self.nf
+
+
+# ==============================================================================
 # Routing channel
 # ==============================================================================
 

@@ -19,7 +19,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices as dev  # noqa: E402
-from devices import TRACK_PITCH, TRACK_WIDTH, Channel, box, cuts, label  # noqa: E402
+from devices import TRACK_PITCH, TRACK_WIDTH, Channel, Fet, box, cuts, label  # noqa: E402
 
 
 # ==============================================================================
@@ -29,36 +29,6 @@ from devices import TRACK_PITCH, TRACK_WIDTH, Channel, box, cuts, label  # noqa:
 NLVT = "nfet_01v8_lvt"
 NSTD = "nfet_01v8"
 PLVT = "pfet_01v8_lvt"
-
-
-class Fet:
-    """One drawn transistor: its schematic size and the nets on its terminals.
-
-    Devices that the schematic gives as one instance may be drawn as several
-    pieces in parallel (the tail halves), which LVS merges. gate_at and
-    drain_at place the risers as fractions of the device's width, taken from
-    the right-hand edge on the mirrored side.
-    """
-
-    def __init__(self, name, kind, w, l, nf, drain, gate, source, gate_at=0.25, drain_at=0.5):
-        self.name = name
-        self.kind = kind
-        self.w = w
-        self.l = l
-        self.nf = nf
-        self.drain = drain
-        self.gate = gate
-        self.source = source
-        self.gate_at = gate_at
-        self.drain_at = drain_at
-
-    @property
-    def width(self):
-        return dev.mosfet_width(self.l, self.nf)
-
-    @property
-    def finger(self):
-        return self.w / self.nf
 
 
 # first-stage mirror row, all gates on ibias
