@@ -105,26 +105,26 @@ extracted layouts (capacitance only), with the route loads of section 6 on
 the wires between them. "Model" means the model bench of section 5, whose
 block runs use the same extracted netlists.
 
-================================ ======== ========= ======== ============= ========== =========
-Figure                           tt       slow_cold fast_hot Limit         Bench      Source
-================================ ======== ========= ======== ============= ========== =========
-Conversion gain (dB)             22.92    22.32     23.15    >= 18         mixer_tran extracted
-Model gain (dB)                  22.93    22.34     23.11                  model      model
-Model less transistors (dB)      0.00     0.01      -0.06    within +-1    model      model
-IIP3 (dBm)                       -1.49    -2.47     -1.18    >= -10        model      model
-IIP3 of the whole circuit (dBm)  -0.17    -0.86     +0.07    >= -10 (own)  model      extracted
-IIP3, far blockers (dBm)         +2.37    +1.29     +1.30    >= -10 (own)  model      model
-DSB noise figure (dB)            7.66     7.76      7.95     <= 15 at tt   model      model
-Supply power (mW)                12.35    8.55      18.77    <= 14 at tt   mixer_tran extracted
-LO driver power (mW)             3.89     2.90      5.23     unbound       mixer_tran extracted
-vcm_if (V)                       0.447    0.414     0.486    0.45 +- 0.1   mixer_tran extracted
-vcm_vg (V)                       0.303    0.298     0.297    0.30 +- 0.1   mixer_tran extracted
-TIA phase margin, DM (deg)       65.4     67.1      64.9     >= 55         tia_loop   extracted
-TIA phase margin, CM (deg)       73.4     79.5      68.4     >= 55         tia_loop   extracted
-DM margin, worst of 20 samples   65.2     66.8      64.2     >= 55         tia_loop   extracted
-Start-up, slowest start (us)     2.05     2.91      1.71     <= 10         powerup    extracted
+================================ ======== ========= ======== ============= ============== =========
+Figure                           tt       slow_cold fast_hot Limit         Bench          Source
+================================ ======== ========= ======== ============= ============== =========
+Conversion gain (dB)             22.92    22.32     23.15    >= 18         mixer_tran     extracted
+Model gain (dB)                  22.93    22.34     23.11                  model          model
+Model less transistors (dB)      0.00     0.01      -0.06    within +-1    model          model
+IIP3 (dBm)                       -1.49    -2.47     -1.18    >= -10        model          model
+IIP3 of the whole circuit (dBm)  -0.17    -0.86     +0.07    >= -10 (own)  model          extracted
+IIP3, far blockers (dBm)         +2.37    +1.29     +1.30    >= -10 (own)  model          model
+DSB noise figure (dB)            7.66     7.76      7.95     <= 15 at tt   model          model
+Supply power (mW)                12.35    8.55      18.77    <= 14 at tt   mixer_tran     extracted
+LO driver power (mW)             3.89     2.90      5.23     unbound       mixer_tran     extracted
+vcm_if (V)                       0.447    0.414     0.486    0.45 +- 0.1   mixer_tran     extracted
+vcm_vg (V)                       0.303    0.298     0.297    0.30 +- 0.1   mixer_tran     extracted
+TIA phase margin, DM (deg)       65.4     67.1      64.9     >= 55         tia_loop       extracted
+TIA phase margin, CM (deg)       73.4     79.5      68.4     >= 55         tia_loop       extracted
+DM margin, worst of 20 samples   65.2     66.8      64.2     >= 55         tia_loop       extracted
+Start-up, slowest start (us)     2.05     2.91      1.71     <= 10         powerup        extracted
 (2/pi) gm R_F, stand-in quad     23.86    23.86     23.73    >= 19.5 (own) gm_inverter_ac extracted
-================================ ======== ========= ======== ============= ========== =========
+================================ ======== ========= ======== ============= ============== =========
 
 The noise figure meets the stretch limit of 12 dB as well. The specification
 binds it at tt only, and the other corners are printed for information. The
@@ -199,7 +199,7 @@ netlist there as in every other bench. It then runs the whole
 circuit once with two RF tones for the comparison, and prints the figures
 below. Each block run writes only into the bench's own folder.
 
-The gain is CG = (2/pi) |g_m eta| |Z_T| k_gap, differential IF over
+The gain is CG = (2/pi) abs(g_m eta) abs(Z_T) k_gap, differential IF over
 differential RF at the pins. The terms are taken as follows:
 
 ================= ============================================================
@@ -306,7 +306,7 @@ quad        64.8 x 45.8   285         R_on 24.9 / 35.5 / 21.1 Ohm               
 tia         156.0 x 275.7 3192        Z_T 1.691 / 1.814 / 1.532 kOhm               1.49 to 1.88 kOhm
 gm_inverter 96.5 x 90.1   498         gm_eff 13.54 / 14.15 / 11.95 mS              11.5 to 15.5 mS
 lo_driver   40.6 x 68.8   318         duty 50.60 / 51.10 / 49.82 %                 48 % to 52 %
-bias_ref    132.0 x 83.0  628         gm R_ref 0.837 / 0.858 / 0.808 (worse line) 0.758 to 0.926
+bias_ref    132.0 x 83.0  628         gm R_ref 0.837 / 0.858 / 0.808, worse line   0.758 to 0.926
 =========== ============= =========== ============================================ ====================
 
 The quad is one half cell placed twice, mirrored about its centre line, with
