@@ -281,8 +281,10 @@ otherwise.
     (316 s against 305 s), lo_driver_tran nothing, and both were left
     alone. The noise decks stay without KLU, which breaks .noise.
     Not fixed in full: .ci/run on a clean clone at commit 9a90ad9 took
-    26 min 37 s of wall time and 189.7 core-minutes of user time, still
-    about 5 % over the budget. The next saving found is the
+    26 min 37 s of wall time and 189.7 core-minutes of user time, and at
+    commit 420434e, which runs the same simulations, 24 min 39 s and
+    180.6 core-minutes. The spread between two runs is about 5 %, and CI
+    sits at the budget's edge. The next saving found is the
     transconductor's two-tone decks (about 5 minutes of one core each, six
     in CI), which carry the whole extracted reference through their
     600 ns at 2 ps; it was not tried.
