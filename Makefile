@@ -15,6 +15,17 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
+# $(call side_by_side,DIR,NAMES,COMMAND) starts $(call COMMAND,NAME) for every
+# NAME at once, each into DIR/NAME.log. Once all have ended it prints each log
+# whole under "== " and its command, and fails if any run failed.
+define side_by_side
+mkdir -p $(1); \
+$(foreach name,$(2),( $(call $(3),$(name)) ) > $(1)/$(name).log 2>&1 & echo "$$!" > $(1)/$(name).pid; ) \
+status=0; \
+$(foreach name,$(2),wait $$(cat $(1)/$(name).pid) || status=1; echo "== $(call $(3),$(name))"; cat $(1)/$(name).log; ) \
+[ $$status -eq 0 ]
+endef
+
 .PHONY: all setup build gds run test unit signoff sim plots layout-plots floorplan blocker crossings clean
 
 all: build
@@ -64,48 +75,29 @@ sim: build gds
 	$(SIGNOFF) sim signoff/mixer.toml $(BENCH) --corner $(CORNER)
 
 # Datasheet plots, committed with their generator. The runs go side by side,
-# one ngspice thread each, and the plots are drawn once every run has ended.
-PLOT_RUNS := "mixer_tran --corner tt --out build/plots/mixer_tran" \
-             "tia_loop --corner tt --samples 0 --out build/plots/tia_loop" \
-             "two_tone --corner tt --out build/plots/two_tone" \
-             $(foreach corner,tt slow_cold fast_hot, \
-                 "mixer_tran --corner $(corner) --at vdd=1.35,1.5,1.65 --out build/plots/supply_$(corner)" \
-                 "model --corner $(corner) --out build/plots/model_$(corner)")
+# each into build/plots/NAME with its log beside it, and the plots are drawn
+# once every run has ended.
+PLOT_ARGS.mixer_tran := mixer_tran --corner tt
+PLOT_ARGS.tia_loop   := tia_loop --corner tt --samples 0
+PLOT_ARGS.two_tone   := two_tone --corner tt
+$(foreach corner,tt slow_cold fast_hot, \
+    $(eval PLOT_ARGS.supply_$(corner) := mixer_tran --corner $(corner) --at vdd=1.35,1.5,1.65) \
+    $(eval PLOT_ARGS.model_$(corner) := model --corner $(corner)))
+PLOT_RUNS := mixer_tran tia_loop two_tone \
+             $(foreach corner,tt slow_cold fast_hot,supply_$(corner) model_$(corner))
+plot_run = $(SIGNOFF) sim signoff/mixer.toml $(PLOT_ARGS.$(1)) --out build/plots/$(1)
 
 plots: build gds
-	@mkdir -p build/plots; \
-	rm -f build/plots/run_*; \
-	index=0; \
-	for run in $(PLOT_RUNS); do \
-	    index=$$((index + 1)); \
-	    $(SIGNOFF) sim signoff/mixer.toml $$run > build/plots/run_$$index.log 2>&1 & \
-	    echo "$$!" > build/plots/run_$$index.pid; \
-	done; \
-	status=0; \
-	for log in build/plots/run_*.log; do \
-	    wait $$(cat $${log%.log}.pid) || status=1; \
-	    cat $$log; \
-	done; \
-	[ $$status -eq 0 ] || exit 1; \
+	@$(call side_by_side,build/plots,$(PLOT_RUNS),plot_run)
 	$(PYTHON) doc/plots/make_plots.py build/plots doc/plots
 
 # Far-blocker run at the three corners, side by side, outside CI. Each log is
 # kept in build/blocker and printed; a failed corner fails the target once all
 # three have ended.
+blocker_run = $(SIGNOFF) sim signoff/mixer.toml blocker --corner $(1) --out build/blocker/$(1)
+
 blocker: build gds
-	@mkdir -p build/blocker; \
-	for corner in tt slow_cold fast_hot; do \
-	    $(SIGNOFF) sim signoff/mixer.toml blocker --corner $$corner --out build/blocker/$$corner \
-	        > build/blocker/$$corner.log 2>&1 & \
-	    echo "$$!" > build/blocker/$$corner.pid; \
-	done; \
-	status=0; \
-	for corner in tt slow_cold fast_hot; do \
-	    wait $$(cat build/blocker/$$corner.pid) || status=1; \
-	    echo "== blocker $$corner"; \
-	    cat build/blocker/$$corner.log; \
-	done; \
-	exit $$status
+	@$(call side_by_side,build/blocker,tt slow_cold fast_hot,blocker_run)
 
 # every block bench and the whole-circuit benches at the crossings of the
 # ranges, outside CI; writes doc/crossings.rst
@@ -122,20 +114,10 @@ unit: build
 # The configurations run side by side, because the drawn blocks' checks fit
 # beside the whole-circuit transients. Each log is printed whole once its run
 # ends, and any failed run fails the target.
+signoff_run = $(SIGNOFF) run signoff/$(1).toml
+
 signoff: build gds
-	@mkdir -p build/logs; \
-	for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
-	    echo "$$!" > build/logs/$$(basename $$config .toml).pid; \
-	done; \
-	status=0; \
-	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    wait $$(cat build/logs/$$name.pid) || status=1; \
-	    echo "== $(SIGNOFF) run $$config"; \
-	    cat build/logs/$$name.log; \
-	done; \
-	exit $$status
+	@$(call side_by_side,build/logs,$(basename $(notdir $(CONFIGS))),signoff_run)
 
 test: unit signoff
 

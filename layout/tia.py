@@ -19,7 +19,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices as dev  # noqa: E402
-from devices import TRACK_PITCH, TRACK_WIDTH, Channel, Fet, box, cuts, label  # noqa: E402
+from devices import Channel, Fet, box, cuts, label  # noqa: E402
 
 
 # ==============================================================================
