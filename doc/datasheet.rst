@@ -22,12 +22,12 @@ R_ref is built of the same res_high_po units as R_F, two 1 um by 10 um units in
 parallel, so the conversion gain (2/pi) gm R_F rests on a resistor ratio. An
 amplifier holds the reference's two branch drains equal, and a replica servo
 sets the transconductor's NMOS gates so that its current follows the reference
-at the outputs' own DC level. The gain then moves 0.29 dB over the supply
-range at tt. The TIA's output common-mode reference is the V_GS of an
-nfet_01v8_lvt diode fed from the same constant-gm current and divided 3:4 by
-res_high_po. On that current the diode's threshold and overdrive shifts
-cancel, and the reference stays within 0.446 V to 0.453 V over the three
-corners. The CMFB senses a resistive average of the two outputs, so the
+at the outputs' own DC level. The gain then moves 0.33 dB over the supply
+range at tt (section 4, extracted). The TIA's output common-mode reference is
+the V_GS of an nfet_01v8_lvt diode fed from the same constant-gm current and
+divided 3:4 by res_high_po. On that current the diode's threshold and
+overdrive shifts cancel to first order. No bench prints the reference itself;
+vcm_if in section 4 shows where the loop holds the outputs. The CMFB senses a resistive average of the two outputs, so the
 differential swing does not leak into the common mode that the switches'
 sources follow.
 
