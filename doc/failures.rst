@@ -283,8 +283,10 @@ otherwise.
     Not fixed in full: .ci/run on a clean clone at commit 9a90ad9 took
     26 min 37 s of wall time and 189.7 core-minutes of user time, and at
     commit 420434e, which runs the same simulations, 24 min 39 s and
-    180.6 core-minutes. The spread between two runs is about 5 %, and CI
-    sits at the budget's edge. The next saving found is the
+    180.6 core-minutes, and at commit 9cf4037 (the same simulations, with
+    the lock compared) 23 min 33 s and 165.4 core-minutes. The spread
+    between runs is about 15 %, and CI sits near the budget's edge. The
+    next saving found is the
     transconductor's two-tone decks (about 5 minutes of one core each, six
     in CI), which carry the whole extracted reference through their
     600 ns at 2 ps; it was not tried.
