@@ -26,7 +26,7 @@ $(foreach name,$(2),wait $$(cat $(1)/$(name).pid) || status=1; echo "== $(call $
 [ $$status -eq 0 ]
 endef
 
-.PHONY: all setup build gds run test unit signoff sim plots layout-plots floorplan blocker crossings clean
+.PHONY: all setup build gds run test unit signoff sim plots layout-plots floorplan blocker steps crossings clean
 
 all: build
 
@@ -98,6 +98,21 @@ blocker_run = $(SIGNOFF) sim signoff/mixer.toml blocker --corner $(1) --out buil
 
 blocker: build gds
 	@$(call side_by_side,build/blocker,tt slow_cold fast_hot,blocker_run)
+
+# The gain steps' runs that do not fit CI's budget, side by side and kept
+# like the blocker runs: the whole circuit's gain at every step and corner,
+# the TIA loop's 20 mismatch samples a corner at the lower steps, and the
+# offset's 40 samples at the lower steps. The gain plot is drawn last.
+$(foreach corner,tt slow_cold fast_hot, \
+    $(eval STEPS_ARGS.$(corner) := mixer_steps --corner $(corner)) \
+    $(eval STEPS_ARGS.loop_$(corner) := tia_loop --corner $(corner) --samples 20 --at gain_step=1,2 -j 2))
+STEPS_ARGS.offset := offset --corner slow_cold --samples 40 --at gain_step=1,2 -j 2
+STEPS_RUNS := tt slow_cold fast_hot loop_tt loop_slow_cold loop_fast_hot offset
+steps_run = $(SIGNOFF) sim signoff/mixer.toml $(STEPS_ARGS.$(1)) --out build/steps/$(1)
+
+steps: build gds
+	@$(call side_by_side,build/steps,$(STEPS_RUNS),steps_run)
+	$(PYTHON) doc/plots/gain_steps.py build/steps doc/plots/gain_steps.png
 
 # every block bench and the whole-circuit benches at the crossings of the
 # ranges, outside CI; writes doc/crossings.rst

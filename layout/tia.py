@@ -2,12 +2,14 @@
 # ==============================================================================
 # tia.py    TIA layout, writes build/gds/tia.gds
 # ==============================================================================
-"""The transistors stand in five rows, each with a tap rail under it and a
+"""The transistors stand in seven rows, each with a tap rail under it and a
 channel of met3 tracks over its gate bars. Gates reach their tracks on met1,
 sources and drains on met2, and vertical met4 spines join the tracks of one
 net across rows. Under the rows a bank of poly resistors sits between two
 more channels, with the small MIMs beside it and the large MIM arrays at the
-bottom. Every p/m pair stands mirrored about x = 0.
+bottom. The step branches of C_F hang under those arrays and reach the lower
+channel through met4 lines beside them. Every p/m pair stands mirrored about
+x = 0.
 
 Usage: tia.py [OUT.gds]
 """
@@ -29,6 +31,7 @@ from devices import Channel, Fet, box, cuts, label  # noqa: E402
 NLVT = "nfet_01v8_lvt"
 NSTD = "nfet_01v8"
 PLVT = "pfet_01v8_lvt"
+PSTD = "pfet_01v8"
 
 
 # first-stage mirror row, all gates on ibias
@@ -77,6 +80,56 @@ CM_MIRROR  = Fet("cm_mirror",  NLVT, 20, 0.5, 4, "vcmfb",   "na",      "vss", ga
 REF_DIODE  = Fet("ref_diode",  NLVT, 10, 1,   1, "vgs_ref", "vgs_ref", "vss", gate_at=0.5)
 CAS_DIODE  = Fet("cas_diode",  NLVT, 4,  0.5, 1, "vcasn",   "vcasn",   "cas_s", gate_at=-0.6)
 
+# step sinks, each unit a copy of sink_p or sink_m
+SINK_P1    = Fet("sink_p1",    NSTD, 40, 2, 8, "vg_p", "gsink1", "vss")
+SINK_M1    = Fet("sink_m1",    NSTD, 40, 2, 8, "vg_m", "gsink1", "vss")
+SINK_P2A   = Fet("sink_p2a",   NSTD, 40, 2, 8, "vg_p", "gsink2", "vss")
+SINK_M2A   = Fet("sink_m2a",   NSTD, 40, 2, 8, "vg_m", "gsink2", "vss")
+SINK_P2B   = Fet("sink_p2b",   NSTD, 40, 2, 8, "vg_p", "gsink2", "vss")
+SINK_M2B   = Fet("sink_m2b",   NSTD, 40, 2, 8, "vg_m", "gsink2", "vss")
+
+# step sources into the outputs
+SRC_P1     = Fet("src_p1",     PLVT, 90, 1, 10, "drv_p", "gsrc1", "vdd")
+SRC_M1     = Fet("src_m1",     PLVT, 90, 1, 10, "drv_m", "gsrc1", "vdd")
+SRC_P2A    = Fet("src_p2a",    PLVT, 90, 1, 10, "drv_p", "gsrc2", "vdd")
+SRC_M2A    = Fet("src_m2a",    PLVT, 90, 1, 10, "drv_m", "gsrc2", "vdd")
+SRC_P2B    = Fet("src_p2b",    PLVT, 90, 1, 10, "drv_p", "gsrc2", "vdd")
+SRC_M2B    = Fet("src_m2b",    PLVT, 90, 1, 10, "drv_m", "gsrc2", "vdd")
+
+# R_F branch switches and Miller step switches
+SW1_P      = Fet("sw1_p",      NLVT, 96,  0.15, 16, "rb1_p", "s1", "vg_p")
+SW1_M      = Fet("sw1_m",      NLVT, 96,  0.15, 16, "rb1_m", "s1", "vg_m")
+SW2_P      = Fet("sw2_p",      NLVT, 192, 0.15, 32, "rb2_p", "s2", "vg_p")
+SW2_M      = Fet("sw2_m",      NLVT, 192, 0.15, 32, "rb2_m", "s2", "vg_m")
+COMP_S1P   = Fet("comp_s1p",   NLVT, 60,  0.15, 12, "cm1_p", "s1", "drv_p")
+COMP_S1M   = Fet("comp_s1m",   NLVT, 60,  0.15, 12, "cm1_m", "s1", "drv_m")
+COMP_S2P   = Fet("comp_s2p",   NLVT, 60,  0.15, 12, "cm2_p", "s2", "drv_p")
+COMP_S2M   = Fet("comp_s2m",   NLVT, 60,  0.15, 12, "cm2_m", "s2", "drv_m")
+
+# sink and source gate switches, step 1 left and step 2 right
+GS1_N      = Fet("gs1_n",      NLVT, 1, 0.15, 1, "gsink1", "s1",  "nsink")
+GS2_N      = Fet("gs2_n",      NLVT, 1, 0.15, 1, "gsink2", "s2",  "nsink")
+GS1_P      = Fet("gs1_p",      PLVT, 1, 0.35, 1, "gsink1", "s1b", "nsink")
+GS2_P      = Fet("gs2_p",      PLVT, 1, 0.35, 1, "gsink2", "s2b", "nsink")
+GS1_OFF    = Fet("gs1_off",    NSTD, 1, 0.15, 1, "gsink1", "s1b", "vss")
+GS2_OFF    = Fet("gs2_off",    NSTD, 1, 0.15, 1, "gsink2", "s2b", "vss")
+GC1_N      = Fet("gc1_n",      NLVT, 1, 0.15, 1, "gsrc1",  "s1",  "ibias")
+GC2_N      = Fet("gc2_n",      NLVT, 1, 0.15, 1, "gsrc2",  "s2",  "ibias")
+GC1_P      = Fet("gc1_p",      PLVT, 1, 0.35, 1, "gsrc1",  "s1b", "ibias")
+GC2_P      = Fet("gc2_p",      PLVT, 1, 0.35, 1, "gsrc2",  "s2b", "ibias")
+GC1_OFF    = Fet("gc1_off",    PLVT, 1, 0.35, 1, "gsrc1",  "s1",  "vdd")
+GC2_OFF    = Fet("gc2_off",    PLVT, 1, 0.35, 1, "gsrc2",  "s2",  "vdd")
+
+# step decode, an inverter pair a pin
+STEP1_IN_N = Fet("step1_in_n", NSTD, 1, 0.15, 1, "s1b", "step1", "vss")
+STEP2_IN_N = Fet("step2_in_n", NSTD, 1, 0.15, 1, "s2b", "step2", "vss")
+STEP1_IN_P = Fet("step1_in_p", PSTD, 2, 0.15, 1, "s1b", "step1", "vdd")
+STEP2_IN_P = Fet("step2_in_p", PSTD, 2, 0.15, 1, "s2b", "step2", "vdd")
+STEP1_DR_N = Fet("step1_dr_n", NSTD, 2, 0.15, 1, "s1",  "s1b",   "vss")
+STEP2_DR_N = Fet("step2_dr_n", NSTD, 2, 0.15, 1, "s2",  "s2b",   "vss")
+STEP1_DR_P = Fet("step1_dr_p", PSTD, 4, 0.15, 2, "s1",  "s1b",   "vdd")
+STEP2_DR_P = Fet("step2_dr_p", PSTD, 4, 0.15, 2, "s2",  "s2b",   "vdd")
+
 # ------------------------------------------------------------------------------
 # Passives
 # ------------------------------------------------------------------------------
@@ -88,14 +141,20 @@ COMP_W, COMP_L     = 4.0, 6.0
 REF_W, REF_L       = 0.35, 40.0
 CAS_W, CAS_L       = 1.0, 27.0
 
-# MIM plates (um): C_F as two columns of four units a side, the shunt as 2 x 2
+# MIM plates (um): C_F as two columns of four units a side, the shunt as 2 x 2,
+# the step branches of C_F in four columns a side under them
 CF_UNIT     = 20.5
 CF_ROWS     = 4
 SHUNT_UNIT  = 24.5
 COMP_C      = 22.0
 REF_BYPASS  = 22.0
 CM_BYPASS   = 12.0
-X_BYPASS    = 10.0
+X_BYPASS    = 14.0
+BRANCH_COLS = 4
+RB1_ROWS    = 2
+RB2_ROWS    = 4
+STEP_C1     = 17.0
+STEP_C2     = 18.0
 
 # ==============================================================================
 # Floor plan (um)
@@ -120,6 +179,11 @@ RES_SPACE     = 1.0       # poly to poly in the resistor bank
 HEAD          = 2.08      # resistor head beyond its body, contacts and poly end
 PLATE_GAP     = 2.0       # capm to capm of separate capacitors
 PLATE_CLEAR   = 1.5       # capm to an unrelated met3 track
+LINE_CLEAR    = 1.4       # capm to the first met4 line beside the branch arrays
+LINE_PITCH    = 2.0       # line to line
+SMALL_FINGER  = 3.0       # a finger under this gets its risers beside its stripes
+SMALL_GATE    = 0.9       # small device to its gate riser's centre
+SMALL_GAP     = 1.0       # more space between small devices
 
 
 # ==============================================================================
@@ -246,6 +310,9 @@ class Row:
         return None
 
     def wire(self, cell, fet, mos, x, mirrored):
+        if fet.finger < SMALL_FINGER:
+            self.wire_small(cell, fet, mos, x)
+            return
         rail = self.rail_net_at(x + fet.width / 2)
         rail_top = self.base + RAIL
         width = fet.width
@@ -294,6 +361,40 @@ class Row:
                 left, right = edge.left - SOURCE_RISER + 0.26, edge.right
             metal2_riser(cell, self.channel, fet.source, left, right, strap.bottom)
 
+    def wire_small(self, cell, fet, mos, x):
+        """A finger too short for a source strap under a drain strap.
+
+        The gate riser stands left of the device, and the source and drain
+        rise from their own stripes, side by side. Off the rail only one
+        stripe a side can be joined, which limits such a device to one finger,
+        or two with its sources on the rail.
+        """
+        rail = self.rail_net_at(x + fet.width / 2)
+        rail_top = self.base + RAIL
+        bar = mos.gate
+        middle = self.diff_bottom + fet.finger / 2
+
+        # gate
+        centre = x - SMALL_GATE
+        box(cell, "met1", centre - GATE_RISER / 2, bar.bottom, bar.right, bar.top)
+        gate_riser(cell, self.channel, fet.gate, centre, bar.top)
+
+        # source and drain
+        for net, stripes, side in ((fet.source, mos.sources, -1), (fet.drain, mos.drains, 1)):
+            if net == rail:
+                for stripe in stripes:
+                    box(cell, "met1", stripe.left, rail_top - 0.1, stripe.right, stripe.bottom + 0.1)
+                continue
+            if len(stripes) > 1:
+                raise ValueError(f"{fet.name}: two {net} stripes off the rail")
+            stripe = stripes[0]
+            strap = dev.strap(cell, [stripe], middle - 0.16, middle + 0.16)
+            if side < 0:
+                left, right = stripe.right - SOURCE_RISER, stripe.right
+            else:
+                left, right = stripe.left, stripe.left + SOURCE_RISER
+            metal2_riser(cell, self.channel, net, left, right, strap.bottom)
+
 
 def well(cell, left, bottom, right, top):
     box(cell, "nwell", left - dev.NWELL_EDGE, bottom - dev.NWELL_EDGE, right + dev.NWELL_EDGE, top + dev.NWELL_EDGE)
@@ -303,21 +404,35 @@ def well(cell, left, bottom, right, top):
 # Rows and channels of the floor plan
 # ==============================================================================
 
-ROW_E = [SINK_DIODE, (SINK_P, SINK_M), (CM_DIODE, CM_RDIODE), (CM_MIRROR, REF_DIODE), (None, CAS_DIODE)]
+ROW_F = [(SINK_P1, SINK_M1), (SINK_P2A, SINK_M2A), (SINK_P2B, SINK_M2B), SMALL_GAP,
+         (GS1_N, GS2_N), SMALL_GAP, (GS1_OFF, GS2_OFF), SMALL_GAP, (GC1_N, GC2_N), SMALL_GAP,
+         (STEP1_IN_N, STEP2_IN_N), SMALL_GAP, (STEP1_DR_N, STEP2_DR_N)]
+ROW_G = [(SRC_P1, SRC_M1), (SRC_P2A, SRC_M2A), (SRC_P2B, SRC_M2B), SMALL_GAP,
+         (GS1_P, GS2_P), SMALL_GAP, (GC1_P, GC2_P), SMALL_GAP, (GC1_OFF, GC2_OFF), SMALL_GAP,
+         (STEP1_IN_P, STEP2_IN_P), SMALL_GAP, (STEP1_DR_P, STEP2_DR_P)]
+ROW_E = [SINK_DIODE, (SINK_P, SINK_M), (CM_DIODE, CM_RDIODE), (CM_MIRROR, REF_DIODE), (None, CAS_DIODE),
+         (SW1_P, SW1_M), (SW2_P, SW2_M)]
 ROW_A = [(IN_M_A, IN_M_B), (IN_P_A, IN_P_B), (IN_DUMMY, IN_DUMMY), WELL_GAP - DEVICE_GAP,
          (CM_SENSE_P, CM_SENSE_M), (CM_REF_P, CM_REF_M)]
-ROW_D = [(DRIVE_P, DRIVE_M), (FOLD_P, FOLD_M), (CAS_P, CAS_M)]
+ROW_D = [(DRIVE_P, DRIVE_M), (FOLD_P, FOLD_M), (CAS_P, CAS_M), (COMP_S1P, COMP_S1M), (COMP_S2P, COMP_S2M)]
 ROW_C = [CM_PDIODE, (PLOAD_P, PLOAD_M), (CM_TAIL_A, CM_TAIL_B), (CAS_FEED, REF_FEED)]
 ROW_B = [(TAIL_A, TAIL_B), (TOP_P, TOP_M), (SINK_FEED, BIAS_DIODE)]
 
-NETS_E = ["nsink", "vg_p", "vg_m", "na", "nb", "vcmfb", "vgs_ref", "vcasn", "cas_s"]
+# a tuple shares one track between a net on the left and one on the right
+NETS_F = ["vg_p", "vg_m", "gsink1", "gsink2", "nsink", "ibias", ("s1", "s2"), ("s1b", "s2b"),
+          ("gsrc1", "gsrc2"), ("step1", "step2")]
+NETS_G = ["drv_p", "drv_m", "gsrc1", "gsrc2", ("gsink1", "gsink2"), "nsink", "ibias", ("s1", "s2"),
+          ("s1b", "s2b"), ("step1", "step2")]
+NETS_E = ["nsink", "vg_p", "vg_m", "na", "nb", "vcmfb", "vgs_ref", "vcasn", "cas_s",
+          ("rb1_p", "rb1_m"), ("rb2_p", "rb2_m"), "s1", "s2"]
 NETS_A = ["vg_p", "vg_m", "f_p", "f_m", "if_cm", "vref", "na", "nb"]
-NETS_D = ["xc", "vcasn", "x_p", "x_m", "f_p", "f_m", "drv_p", "drv_m"]
+NETS_D = ["xc", "vcasn", "x_p", "x_m", "f_p", "f_m", "drv_p", "drv_m",
+          "s1", "s2", ("comp_p", "comp_m"), ("cm1_p", "cm1_m"), ("cm2_p", "cm2_m")]
 NETS_C = ["ibias", "vcmfb", "drv_p", "drv_m", "cs", "vcasn", "vgs_ref"]
 NETS_B = ["ibias", "tail", "x_p", "x_m", "nsink"]
 
 NETS_LOW  = ["vg_m", "vg_p", "if_m", "if_p", "xc", "if_cm", "comp_p", "comp_m",
-             "drv_p", "drv_m", "x_p", "x_m", "vgs_ref", "vss"]
+             "drv_p", "drv_m", "x_p", "x_m", "vgs_ref", "vss", "rb1_p", "rb1_m", "rb2_p", "rb2_m"]
 NETS_HIGH = ["vref", "vss", "x_p", "x_m", "if_p", "if_m", "cas_s"]
 
 
@@ -346,11 +461,24 @@ CORE_LEFT = [
     Resistor("cm_avg_p", AVG_W,   AVG_L,   "if_p", "if_cm"),
     Resistor("comp_rp",  COMP_W,  COMP_L,  "x_p",  "comp_p"),
 ]
+# R_F with the step units outside the top-step ones, each p unit mirrored by an m unit
 FEEDBACK = [
+    Resistor("rf_p5", RF_W, RF_L, "if_p", "rb2_p"),
+    Resistor("rf_m5", RF_W, RF_L, "if_m", "rb2_m"),
+    Resistor("rf_p6", RF_W, RF_L, "if_p", "rb2_p"),
+    Resistor("rf_m6", RF_W, RF_L, "if_m", "rb2_m"),
+    Resistor("rf_p3", RF_W, RF_L, "if_p", "rb1_p"),
+    Resistor("rf_m3", RF_W, RF_L, "if_m", "rb1_m"),
     Resistor("rf_p1", RF_W, RF_L, "if_p", "vg_p"),
     Resistor("rf_m1", RF_W, RF_L, "if_m", "vg_m"),
     Resistor("rf_p2", RF_W, RF_L, "if_p", "vg_p"),
     Resistor("rf_m2", RF_W, RF_L, "if_m", "vg_m"),
+    Resistor("rf_p4", RF_W, RF_L, "if_p", "rb1_p"),
+    Resistor("rf_m4", RF_W, RF_L, "if_m", "rb1_m"),
+    Resistor("rf_p7", RF_W, RF_L, "if_p", "rb2_p"),
+    Resistor("rf_m7", RF_W, RF_L, "if_m", "rb2_m"),
+    Resistor("rf_p8", RF_W, RF_L, "if_p", "rb2_p"),
+    Resistor("rf_m8", RF_W, RF_L, "if_m", "rb2_m"),
 ]
 CORE_RIGHT = [
     Resistor("comp_rm",  COMP_W,  COMP_L,  "x_m",  "comp_m"),
@@ -453,6 +581,39 @@ def mim_block(cell, x, y, size, columns, rows):
     return outline, plate, tops
 
 
+def side_tabs(cell, block, columns, sign, top_line, top_row, bottom_line, bottom_row):
+    """Joins an array to met4 lines beside its outer edge; returns the tabs' heights.
+
+    The top plates reach the nearest line with a met4 tab from one unit of the
+    outer column. The bottom plate reaches a line further out with a met3 tab
+    that passes under the nearer lines, and a via3 there.
+    """
+    outline, plate, tops = block
+    rows = len(tops) // columns
+    column = 0 if sign < 0 else columns - 1
+    pitch = CF_UNIT + 1.2
+    heights = []
+
+    # top plates
+    unit = tops[column * rows + top_row]
+    low = outline.bottom + top_row * pitch + CF_UNIT / 3
+    high = low + CF_UNIT / 3
+    inner = unit.left + 0.5 if sign < 0 else unit.right - 0.5
+    far = top_line + sign * SPINE_WIDTH / 2
+    box(cell, "met4", min(inner, far), low, max(inner, far), high)
+    heights += [low, high]
+
+    # bottom plate
+    low = outline.bottom + bottom_row * pitch + CF_UNIT / 3
+    high = low + CF_UNIT / 3
+    edge = plate.left if sign < 0 else plate.right
+    far = bottom_line + sign * (SPINE_WIDTH / 2 + 0.1)
+    box(cell, "met3", min(edge, far), low, max(edge, far), high)
+    cuts(cell, "via3", db.DBox(bottom_line - SPINE_WIDTH / 2, low, bottom_line + SPINE_WIDTH / 2, high))
+    heights += [low, high]
+    return heights
+
+
 # ==============================================================================
 # Spines
 # ==============================================================================
@@ -472,6 +633,14 @@ SPINES = [
     ("f_p",    -22.0), ("f_m",     22.0),
     ("na",     -26.0), ("nb",      26.0),
     ("vcasn",  -30.0),
+    ("rb1_p",  -20.0), ("rb1_m",   20.0),
+    ("rb2_p",  -22.0), ("rb2_m",   22.0),
+    ("s1",     -24.0), ("s2",      24.0),
+    ("comp_p", -28.0), ("comp_m",  28.0),
+    ("gsink1", -32.0), ("gsink2",  32.0),
+    ("gsrc1",  -34.0), ("gsrc2",   34.0),
+    ("s1b",    -36.0), ("s2b",     36.0),
+    ("step1",  -38.0), ("step2",   38.0),
 ]
 
 # spines from a channel down to a tap rail of row A or between the vdd rails
@@ -479,6 +648,7 @@ RAIL_SPINES = [
     ("tail", -20.0, "B", "A"), ("tail", 20.0, "B", "A"),
     ("cs",   -40.0, "C", "A"), ("cs",   40.0, "C", "A"),
     ("vdd",  -44.0, "B", "C"), ("vdd",  44.0, "B", "C"),
+    ("vdd",  -44.0, "C", "G"), ("vdd",  44.0, "C", "G"),
 ]
 
 
@@ -496,6 +666,17 @@ def draw_tia(layout):
     cf_p = mim_block(top, -shunt_size / 2 - PLATE_GAP - cf_width, 0, CF_UNIT, 2, CF_ROWS)
     cf_m = mim_block(top, shunt_size / 2 + PLATE_GAP, 0, CF_UNIT, 2, CF_ROWS)
     plates_top = max(cf_p[0].top, shunt[0].top)
+
+    # step branches of C_F under them, step 2 nearest
+    branch_width = BRANCH_COLS * (CF_UNIT + 1.2) - 1.2
+    rb2_bottom = -PLATE_GAP - RB2_ROWS * (CF_UNIT + 1.2) + 1.2
+    rb1_bottom = rb2_bottom - PLATE_GAP - RB1_ROWS * (CF_UNIT + 1.2) + 1.2
+    branches = {}
+    for side, sign in (("p", -1), ("m", 1)):
+        left = -PLATE_GAP / 2 - branch_width if sign < 0 else PLATE_GAP / 2
+        branches["rb2_" + side] = mim_block(top, left, rb2_bottom, CF_UNIT, BRANCH_COLS, RB2_ROWS)
+        branches["rb1_" + side] = mim_block(top, left, rb1_bottom, CF_UNIT, BRANCH_COLS, RB1_ROWS)
+    line_first = PLATE_GAP / 2 + branch_width + LINE_CLEAR
 
     # channels around the resistor bank
     low = Channel(plates_top + PLATE_CLEAR, NETS_LOW)
@@ -522,6 +703,8 @@ def draw_tia(layout):
     rows = {}
     base = high.top + ROW_SPACE
     for name, entries, nets, rail, kind in (
+        ("F", ROW_F, NETS_F, "vss", "p"),
+        ("G", ROW_G, NETS_G, "vdd", "n"),
         ("E", ROW_E, NETS_E, "vss", "p"),
         ("A", ROW_A, NETS_A, "tail", "n"),
         ("D", ROW_D, NETS_D, "vss", "p"),
@@ -532,10 +715,21 @@ def draw_tia(layout):
         base = rows[name].top
     block_top = base
 
+    # Miller step capacitors beside row C, over row D's channel
+    step_caps = {}
+    x = rows["C"].right + PLATE_GAP
+    for name, size in (("cm1", STEP_C1), ("cm2", STEP_C2)):
+        for side, sign in (("p", -1), ("m", 1)):
+            left = x if sign > 0 else -x - size
+            step_caps[name + "_" + side] = mim_unit(top, left, rows["D"].channel.top + PLATE_CLEAR, size)
+        x += size + PLATE_GAP
+    caps_right = x - PLATE_GAP
+
     # outline and substrate ring
     half_width = max(max(-row.left, row.right) for row in rows.values()) + 1.0
-    half_width = max(half_width, -cf_p[0].left + 0.2)
-    ring = db.DBox(-half_width - RING_CLEAR - RING_WIDTH, -0.2 - RING_CLEAR - RING_WIDTH,
+    half_width = max(half_width, -cf_p[0].left + 0.2, caps_right + 1.0,
+                     line_first + 2 * LINE_PITCH + SPINE_WIDTH / 2)
+    ring = db.DBox(-half_width - RING_CLEAR - RING_WIDTH, rb1_bottom - 0.2 - RING_CLEAR - RING_WIDTH,
                    half_width + RING_CLEAR + RING_WIDTH, block_top + RING_CLEAR + RING_WIDTH)
     dev.tap_ring(top, ring, RING_WIDTH)
     inner_left, inner_right = ring.left + RING_WIDTH, ring.right - RING_WIDTH
@@ -555,8 +749,13 @@ def draw_tia(layout):
         well(top, left, row.base, right, diff_top)
 
     # substrate rails run into the ring
-    for name in ("E", "D"):
+    for name in ("F", "E", "D"):
         rows[name].draw(top, [("vss", inner_left - 0.1, inner_right + 0.1)])
+
+    # row G has a well of its own
+    row = rows["G"]
+    row.draw(top)
+    well(top, row.left - 0.5, row.base, row.right + 0.5, row.diff_bottom + SRC_P1.finger)
 
     # vdd rows share one well
     for name in ("C", "B"):
@@ -588,6 +787,24 @@ def draw_tia(layout):
             offset = capm.width() / 4
             plate_stub(top, low, top_net, centre - sign * offset, None, top_plate=top_plate)
             plate_stub(top, low, bottom_net, centre + sign * offset, plate.bottom)
+
+    # step branch tabs onto lines beside the arrays, which rise to the lower channel
+    for side, sign in (("p", -1), ("m", 1)):
+        if_line, rb2_line, rb1_line = (sign * (line_first + k * LINE_PITCH) for k in range(3))
+        rb2 = side_tabs(top, branches["rb2_" + side], BRANCH_COLS, sign, if_line, 0, rb2_line, RB2_ROWS - 1)
+        rb1 = side_tabs(top, branches["rb1_" + side], BRANCH_COLS, sign, if_line, 0, rb1_line, RB1_ROWS - 1)
+        Spine("if_" + side, if_line, [low], rb2[:2] + rb1[:2]).draw(top)
+        Spine("rb2_" + side, rb2_line, [low], rb2[2:]).draw(top)
+        Spine("rb1_" + side, rb1_line, [low], rb1[2:]).draw(top)
+
+    # Miller step capacitors down to row D's channel
+    for name, (capm, plate, top_plate) in step_caps.items():
+        side = name[-1]
+        sign = -1 if side == "p" else 1
+        centre = capm.center().x
+        offset = capm.width() / 4
+        plate_stub(top, rows["D"].channel, name, centre - sign * offset, None, top_plate=top_plate)
+        plate_stub(top, rows["D"].channel, "comp_" + side, centre + sign * offset, plate.bottom)
 
     # reference bypass up to the upper channel
     capm, plate, top_plate = ref_bypass
@@ -624,6 +841,9 @@ def draw_tia(layout):
     label(top, "met1", "vdd", 0, rows["B"].base + RAIL / 2)
     label(top, "met1", "vss", 0, ring.bottom + RING_WIDTH / 2)
     label(top, "met3", "ibias", b_channel.spans["ibias"][0] + 0.5, sum(b_channel.y("ibias")) / 2)
+    f_channel = rows["F"].channel
+    for net, x in (("step1", f_channel.spans["step1"][0] + 0.5), ("step2", f_channel.spans["step2"][1] - 0.5)):
+        label(top, "met3", net, x, sum(f_channel.y(net)) / 2)
     for side in ("p", "m"):
         for net, channel in (("vg_" + side, a_channel), ("drv_" + side, c_channel), ("if_" + side, high)):
             left, right = channel.spans[net]

@@ -119,6 +119,24 @@ def simulate(name, folder, header, netlist, params=None, expect=()):
 
 
 # ==============================================================================
+# Gain steps
+# ==============================================================================
+
+TOP_STEP = 0
+LOWER_STEPS = (1, 2)
+
+
+def step_label(name, step):
+    """Run folder of a deck at a gain step, the deck's own name at the top step."""
+    return name if step == TOP_STEP else f"{name}_step{step}"
+
+
+def by_step(result):
+    """A block result with lower steps under "steps", as one entry a step."""
+    return {TOP_STEP: result, **result["steps"]}
+
+
+# ==============================================================================
 # Gain block runs
 # ==============================================================================
 
@@ -153,21 +171,21 @@ def results(*runs):
     return collected
 
 
-def zt_sweep(folder):
-    """Frequency and complex Z_T of the baseband sweep that tia_bb wrote."""
+def zt_sweep(folder, label="tia_bb"):
+    """Frequency and complex Z_T of the baseband sweep that a tia_bb run wrote."""
     try:
-        table = read_table(Path(folder) / "tia_bb" / "zt.txt")
+        table = read_table(Path(folder) / label / "zt.txt")
         return np.real(table["frequency"]), table["z_t"]
     except (MeasureError, KeyError) as error:
-        raise RunError(f"tia_bb sweep: {error}") from None
+        raise RunError(f"{label} sweep: {error}") from None
 
 
-def gain_runs(folder, header, netlist):
-    """Every term of the conversion gain at the run's corner, and the gain."""
+def rf_terms(folder, header, netlist):
+    """Terms of the gain on the RF side, which no gain step moves."""
     names = rf_names()
     rf_expect = [name for pair in names.values() for name in pair]
     rf_figures, lo_figures = results(
-        (Run("rf_path", folder, header, netlist), rf_expect),
+        (Run("rf_path", folder, header, netlist, {"gain_step": TOP_STEP}), rf_expect),
         (Run("tb/lo_driver_tran", folder, header, netlist), ("gap_ps",)))
     rf = {term: complex_figure(rf_figures, *pair) for term, pair in names.items()}
     y_out = [rf[f"y_out_{n}"] for n in mixer.ODD_HARMONICS]
@@ -178,26 +196,51 @@ def gain_runs(folder, header, netlist):
                                 [mixer.y_rf(y, z) for y, z in zip(y_out, z_switch)])
     except ValueError as error:
         raise RunError(f"z_bb: {error}") from None
-
-    tia_expect = ("z_t_re", "z_t_im", "r_f_ohm", "loop_gain_5mhz", "loop_gain_10mhz",
-                  "vcm_if", "vcm_vg")
-    tia = simulate("tia_bb", folder, header, netlist, {"zbb": z_baseband}, tia_expect)
-    if not in_window(tia["vcm_if"], tia["vcm_vg"]):
-        raise RunError(f"tia_bb: idle point vcm_if {tia['vcm_if']:.3f} V, "
-                       f"vcm_vg {tia['vcm_vg']:.3f} V is outside the window")
-    z_t = complex_figure(tia, "z_t_re", "z_t_im")
-
-    gap_s = lo_figures["gap_ps"] * 1e-12
-    share = mixer.eta(y_out[0], rf["z_path"])
-    gain = mixer.conversion_gain(rf["gm"], share, z_t, mixer.gap_factor(gap_s, F_LO))
     return {
         "g_m": rf["gm"], "divider": rf["divider"], "y_out": y_out, "z_switch": z_switch,
-        "z_path": rf["z_path"], "t_rf": rf["t_rf"], "z_bb": z_baseband, "z_t": z_t,
-        "z_t_sweep": zt_sweep(folder), "r_f": tia["r_f_ohm"],
-        "loop_gain_5mhz": tia["loop_gain_5mhz"], "loop_gain_10mhz": tia["loop_gain_10mhz"],
-        "gap_s": gap_s, "vcm_if": tia["vcm_if"], "vcm_vg": tia["vcm_vg"],
-        "gain_db": mixer.db20(gain),
+        "z_path": rf["z_path"], "t_rf": rf["t_rf"], "z_bb": z_baseband,
+        "gap_s": lo_figures["gap_ps"] * 1e-12,
     }
+
+
+TIA_EXPECT = ("z_t_re", "z_t_im", "r_f_ohm", "loop_gain_5mhz", "loop_gain_10mhz",
+              "vcm_if", "vcm_vg")
+
+
+def tia_terms(folder, label, tia):
+    """Terms of one tia_bb run, whose idle point must lie in the window."""
+    if not in_window(tia["vcm_if"], tia["vcm_vg"]):
+        raise RunError(f"{label}: idle point vcm_if {tia['vcm_if']:.3f} V, "
+                       f"vcm_vg {tia['vcm_vg']:.3f} V is outside the window")
+    return {
+        "z_t": complex_figure(tia, "z_t_re", "z_t_im"), "z_t_sweep": zt_sweep(folder, label),
+        "r_f": tia["r_f_ohm"], "loop_gain_5mhz": tia["loop_gain_5mhz"],
+        "loop_gain_10mhz": tia["loop_gain_10mhz"], "vcm_if": tia["vcm_if"],
+        "vcm_vg": tia["vcm_vg"],
+    }
+
+
+def gain_runs(folder, header, netlist, steps=()):
+    """Every term of the conversion gain at the run's corner, and the gain.
+
+    The result is the top step's. Each lower step in steps has its own under
+    "steps", from its own tia_bb run, with the RF side's terms shared.
+    """
+    rf = rf_terms(folder, header, netlist)
+    labels = {step: step_label("tia_bb", step) for step in (TOP_STEP, *steps)}
+    runs = [(Run("tia_bb", folder, header, netlist, {"zbb": rf["z_bb"], "gain_step": step},
+                 label=label), TIA_EXPECT) for step, label in labels.items()]
+    tia = dict(zip(labels, results(*runs)))
+
+    share = mixer.eta(rf["y_out"][0], rf["z_path"])
+    gap = mixer.gap_factor(rf["gap_s"], F_LO)
+    gains = {}
+    for step, label in labels.items():
+        terms = {**rf, **tia_terms(folder, label, tia[step])}
+        gain = mixer.conversion_gain(rf["g_m"], share, terms["z_t"], gap)
+        gains[step] = {**terms, "gain_db": mixer.db20(gain)}
+    top = gains.pop(TOP_STEP)
+    return {**top, "steps": gains}
 
 
 # ==============================================================================
@@ -222,29 +265,40 @@ def read_sweep(path, name):
     return frequency, values
 
 
-def noise_runs(folder, header, netlist, z_bb):
+def noise_runs(folder, header, netlist, z_bb, steps=()):
     """Noise densities of the RF side and of the TIA at the run's corner.
 
     s_gm is the differential current PSD into vg_x at each odd LO harmonic
     (A^2/Hz), s_tia the TIA's differential output PSD (V^2/Hz) with the
-    running quad's baseband impedance z_bb a side.
+    running quad's baseband impedance z_bb a side. The result is the top
+    step's, and each lower step in steps has its own under "steps", with s_gm
+    shared.
     """
-    sweep_file = Path(folder) / "tia_noise" / "tia_noise.txt"
-    sweep_file.unlink(missing_ok=True)
+    labels = {step: step_label("tia_noise", step) for step in (TOP_STEP, *steps)}
+    sweep_files = {step: Path(folder) / label / "tia_noise.txt" for step, label in labels.items()}
+    for path in sweep_files.values():
+        path.unlink(missing_ok=True)
     rf = Run("rf_noise", folder, header, netlist)
-    tia = Run("tia_noise", folder, header, netlist, {"zbb": z_bb})
+    tia = [Run("tia_noise", folder, header, netlist, {"zbb": z_bb, "gain_step": step},
+               label=label) for step, label in labels.items()]
 
     rf_keys = [f"s_gm_{n}" for n in mixer.ODD_HARMONICS]
-    rf_figures, tia_figures = results((rf, rf_keys), (tia, ["s_tia_5mhz", "tia_noise_points"]))
+    rf_figures, *tia_figures = results(
+        (rf, rf_keys), *[(run, ["s_tia_5mhz", "tia_noise_points"]) for run in tia])
 
-    frequency, density = read_sweep(sweep_file, "s_tia")
-    if len(frequency) != tia_figures["tia_noise_points"]:
-        raise RunError(f"{sweep_file} is not the sweep of this run")
-    return {
-        "s_gm": [rf_figures[key] for key in rf_keys],
-        "s_tia": tia_figures["s_tia_5mhz"],
-        "s_tia_sweep": (frequency, density),
-    }
+    densities = {}
+    for step, figures in zip(labels, tia_figures):
+        sweep_file = sweep_files[step]
+        frequency, density = read_sweep(sweep_file, "s_tia")
+        if len(frequency) != figures["tia_noise_points"]:
+            raise RunError(f"{sweep_file} is not the sweep of this run")
+        densities[step] = {
+            "s_gm": [rf_figures[key] for key in rf_keys],
+            "s_tia": figures["s_tia_5mhz"],
+            "s_tia_sweep": (frequency, density),
+        }
+    top = densities.pop(TOP_STEP)
+    return {**top, "steps": densities}
 
 
 def noise_figure(noise, gain, divider, z_t_sweep, gap, temperature):
@@ -370,8 +424,11 @@ def whole_measures(table, stimulus):
 
 
 def start_whole(folder, header, netlist):
-    """Starts the whole-circuit two-tone run, the longest of the model's."""
-    return Run("whole_two_tone", folder, header, netlist)
+    """Starts the whole-circuit two-tone run, the longest of the model's.
+
+    It runs at the top step alone, because it takes most of the bench's time.
+    """
+    return Run("whole_two_tone", folder, header, netlist, {"gain_step": TOP_STEP})
 
 
 def whole_figures(run):
@@ -451,36 +508,58 @@ def tia_blocker_term(table, stimulus, gain_lin, z_t, current):
     return mixer.iip3_amplitude(blocker_pin, product_pin / blocker_pin)
 
 
-def linearity_runs(folder, header, netlist, z_bb, gain_lin, z_t):
+def gm_bias(folder, header, netlist):
+    """The reference's output current (A) into the transconductor at this corner."""
+    figures = simulate("gm_bias", folder, header, netlist, expect=("ibias_gm_ua",))
+    return figures["ibias_gm_ua"] * 1e-6
+
+
+def linearity_runs(folder, header, netlist, gain):
     """Intercept amplitudes at the pins of the transconductor and the TIA.
 
     In band the tones are the whole circuit's; out of band they are two
-    blockers whose product lands on the IF.
+    blockers whose product lands on the IF. gain is what gain_runs returned.
+    The TIA runs at each of its steps, and the result is the top step's with
+    each lower step's under "steps", the transconductor's terms shared.
     """
-    tia_drive = {"zbb": z_bb, "ibb": TIA_CURRENT}
+    gains = by_step(gain)
+    gm_drive = {"emf": GM_EMF, "ibias_gm": gm_bias(folder, header, netlist)}
+    tia_drive = {"zbb": gain["z_bb"], "ibb": TIA_CURRENT}
     runs = {
-        "gm": Run("gm_two_tone", folder, header, netlist, {"emf": GM_EMF, **GM_IN_BAND}),
-        "tia": Run("tia_two_tone", folder, header, netlist, {**tia_drive, **TIA_IN_BAND}),
-        "gm_oob": Run("gm_two_tone", folder, header, netlist, {"emf": GM_EMF, **GM_OUT_OF_BAND},
-                      label="gm_blocker"),
-        "tia_oob": Run("tia_two_tone", folder, header, netlist, {**tia_drive, **TIA_OUT_OF_BAND},
-                       label="tia_blocker"),
+        "gm_two_tone": Run("gm_two_tone", folder, header, netlist, {**gm_drive, **GM_IN_BAND}),
+        "gm_blocker": Run("gm_two_tone", folder, header, netlist,
+                          {**gm_drive, **GM_OUT_OF_BAND}, label="gm_blocker"),
     }
+    for step in gains:
+        for label, plan in (("tia_two_tone", TIA_IN_BAND), ("tia_blocker", TIA_OUT_OF_BAND)):
+            runs[step_label(label, step)] = Run(
+                "tia_two_tone", folder, header, netlist,
+                {**tia_drive, "gain_step": step, **plan}, label=step_label(label, step))
     gm_keys = ("f_rf1", "f_rf2", "t_start", "t_stop")
     tia_keys = ("f_if1", "f_if2", "t_start", "t_stop")
-    stimuli = dict(zip(runs, results(*[(run, gm_keys if name.startswith("gm") else tia_keys)
-                                       for name, run in runs.items()])))
-    try:
-        tables = {name: measure.read_table(run.folder / "tran.txt") for name, run in runs.items()}
-        return {
-            "a_gm": gm_term(tables["gm"], stimuli["gm"]),
-            "a_tia": tia_term(tables["tia"], stimuli["tia"], gain_lin),
-            "a_gm_oob": gm_term(tables["gm_oob"], stimuli["gm_oob"], out_of_band=True),
-            "a_tia_oob": tia_blocker_term(tables["tia_oob"], stimuli["tia_oob"], gain_lin, z_t,
-                                          TIA_CURRENT),
+    stimuli = dict(zip(runs, results(*[(run, gm_keys if label.startswith("gm") else tia_keys)
+                                       for label, run in runs.items()])))
+
+    def term(label, function, *args, **options):
+        try:
+            table = measure.read_table(runs[label].folder / "tran.txt")
+            return function(table, stimuli[label], *args, **options)
+        except (measure.MeasureError, ValueError) as error:
+            raise RunError(f"{label}: {error}") from None
+
+    shared = {"a_gm": term("gm_two_tone", gm_term),
+              "a_gm_oob": term("gm_blocker", gm_term, out_of_band=True)}
+    terms = {}
+    for step, step_gain in gains.items():
+        gain_lin = 10 ** (step_gain["gain_db"] / 20)
+        terms[step] = {
+            **shared,
+            "a_tia": term(step_label("tia_two_tone", step), tia_term, gain_lin),
+            "a_tia_oob": term(step_label("tia_blocker", step), tia_blocker_term, gain_lin,
+                              step_gain["z_t"], TIA_CURRENT),
         }
-    except (measure.MeasureError, ValueError) as error:
-        raise RunError(f"linearity: {error}") from None
+    top = terms.pop(TOP_STEP)
+    return {**top, "steps": terms}
 
 
 # ==============================================================================
@@ -492,27 +571,58 @@ NOISE_NOTE = ("note: nf_dsb_db is an estimate from .noise of the transconductor 
               "baseband impedance applied; ngspice has no periodic noise analysis")
 
 
-def run_model(folder, header, netlist):
-    """Every block run at this corner, the model's figures and its curves."""
-    whole = start_whole(folder, header, netlist)
-    try:
-        gain = gain_runs(folder, header, netlist)
-        gain_lin = 10 ** (gain["gain_db"] / 20)
-        noise = noise_runs(folder, header, netlist, gain["z_bb"])
-        linear = linearity_runs(folder, header, netlist, gain["z_bb"], gain_lin, gain["z_t"])
-        gap = mixer.gap_factor(gain["gap_s"], F_LO)
-        nf_db, nf_curve = noise_figure(noise, gain_lin, gain["divider"], gain["z_t_sweep"], gap,
-                                       mixer.T_REFERENCE)
-    except (RunError, ValueError):
-        whole.stop()
-        raise
-    transistors = whole_figures(whole)
+def step_noise_figures(gain, noise):
+    """DSB noise figure and its curve against IF at every step."""
+    gains, densities = by_step(gain), by_step(noise)
+    if set(gains) != set(densities):
+        raise RunError(f"gain steps {sorted(gains)} and noise steps {sorted(densities)} differ")
+    gap = mixer.gap_factor(gain["gap_s"], F_LO)
+    return {step: noise_figure(densities[step], 10 ** (step_gain["gain_db"] / 20),
+                               step_gain["divider"], step_gain["z_t_sweep"], gap,
+                               mixer.T_REFERENCE)
+            for step, step_gain in gains.items()}
 
+
+def step_figures(step, gain, linear, nf_db, top_gain_db, a_quad):
+    """Figures of a lower gain step, each named with the step's number.
+
+    a_quad is the quad's in-band term from the whole-circuit run at the top
+    step, or None when that run left it out.
+    """
+    divider = abs(gain["divider"])
+    figures = {f"gain_step{step}_db": gain["gain_db"],
+               f"step{step}_db": gain["gain_db"] - top_gain_db}
+
+    # The quad's term is the top step's at every step. Its intercept at the
+    # pins comes from the swing at vg_x and at the transconductor's output,
+    # which the step does not move to first order, so it does not scale with R_F.
+    if a_quad is not None:
+        in_band = mixer.combine_iip3([linear["a_gm"], linear["a_tia"], a_quad])
+        figures[f"iip3_step{step}_dbm"] = mixer.available_dbm(in_band / divider)
+    blockers = mixer.combine_iip3([linear["a_gm_oob"], linear["a_tia_oob"]])
+    figures.update({
+        f"iip3_oob_step{step}_dbm": mixer.available_dbm(blockers / divider),
+        f"nf_dsb_step{step}_db": nf_db,
+        f"running_offset_gain_step{step}": mixer.running_offset_gain(gain["r_f"], gain["z_bb"]),
+        f"loop_gain_10mhz_step{step}": gain["loop_gain_10mhz"],
+        f"vcm_if_step{step}": gain["vcm_if"],
+        f"vcm_vg_step{step}": gain["vcm_vg"],
+    })
+    return figures
+
+
+def model_figures(gain, linear, noise_figures, transistors):
+    """The model's figures from its block runs and the whole-circuit run.
+
+    gain and linear hold the top step's terms and each lower step's under
+    "steps"; noise_figures holds the DSB noise figure of every step.
+    """
     divider = abs(gain["divider"])
     terms = {"gm": linear["a_gm"], "tia": linear["a_tia"]}
-    figures = {"gain_db": gain["gain_db"], "nf_dsb_db": nf_db}
+    figures = {"gain_db": gain["gain_db"], "nf_dsb_db": noise_figures[TOP_STEP]}
 
-    # The whole run gives nothing to compare outside the common-mode window
+    # The whole run gives nothing to compare outside the common-mode window,
+    # and no quad term for the in-band IIP3 of any step
     if "gain_db" in transistors:
         terms["quad"] = transistors["a_quad"]
         total = mixer.combine_iip3(terms.values())
@@ -535,12 +645,43 @@ def run_model(folder, header, netlist):
                     "vcm_if": transistors["vcm_if"],
                     "vcm_vg": transistors["vcm_vg"]})
 
+    if set(gain["steps"]) != set(linear["steps"]):
+        raise RunError(f"gain steps {sorted(gain['steps'])} and linearity steps "
+                       f"{sorted(linear['steps'])} differ")
+    for step, step_gain in gain["steps"].items():
+        figures.update(step_figures(step, step_gain, linear["steps"][step], noise_figures[step],
+                                    gain["gain_db"], terms.get("quad")))
+    return figures
+
+
+def write_curves(path, gain, nf_curve):
+    """Gain and NF against IF at one step, from its Z_T and noise sweeps."""
     frequency, z_t = gain["z_t_sweep"]
     curve_gain = gain["gain_db"] + 20 * np.log10(np.abs(z_t) / abs(gain["z_t"]))
-    with open(Path(folder) / "curves.txt", "w") as handle:
+    with open(path, "w") as handle:
         handle.write("# model curves against IF: frequency (Hz), gain (dB), NF (dB)\n")
         for row in zip(frequency, curve_gain, np.interp(frequency, *nf_curve)):
             handle.write(" ".join(f"{value:.6g}" for value in row) + "\n")
+
+
+def run_model(folder, header, netlist):
+    """Every block run at this corner, the model's figures and its curves."""
+    whole = start_whole(folder, header, netlist)
+    try:
+        gain = gain_runs(folder, header, netlist, LOWER_STEPS)
+        noise = noise_runs(folder, header, netlist, gain["z_bb"], LOWER_STEPS)
+        linear = linearity_runs(folder, header, netlist, gain)
+        noise_figures = step_noise_figures(gain, noise)
+    except (RunError, ValueError):
+        whole.stop()
+        raise
+    transistors = whole_figures(whole)
+
+    figures = model_figures(gain, linear, {step: nf for step, (nf, _) in noise_figures.items()},
+                            transistors)
+    for step, step_gain in by_step(gain).items():
+        write_curves(Path(folder) / f"{step_label('curves', step)}.txt", step_gain,
+                     noise_figures[step][1])
     return figures
 
 

@@ -15,7 +15,10 @@ import math
 import os
 import sys
 
-import numpy as np
+# OpenBLAS would spread the mode fit over every core, where each bench has one.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 # ==============================================================================
 # Planned operating window
@@ -240,6 +243,61 @@ def phase_margin(frequency, loop):
 
 
 # ==============================================================================
+# Modes of a step response
+# ==============================================================================
+
+FIT_SAMPLES = 500       # even samples over the fitted part of a response
+FIT_RANK = 1e-6         # singular values kept, against the largest
+SIGNIFICANT = 0.01      # share of a response's largest deviation that a mode must reach
+
+
+def matrix_pencil(records, interval):
+    """Shared complex frequencies of records that hold the same exponentials.
+
+    The records' Hankel matrices, stacked, are cut to the rank that their
+    singular values hold above FIT_RANK, and the shift between columns gives
+    each mode's z = exp(s * interval) (the matrix pencil method). Returns
+    the poles s and the amplitude of each pole in each record.
+    """
+    count = records.shape[1]
+    hankel = np.vstack([np.lib.stride_tricks.sliding_window_view(record, count - count // 3)
+                        for record in records])
+    _, values, rows = np.linalg.svd(hankel, full_matrices=False)
+    rank = int(np.sum(values > values[0] * FIT_RANK))
+    basis = rows[:rank].conj().T
+    z = np.linalg.eigvals(np.linalg.pinv(basis[:-1]) @ basis[1:])
+    # a mode that dies within one sample carries nothing
+    z = z[np.abs(z) > 1e-9].astype(complex)
+    powers = z[np.newaxis, :] ** np.arange(count)[:, np.newaxis]
+    amplitudes = np.linalg.lstsq(powers, records.T.astype(complex), rcond=None)[0]
+    return np.log(z) / interval, amplitudes
+
+
+def least_damped_mode(time, deviations, start, stop):
+    """Damping ratio and frequency of the least damped mode of some responses.
+
+    Each deviation from a final value, scaled to its largest magnitude, is
+    fitted over start to stop with poles that all of them share. Only modes
+    that reach SIGNIFICANT in some response inside that span count. A real
+    pole has a damping ratio of 1, or -1 in the right half-plane. A drift
+    too slow to show as a mode is left to the caller's settling check.
+    """
+    grid = np.linspace(start, stop, FIT_SAMPLES)
+    records = np.array([np.interp(grid, time, deviation) for deviation in deviations])
+    poles, amplitudes = matrix_pencil(records, grid[1] - grid[0])
+    growth = np.maximum(1.0, np.exp(poles.real * (stop - start)))
+    reach = np.max(np.abs(amplitudes), axis=1) * growth
+    # a mode that moves by less than SIGNIFICANT over the span is the final value's own error
+    moving = np.abs(poles) * (stop - start) >= SIGNIFICANT
+    poles = poles[(reach >= SIGNIFICANT) & moving]
+    if poles.size == 0:
+        raise MeasureError("no mode of the responses reaches the floor")
+    dampings = -poles.real / np.abs(poles)
+    least = np.argmin(dampings)
+    return float(dampings[least]), abs(poles[least].imag) / (2 * math.pi)
+
+
+# ==============================================================================
 # Benches
 # ==============================================================================
 
@@ -272,10 +330,49 @@ def mixer_tran(folder):
     return figures
 
 
+GAIN_STEPS = (0, 1, 2)
+
+
+def mixer_steps(folder):
+    """Whole-circuit gain in each gain step's window, and the step sizes.
+
+    The step pins rise during the run, so each step has its own window and
+    its own common modes. A step's gain is printed only inside the planned
+    window, and its size against the top step only when both are.
+    """
+    params = read_params(os.path.join(folder, "params.txt"))
+    table = read_table(os.path.join(folder, "tran.txt"))
+    time = vector(table, "time")
+    rf = vector(table, "rf_p") - vector(table, "rf_m")
+    out = vector(table, "if_p") - vector(table, "if_m")
+    figures, gains = {}, {}
+    for step in GAIN_STEPS:
+        start, stop = params[f"t_start{step}"], params[f"t_stop{step}"]
+        suffix = "" if step == 0 else f"_step{step}"
+        vcm_if, vcm_vg = common_modes(table, start, stop)
+        figures[f"vcm_if{suffix}"] = vcm_if
+        figures[f"vcm_vg{suffix}"] = vcm_vg
+        figures[f"power{suffix}_mw"] = params["vdd"] * time_mean(
+            time, vector(table, "i_supply"), start, stop) * 1e3
+        amplitude_in = abs(fourier(time, rf, params["f_rf"], start, stop))
+        if amplitude_in <= 0:
+            raise MeasureError("no RF at the transconductor pins")
+        if in_window(vcm_if, vcm_vg):
+            amplitude_out = abs(fourier(time, out, params["f_if"], start, stop))
+            gains[step] = 20 * math.log10(amplitude_out / amplitude_in)
+            name = "gain_db" if step == 0 else f"gain_step{step}_db"
+            figures[name] = gains[step]
+    for step in GAIN_STEPS[1:]:
+        if step in gains and 0 in gains:
+            figures[f"step{step}_db"] = gains[step] - gains[0]
+    return figures
+
+
 def tia_loop(folder):
     """Phase margins of the differential and the common-mode loop."""
     params = read_params(os.path.join(folder, "params.txt"))
-    figures = {"vcm_if": params["vcm_if"], "vcm_vg": params["vcm_vg"]}
+    figures = {"vcm_if": params["vcm_if"], "vcm_vg": params["vcm_vg"],
+               "vgs_sw_v": params["vgs_sw_v"]}
     for mode in LOOP_MODES:
         frequency, loop = loop_from_runs(folder, mode)
         if not in_window(params["vcm_if"], params["vcm_vg"]):
@@ -311,6 +408,66 @@ def tia_cm1_loop(folder):
         return figures
     figures["pm_cm1_deg"] = pm
     figures["fu_cm1_mhz"] = unity / 1e6
+    return figures
+
+
+def tia_cm_step(folder):
+    """Overshoot and damping of the TIA's common modes after a common-mode step.
+
+    A current step at t_step, done by t_step + t_rise, drives vg_p and vg_m
+    together. xc (the first stage's common mode) and the common modes of if_x
+    and vg_x are each read as a deviation from their mean over the last tenth
+    of the run, and their shared modes are fitted from the end of the ramp
+    to the end of the first fifth after the step. A response that is still
+    off its final value by more than SIGNIFICANT of its largest deviation
+    over the last fifth of the run has not settled, and the damping figure
+    is then held at 0 or below. No stability figure is printed unless the
+    idle point before the step and the level after it are both inside the
+    planned window.
+    """
+    params = read_params(os.path.join(folder, "params.txt"))
+    table = read_table(os.path.join(folder, "tran.txt"))
+    time = vector(table, "time")
+    start, stop = params["t_step"], params["t_stop"]
+    ramp_end = start + params["t_rise"]
+    span = (stop - start) / 10
+    vcm_if, vcm_vg = common_modes(table, start / 2, start)
+    end_if, end_vg = common_modes(table, stop - span, stop)
+    responses = {"xc": vector(table, "xc"),
+                 "if": (vector(table, "if_p") + vector(table, "if_m")) / 2,
+                 "vg": (vector(table, "vg_p") + vector(table, "vg_m")) / 2}
+    figures = {"vcm_if": vcm_if, "vcm_vg": vcm_vg, "dvg_mv": (end_vg - vcm_vg) * 1e3}
+    if not (in_window(vcm_if, vcm_vg) and in_window(end_if, end_vg)):
+        return figures
+    if end_vg <= vcm_vg:
+        raise MeasureError("vg_x common mode does not rise with the current step")
+
+    overshoots, deviations, settled = {}, [], True
+    for name, signal in responses.items():
+        t, x = _clip(time, signal, start, stop)
+        final = time_mean(time, signal, stop - span, stop)
+        deviation = x - final
+        largest = np.max(np.abs(deviation))
+        if largest <= 0:
+            raise MeasureError(f"{name} does not respond to the step")
+        deviations.append(deviation / largest)
+        if np.max(np.abs(deviation[t >= stop - 2 * span])) > SIGNIFICANT * largest:
+            print(f"measure tia_cm_step: {name} has not settled by the end of the run",
+                  file=sys.stderr)
+            settled = False
+        # overshoot against the net step, for a common mode that has one
+        rise = final - x[0]
+        if name != "xc" and abs(rise) > SIGNIFICANT * largest:
+            overshoots[name] = max(np.max(deviation * np.sign(rise)), 0.0) / abs(rise) * 100
+
+    if not overshoots:
+        raise MeasureError("no common mode has a net step to read an overshoot against")
+    for name, overshoot in overshoots.items():
+        figures[f"overshoot_{name}_pct"] = overshoot
+    figures["cm_overshoot_pct"] = max(overshoots.values())
+    damping, frequency = least_damped_mode(t, deviations, ramp_end, start + 2 * span)
+    figures["cm_damping"] = damping if settled else min(damping, 0.0)
+    figures["cm_ring_mhz"] = frequency / 1e6
     return figures
 
 
@@ -431,8 +588,10 @@ def blocker(folder):
     return figures
 
 
-BENCHES = {"mixer_tran": mixer_tran, "tia_loop": tia_loop, "offset": offset, "powerup": powerup,
-           "two_tone": two_tone, "tia_cm1_loop": tia_cm1_loop, "blocker": blocker}
+BENCHES = {"mixer_tran": mixer_tran, "mixer_steps": mixer_steps, "tia_loop": tia_loop,
+           "offset": offset, "powerup": powerup, "two_tone": two_tone,
+           "tia_cm1_loop": tia_cm1_loop, "tia_cm_step": tia_cm_step,
+           "blocker": blocker}
 
 
 def emit(figures, stream=sys.stdout):

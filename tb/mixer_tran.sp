@@ -16,8 +16,10 @@ mixer_tran: whole-circuit conversion gain and supply power
 .param f_if    = 5e6
 .param p_rf    = -40
 .param a_lo    = 0.6
-.param t_start = 400n
-.param t_stop  = 800n
+* The run starts from its operating point and is settled by 200 ns: the gain
+* over 200-400 ns and 400-600 ns agrees within 0.001 dB (tt, extracted).
+.param t_start = 200n
+.param t_stop  = 600n
 .param t_step  = 5p
 * EMF per side of a 100 ohm differential source at p_rf dBm available
 .param a_rf    = {sqrt(8*100*1e-3*10**(p_rf/10))/2}
@@ -48,10 +50,15 @@ Vlo_m lo_src_m 0 sin(0 {a_lo} {f_lo} 0 0 180)
 Rlo_p lo_src_p lo_in_p 50
 Rlo_m lo_src_m lo_in_m 50
 
+* Gain step: 0 is the top step, 1 and 2 lower the gain by 6 and 12 dB
+.param gain_step = 0
+Vstep1 step1 0 {vdd*min(gain_step, 1)}
+Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
+
 * ------------------------------------------------------------------------------
 * Circuit and 1 pF loads
 * ------------------------------------------------------------------------------
-xmix vdd vdd_lo 0 rf_p rf_m lo_in_p lo_in_m lo_en if_p if_m if_p if_m mixer_core
+xmix vdd vdd_lo 0 rf_p rf_m lo_in_p lo_in_m lo_en step1 step2 if_p if_m if_p if_m mixer_core
 Cl_p if_p 0 1p
 Cl_m if_m 0 1p
 

@@ -29,6 +29,9 @@ Vdd1 vdd1 0 pwl(0 0 {t_ramp} {vdd})
 Vdd2 vdd2 0 {vdd}
 Vdd3 vdd3 0 {vdd}
 
+* Gain step: 0 is the top step, 1 and 2 lower the gain by 6 and 12 dB
+.param gain_step = 0
+
 * ------------------------------------------------------------------------------
 * Copies, LO parked, sources idle
 * ------------------------------------------------------------------------------
@@ -37,7 +40,10 @@ Rrf_p rf_p 0 50
 Rrf_m rf_m 0 50
 Rlo_p lo_in_p 0 50
 Rlo_m lo_in_m 0 50
-xmix vdd 0 rf_p rf_m lo_in_p lo_in_m 0 if_p if_m mixer
+* the step pins follow this copy's own supply as it ramps
+Bstep1 step1 0 v = {min(gain_step, 1)}*v(vdd)
+Bstep2 step2 0 v = {max(gain_step - 1, 0)}*v(vdd)
+xmix vdd 0 rf_p rf_m lo_in_p lo_in_m 0 step1 step2 if_p if_m mixer
 Cl_p if_p 0 1p
 Cl_m if_m 0 1p
 .ends powerup_copy

@@ -14,6 +14,11 @@ Rrf_m rf_m    0 50
 Rlo_p lo_in_p 0 50
 Rlo_m lo_in_m 0 50
 
+* Gain step: 0 is the top step, 1 and 2 lower the gain by 6 and 12 dB
+.param gain_step = 0
+Vstep1 step1 0 {vdd*min(gain_step, 1)}
+Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
+
 * ------------------------------------------------------------------------------
 * Circuit with the TIA's xc to xc_gate join broken
 * ------------------------------------------------------------------------------
@@ -22,7 +27,7 @@ xbias  vdd 0 ibias_gm ibias_tia                     bias_ref
 xgm    vdd 0 rf_p rf_m ibias_gm out_p out_m         gm_inverter
 xquad  0   out_p out_m lo_p lo_m vg_p vg_m          quad
 xlo    vdd 0 lo_in_p lo_in_m lo_en lo_p lo_m        lo_driver
-xtia   vdd 0 vg_p vg_m ibias_tia if_p if_m if_p if_m xc xc_gate tia_core
+xtia   vdd 0 vg_p vg_m ibias_tia step1 step2 if_p if_m if_p if_m xc xc_gate tia_core
 Cl_p if_p 0 1p
 Cl_m if_m 0 1p
 
@@ -35,7 +40,7 @@ Iinj 0 xc_gate dc 0 ac 0
 * ------------------------------------------------------------------------------
 * The whole circuit with the loop joined. Its xc must sit where the broken
 * copy's does, which shows that the break keeps the operating point.
-xref vdd 0 rf_p rf_m lo_in_p lo_in_m lo_en if_ref_p if_ref_m mixer
+xref vdd 0 rf_p rf_m lo_in_p lo_in_m lo_en step1 step2 if_ref_p if_ref_m mixer
 Cl_ref_p if_ref_p 0 1p
 Cl_ref_m if_ref_m 0 1p
 

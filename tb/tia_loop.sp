@@ -24,10 +24,15 @@ Vlo_m lo_src_m 0 0
 Rlo_p lo_src_p lo_in_p 50
 Rlo_m lo_src_m lo_in_m 50
 
+* Gain step: 0 is the top step, 1 and 2 lower the gain by 6 and 12 dB
+.param gain_step = 0
+Vstep1 step1 0 {vdd*min(gain_step, 1)}
+Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
+
 * ------------------------------------------------------------------------------
 * Circuit with the drv_x to if_x join broken
 * ------------------------------------------------------------------------------
-xmix vdd vdd 0 rf_p rf_m lo_in_p lo_in_m lo_en drv_p drv_m if_p if_m mixer_core
+xmix vdd vdd 0 rf_p rf_m lo_in_p lo_in_m lo_en step1 step2 drv_p drv_m if_p if_m mixer_core
 Cl_p if_p 0 1p
 Cl_m if_m 0 1p
 
@@ -43,6 +48,10 @@ let vcm_if = (v(if_p) + v(if_m))/2
 let vcm_vg = (v(xmix.vg_p) + v(xmix.vg_m))/2
 echo "vcm_if = $&vcm_if" > params.txt
 echo "vcm_vg = $&vcm_vg" >> params.txt
+
+* quad switch drive with lo_p parked high, against the input common mode
+let vgs_sw = v(xmix.lo_p) - vcm_vg
+echo "vgs_sw_v = $&vgs_sw" >> params.txt
 
 set wr_singlescale
 set wr_vecnames

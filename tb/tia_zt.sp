@@ -14,7 +14,12 @@ Ibias  ibias  0  50u
 * Device under test
 * ==============================================================================
 
-Xtia  vdd 0 vg_p vg_m ibias if_p if_m if_p if_m tia
+* Gain step: 0 is the top step, 1 and 2 lower the gain by 6 and 12 dB
+.param gain_step = 0
+Vstep1 step1 0 {vdd*min(gain_step, 1)}
+Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
+
+Xtia  vdd 0 vg_p vg_m ibias step1 step2 if_p if_m if_p if_m tia
 
 Cload_p  if_p  0  1p
 Cload_m  if_m  0  1p

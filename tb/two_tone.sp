@@ -52,10 +52,15 @@ Vlo_m lo_src_m 0 sin(0 {a_lo} {f_lo} 0 0 180)
 Rlo_p lo_src_p lo_in_p 50
 Rlo_m lo_src_m lo_in_m 50
 
+* Gain step: 0 is the top step, 1 and 2 lower the gain by 6 and 12 dB
+.param gain_step = 0
+Vstep1 step1 0 {vdd*min(gain_step, 1)}
+Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
+
 * ------------------------------------------------------------------------------
 * Circuit and 1 pF loads
 * ------------------------------------------------------------------------------
-xmix vdd 0 rf_p rf_m lo_in_p lo_in_m lo_en if_p if_m mixer
+xmix vdd 0 rf_p rf_m lo_in_p lo_in_m lo_en step1 step2 if_p if_m mixer
 Cl_p if_p 0 1p
 Cl_m if_m 0 1p
 

@@ -175,7 +175,8 @@ def write_tian_runs(folder, loop, common=None, vcm_if=0.45, vcm_vg=0.30):
     The p side is injected with +1, the m side with the mode's sign.
     """
     frequency = np.logspace(3, 10, 281)
-    write_params(os.path.join(folder, "params.txt"), {"vcm_if": vcm_if, "vcm_vg": vcm_vg})
+    write_params(os.path.join(folder, "params.txt"),
+                 {"vcm_if": vcm_if, "vcm_vg": vcm_vg, "vgs_sw_v": 1.5 - vcm_vg})
     for mode, target in (("dm", loop), ("cm", loop if common is None else common)):
         g_out = g_in = 1e-4
         tv, ti = tian_pair(frequency, g_out, target(frequency) * (g_out + g_in), g_in)
@@ -536,3 +537,96 @@ def test_blocker_prints_no_intercept_when_latched(tmp_path):
 def test_blocker_missing_file_fails(tmp_path):
     write_params(os.path.join(str(tmp_path), "params.txt"), BLOCKER_PLAN)
     assert measure.main(["blocker", str(tmp_path)]) == 1
+
+
+# ==============================================================================
+# Common-mode step
+# ==============================================================================
+
+STEP_PLAN = {"i_step": 10e-6, "t_step": 20e-9, "t_rise": 0.2e-9, "t_stop": 520e-9}
+
+
+def second_order(time, zeta, natural, start):
+    """Unit step response and scaled impulse response of a pole pair."""
+    elapsed = np.maximum(time - start, 0.0)
+    omega = 2 * math.pi * natural
+    ringing = omega * math.sqrt(1 - zeta ** 2)
+    envelope = np.exp(-zeta * omega * elapsed)
+    step = 1 - envelope * (np.cos(ringing * elapsed) + zeta * omega / ringing * np.sin(ringing * elapsed))
+    return step, envelope * np.sin(ringing * elapsed)
+
+
+def write_cm_step_run(folder, zeta, natural=30e6, vcm_if=0.45, vcm_vg=0.30, vg_step=10e-3):
+    """A run whose xc, if_x and vg_x common modes ring with one pole pair.
+
+    vg_x rises by vg_step and if_x by a tenth of it, both as the pair's step
+    response, and xc takes the pair's impulse response.
+    """
+    time = uneven_time(STEP_PLAN["t_stop"], 20000)
+    step, impulse = second_order(time, zeta, natural, STEP_PLAN["t_step"])
+    vg = vcm_vg + vg_step * step
+    out = vcm_if + 0.1 * vg_step * step
+    write_table(os.path.join(folder, "tran.txt"), {
+        "time": time, "if_p": out, "if_m": out, "vg_p": vg, "vg_m": vg,
+        "xc": 0.63 + 0.2e-3 * impulse})
+    write_params(os.path.join(folder, "params.txt"), STEP_PLAN)
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.7])
+def test_tia_cm_step_reads_a_pole_pair(tmp_path, zeta):
+    write_cm_step_run(str(tmp_path), zeta)
+    figures = measure.tia_cm_step(str(tmp_path))
+    overshoot = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert figures["cm_damping"] == pytest.approx(zeta, abs=0.01)
+    assert figures["cm_ring_mhz"] == pytest.approx(30 * math.sqrt(1 - zeta ** 2), rel=0.01)
+    assert figures["cm_overshoot_pct"] == pytest.approx(overshoot, abs=0.3)
+    assert figures["overshoot_vg_pct"] == pytest.approx(overshoot, abs=0.3)
+    assert figures["dvg_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["vcm_vg"] == pytest.approx(0.30, abs=1e-9)
+
+
+@pytest.mark.parametrize("zeta", [0.0, -0.01])
+def test_tia_cm_step_fails_steady_and_growing_ringing(tmp_path, zeta):
+    write_cm_step_run(str(tmp_path), zeta)
+    figures = measure.tia_cm_step(str(tmp_path))
+    assert figures["cm_damping"] <= 0.0
+    assert figures["cm_ring_mhz"] == pytest.approx(30, rel=0.01)
+
+
+def test_tia_cm_step_fails_a_slow_drift(tmp_path):
+    # a real pole just inside the right half-plane, far too slow to ring
+    write_cm_step_run(str(tmp_path), 0.7)
+    path = os.path.join(str(tmp_path), "tran.txt")
+    table = measure.read_table(path)
+    drift = 2e-3 * np.exp((table["time"] - STEP_PLAN["t_stop"]) / 100e-9)
+    table["vg_p"] = table["vg_p"] + drift
+    table["vg_m"] = table["vg_m"] + drift
+    write_table(path, table)
+    assert measure.tia_cm_step(str(tmp_path))["cm_damping"] <= 0.0
+
+
+def test_tia_cm_step_prints_no_damping_outside_the_window(tmp_path):
+    write_cm_step_run(str(tmp_path), 0.3, vcm_if=1.4, vcm_vg=1.3)
+    figures = measure.tia_cm_step(str(tmp_path))
+    assert "cm_damping" not in figures and "cm_overshoot_pct" not in figures
+    assert figures["vcm_if"] == pytest.approx(1.4, abs=1e-9)
+
+
+def test_tia_cm_step_missing_or_garbled_input_fails(tmp_path):
+    folder = str(tmp_path)
+    write_cm_step_run(folder, 0.3)
+    os.remove(os.path.join(folder, "tran.txt"))
+    assert measure.main(["tia_cm_step", folder]) == 1
+
+    write_cm_step_run(folder, 0.3)
+    path = os.path.join(folder, "tran.txt")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace("xc", "xx", 1))
+    assert measure.main(["tia_cm_step", folder]) == 1
+
+    write_cm_step_run(folder, 0.3)
+    with open(os.path.join(folder, "params.txt"), "a") as handle:
+        handle.write("t_rise 0.2e-9\n")
+    assert measure.main(["tia_cm_step", folder]) == 1

@@ -21,9 +21,12 @@ gm_two_tone: transconductor in two tones into the quad held in one state
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
+* The caller gives ibias_gm, the reference's own output into this load at the
+* corner from gm_bias's operating point. The reference is left out of the
+* transient, because it made the run 1.6 times as long (255 s against 158 s of
+* one core at tt, extracted) for the same intercepts within 0.005 dB.
 Vsupply   vdd        0          {vdd}
-xbias     vdd        0          ibias_gm   ibias_tia  bias_ref
-xtia_load ibias_tia  ibias_tia  vdd        vdd        sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Ibias     vdd        ibias_gm   {ibias_gm}
 
 * ------------------------------------------------------------------------------
 * Source, 50 ohm a side

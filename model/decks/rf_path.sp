@@ -63,9 +63,13 @@ itest_m_s  0  in_m_s  dc 0  ac 0.5 180
 * Held quad into the TIA
 * ==============================================================================
 
+* Gain step from the model: 0 is the top step, 1 and 2 are 6 and 12 dB lower
+Vstep1 step1 0 {vdd*min(gain_step, 1)}
+Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
+
 xref_z    vdd  0  ibias_gm_z  ibias_tia_z  bias_ref
 xquad_z   0  in_p_z  in_m_z  lo_on  lo_off  vg_p_z  vg_m_z  quad
-xtia_z    vdd  0  vg_p_z  vg_m_z  ibias_tia_z  if_p_z  if_m_z  if_p_z  if_m_z  tia
+xtia_z    vdd  0  vg_p_z  vg_m_z  ibias_tia_z  step1  step2  if_p_z  if_m_z  if_p_z  if_m_z  tia
 cload_p_z if_p_z  0  1p
 cload_m_z if_m_z  0  1p
 
@@ -83,7 +87,7 @@ xgm_t     vdd  0  rf_p_t  rf_m_t  ibias_gm_t  out_p_t  out_m_t  gm_inverter
 xquad_t   0  out_p_t  out_m_t  lo_on  lo_off  qvg_p_t  qvg_m_t  quad
 vsense_p  qvg_p_t  vg_p_t  0
 vsense_m  qvg_m_t  vg_m_t  0
-xtia_t    vdd  0  vg_p_t  vg_m_t  ibias_tia_t  if_p_t  if_m_t  if_p_t  if_m_t  tia
+xtia_t    vdd  0  vg_p_t  vg_m_t  ibias_tia_t  step1  step2  if_p_t  if_m_t  if_p_t  if_m_t  tia
 cload_p_t if_p_t  0  1p
 cload_m_t if_m_t  0  1p
 

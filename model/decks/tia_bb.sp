@@ -17,8 +17,12 @@ vsupply  vdd  0  {vdd}
 * Copy 1, transimpedance and series injection
 * ==============================================================================
 
+* Gain step from the model: 0 is the top step, 1 and 2 are 6 and 12 dB lower
+Vstep1 step1 0 {vdd*min(gain_step, 1)}
+Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
+
 xref     vdd  0  ibias_gm  ibias_tia  bias_ref
-xtia     vdd  0  vg_p  vg_m  ibias_tia  drv_p  drv_m  if_p  if_m  tia
+xtia     vdd  0  vg_p  vg_m  ibias_tia  step1  step2  drv_p  drv_m  if_p  if_m  tia
 cload_p  if_p  0  1p
 cload_m  if_m  0  1p
 vinj_p   if_p  drv_p  dc 0  ac 0
@@ -38,7 +42,7 @@ iif_m    0  vg_m  dc 0  ac 0.5 180
 * ==============================================================================
 
 xref2     vdd  0  ibias_gm2  ibias_tia2  bias_ref
-xtia2     vdd  0  vg_p2  vg_m2  ibias_tia2  drv_p2  drv_m2  if_p2  if_m2  tia
+xtia2     vdd  0  vg_p2  vg_m2  ibias_tia2  step1  step2  drv_p2  drv_m2  if_p2  if_m2  tia
 cload_p2  if_p2  0  1p
 cload_m2  if_m2  0  1p
 vinj_p2   if_p2  drv_p2  dc 0

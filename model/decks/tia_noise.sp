@@ -19,7 +19,11 @@ xngm   ibias_gm  ibias_gm  0  0  sky130_fd_pr__nfet_01v8  w=4.1  l=0.15
 * TIA with its loads
 * ------------------------------------------------------------------------------
 
-xtia    vdd   0  vg_p  vg_m  ibias_tia  if_p  if_m  if_p  if_m  tia
+* Gain step from the model: 0 is the top step, 1 and 2 are 6 and 12 dB lower
+Vstep1 step1 0 {vdd*min(gain_step, 1)}
+Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
+
+xtia    vdd   0  vg_p  vg_m  ibias_tia  step1  step2  if_p  if_m  if_p  if_m  tia
 cload_p if_p  0  1p
 cload_m if_m  0  1p
 

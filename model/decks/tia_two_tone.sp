@@ -34,10 +34,14 @@ Rbb_m     emf_m     feed_m    {zbb}
 Cfeed_p   feed_p    vg_p      10u
 Cfeed_m   feed_m    vg_m      10u
 
+* Gain step from the model: 0 is the top step, 1 and 2 are 6 and 12 dB lower
+Vstep1 step1 0 {vdd*min(gain_step, 1)}
+Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
+
 * ------------------------------------------------------------------------------
 * TIA and 1 pF loads
 * ------------------------------------------------------------------------------
-xtia      vdd  0  vg_p  vg_m  ibias_tia  if_p  if_m  if_p  if_m  tia
+xtia      vdd  0  vg_p  vg_m  ibias_tia  step1  step2  if_p  if_m  if_p  if_m  tia
 Cload_p   if_p      0         1p
 Cload_m   if_m      0         1p
 

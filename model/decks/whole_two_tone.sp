@@ -18,8 +18,10 @@ whole_two_tone: whole circuit in two tones, with the quad's currents brought out
 .param f_rf2   = 1.5075e9
 .param p_rf    = -40
 .param a_lo    = 0.6
-.param t_start = 400n
-.param t_stop  = 800n
+* Settled by 200 ns: the window from 200 ns gives IIP3 within 0.005 dB of
+* the window from 400 ns (tt, extracted).
+.param t_start = 200n
+.param t_stop  = 600n
 .param t_step  = 5p
 .param a_emf   = {sqrt(8*100*1e-3*10**(p_rf/10))/2}
 
@@ -52,6 +54,10 @@ Vosc_m    osc_m   0       sin(0 {-a_lo} {f_lo})
 Rosc_p    osc_p   lo_in_p 50
 Rosc_m    osc_m   lo_in_m 50
 
+* Gain step from the model: 0 is the top step, 1 and 2 are 6 and 12 dB lower
+Vstep1 step1 0 {vdd*min(gain_step, 1)}
+Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
+
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
@@ -59,7 +65,7 @@ xbias  vdd  0  ibias_gm  ibias_tia                          bias_ref
 xgm    vdd  0  rf_p  rf_m  ibias_gm  out_p  out_m           gm_inverter
 xquad  0    qin_p  qin_m  lo_p  lo_m  qvg_p  qvg_m          quad
 xlo    vdd  0  lo_in_p  lo_in_m  lo_en  lo_p  lo_m          lo_driver
-xtia   vdd  0  vg_p  vg_m  ibias_tia  if_p  if_m  if_p  if_m  tia
+xtia   vdd  0  vg_p  vg_m  ibias_tia  step1  step2  if_p  if_m  if_p  if_m  tia
 
 * RF current into the quad, IF current into the TIA
 Vrf_p     out_p   qin_p   0
