@@ -31,8 +31,9 @@ vcm_if in section 4 shows where the loop holds the outputs. The CMFB senses a re
 differential swing does not leak into the common mode that the switches'
 sources follow.
 
-The specification asks for no logic. lo_en is a static pin, so the IP holds no
-SystemVerilog, goes through no OpenROAD flow and has no logic fault.
+The specification asks for no logic. lo_en, step1 and step2 are static pins,
+each buffered by an inverter pair inside its block, so the IP holds no logic
+block, no SystemVerilog, goes through no OpenROAD flow and has no logic fault.
 
 2. Pins
 -------
@@ -47,8 +48,24 @@ vdd, vss    supply    1.35 V to 1.65 V, one domain
 rf_p, rf_m  input     RF, 1.5 GHz, from a 100 Ohm differential source
 lo_in_p/m   input     LO sine, 1.5 GHz, about 0.6 V peak a side from 50 Ohm
 lo_en       input     CMOS level; low parks lo_p high and lo_m low
+step1/2     input     Static CMOS levels in the vdd domain, gain step
 if_p, if_m  output    IF, 5 MHz, common mode about 0.45 V, 1 pF load each
 =========== ========= ===================================================
+
+The step pins select the gain as in the table below. Each code switches the
+TIA's R_F, C_F, input sinks and Miller capacitors together (section 9).
+
+===== ===== ================== =========== ===================
+step1 step2 R_F a side         C_F a side  Nominal gain change
+===== ===== ================== =========== ===================
+0     0     1.81 kOhm, 2 units 6.8 pF      0 dB (top step)
+1     0     0.905 kOhm, 4      13.6 pF     -6.02 dB
+1     1     0.452 kOhm, 8      27.2 pF     -12.04 dB
+===== ===== ================== =========== ===================
+
+Code 01 is not a gain step. It gives six R_F units with the C_F, sinks and
+Miller capacitors of step 2's branch alone, about -9.5 dB, and is neither
+simulated nor specified.
 
 3. Blocks
 ---------
@@ -89,7 +106,9 @@ tia         Folded-cascode first stage with a pfet_01v8_lvt pair,        3.23 mA
             NMOS second stage, Miller 1 pF with 590 Ohm, R_F 1.81 kOhm
             and C_F 6.8 pF (eight MIM units a side, pole near 13 MHz),
             4.9 pF input shunt, 79 uA input sinks,
-            CMFB on the PMOS loads from the averaged outputs
+            CMFB on the PMOS loads from the averaged outputs. Two
+            switched branches a side of R_F and C_F units, with sinks,
+            matched sources and Miller capacitors that step with them
 =========== ============================================================ =========
 
 4. Electrical characteristics
@@ -98,56 +117,60 @@ tia         Folded-cascode first stage with a pfet_01v8_lvt pair,        3.23 mA
 The table below gives every row of the specification and the main figures
 beside them at the three corners: tt (1.5 V, 27 C), slow_cold (ss, 1.35 V,
 0 C, resistors and capacitors high) and fast_hot (ff, 1.65 V, 70 C, resistors
-and capacitors low). Every figure is from one run, ``signoff run
-signoff/mixer.toml`` at commit cfa5426 on 2026-12-23, which ended in SIGNOFF
-PASS. "Extracted" means that all five blocks were simulated from their
-extracted layouts (capacitance only), with the route loads of section 6 on
-the wires between them. "Model" means the model bench of section 5, whose
-block runs use the same extracted netlists.
+and capacitors low), all at the top gain step. Every figure is from one run,
+``signoff run signoff/mixer.toml`` on 2026-12-24 on the circuit and benches of
+commit c32eedf, which ended in SIGNOFF PASS (the run still held the row
+tia_pm_mismatch_steps, which now runs in ``make steps``). "Extracted" means
+that all five blocks were simulated from their extracted layouts
+(capacitance only), with the route loads of section 6 on the wires between
+them. "Model" means the model bench of section 5, whose block runs use the
+same extracted netlists.
 
 ================================ ======== ========= ======== ============= ============== =========
 Figure                           tt       slow_cold fast_hot Limit         Bench          Source
 ================================ ======== ========= ======== ============= ============== =========
-Conversion gain (dB)             22.92    22.32     23.15    >= 18         mixer_tran     extracted
-Model gain (dB)                  22.93    22.34     23.11                  model          model
-Model less transistors (dB)      0.00     0.01      -0.06    within +-1    model          model
-IIP3 (dBm)                       -1.49    -2.47     -1.18    >= -10        model          model
-IIP3 of the whole circuit (dBm)  -0.17    -0.86     +0.07    >= -10 (own)  model          extracted
-IIP3, far blockers (dBm)         +2.37    +1.29     +1.30    >= -10 (own)  model          model
-DSB noise figure (dB)            7.66     7.76      7.95     <= 15 at tt   model          model
-Supply power (mW)                12.35    8.55      18.77    <= 14 at tt   mixer_tran     extracted
+Conversion gain (dB)             22.90    22.30     23.14    >= 18         mixer_tran     extracted
+Model gain (dB)                  22.92    22.33     23.11                  model          model
+Model less transistors (dB)      0.01     0.01      -0.04    within +-1    model          model
+IIP3 (dBm)                       -1.38    -2.34     -1.41    >= -10        model          model
+IIP3 of the whole circuit (dBm)  -0.08    -0.66     -0.09    >= -10 (own)  model          extracted
+IIP3, far blockers (dBm)         +1.70    +0.46     +0.71    >= -10 (own)  model          model
+DSB noise figure (dB)            7.66     7.76      7.94     <= 15 at tt   model          model
+Supply power (mW)                12.35    8.55      18.75    <= 14 at tt   mixer_tran     extracted
 LO driver power (mW)             3.89     2.90      5.23     unbound       mixer_tran     extracted
 vcm_if (V)                       0.447    0.414     0.486    0.45 +- 0.1   mixer_tran     extracted
 vcm_vg (V)                       0.303    0.298     0.297    0.30 +- 0.1   mixer_tran     extracted
-TIA phase margin, DM (deg)       65.4     67.1      64.9     >= 55         tia_loop       extracted
-TIA phase margin, CM (deg)       73.4     79.5      68.4     >= 55         tia_loop       extracted
-DM margin, worst of 20 samples   65.2     66.8      64.2     >= 55         tia_loop       extracted
-Start-up, slowest start (us)     2.05     2.91      1.71     <= 10         powerup        extracted
+TIA phase margin, DM (deg)       61.3     62.9      61.0     >= 55         tia_loop       extracted
+TIA phase margin, CM (deg)       85.8     91.0      81.9     >= 55         tia_loop       extracted
+DM margin, worst of 20 samples   61.0     62.5      60.7     >= 55         tia_loop       extracted
+CM step, least damping ratio     0.667    0.660     0.707    >= 0.5 (own)  tia_cm_step    extracted
+Start-up, slowest start (us)     2.05     2.92      1.71     <= 10         powerup        extracted
 (2/pi) gm R_F, stand-in quad     23.86    23.86     23.73    >= 19.5 (own) gm_inverter_ac extracted
 ================================ ======== ========= ======== ============= ============== =========
 
 The noise figure meets the stretch limit of 12 dB as well. The specification
 binds it at tt only, and the other corners are printed for information. The
 static output offset at slow_cold, over 40 mismatch samples with the LO
-parked, lies between -9.27 mV and +8.48 mV at 3 sigma (2.96 mV at one sigma)
-against the limit of 40 mV (offset bench, extracted, same run). The far-blocker
-row and the last row are of the project's own: the model's intercept for two
-blockers 55 and 105 MHz above the LO (section 5), and the transconductor's
-share of the gain budget.
+parked, lies between -7.60 mV and +8.05 mV at 3 sigma against the limit of
+40 mV (offset bench, extracted, same run). The rows marked own are of the
+project's own: the model's intercept for two blockers 55 and 105 MHz above
+the LO (section 5), the damping of the TIA's common-mode step (section 9),
+and the transconductor's share of the gain budget.
 
-Against the figures with only the quad and the TIA drawn (commit 34a005a),
-the gain fell by 0.97, 1.49 and 0.65 dB at tt, slow_cold and fast_hot. C_F,
-doubled for the far blockers, moves the R_F*C_F pole from about 26 MHz to
-13 MHz, which costs 0.44 dB at 5 MHz (0.60 dB against 0.16 dB, computed for
-a single pole). The rest was not split between the transconductor's
-cross-fed PMOS gates (0.17 dB at tt on the schematic, doc/failures.rst 7.1),
-the three blocks drawn since and the route loads. The in-band intercepts rose
-by 0.9 to 3.0 dB, and the TIA's differential margin fell by 4.3 to 5.5
-degrees.
+Against the figures before the gain steps (commit cfa5426, every block
+extracted), the gain is 0.01 to 0.02 dB lower, the in-band intercept
+of the whole circuit 0.09 to 0.20 dB higher at tt and slow_cold and 0.16 dB
+lower at fast_hot, and the model's far-blocker intercept 0.6 to 0.8 dB lower.
+The TIA's differential margin is 3.9 to 4.2 degrees lower and its
+common-mode margin 11.5 to 13.5 degrees higher, mostly from the first
+stage's sense bypasses, which were doubled for the common-mode step
+(doc/failures.rst 8.3). The changes were not split further between the step
+devices' wiring, the bypasses and the longer vg routes.
 
 The gain against supply at the three corners is given below, from mixer_tran
 with ``--at vdd=1.35,1.5,1.65`` (``make plots`` at commit cfa5426, 2026-12-23,
-every block extracted). The gain moves at most 0.34 dB over the supply range.
+every block extracted, before the gain steps; not run again since). The
+gain moves at most 0.34 dB over the supply range.
 The power at 1.65 V is above 14 mW at tt and fast_hot; the specification
 bounds power at tt and 1.5 V only.
 
@@ -246,9 +269,20 @@ and is referred to the pins by the model's gain. The quad has no block run at
 that spacing, and its term is left out, so the model reads high against the
 whole circuit (section 8).
 
+At the two lower gain steps the model runs the TIA's own decks again
+(tia_bb, tia_noise and both TIA two-tone runs) with the step pins set, and
+shares the RF side's runs, which no step moves. The quad's in-band term is
+the top step's at every step, because it comes from the swing at vg_x and at
+the transconductor's output, which the step does not move to first order;
+the whole-circuit run is made at the top step only. The transconductor's
+two-tone runs take their bias from a current source set to the reference's
+own output at that corner, read first by an operating point of the reference
+into the same load (gm_bias), so the reference is not carried through their
+window.
+
 The terms at each corner are given below, from the model bench's block runs
 in ``signoff run signoff/mixer.toml`` at commit cfa5426 (2026-12-23, every
-block extracted). The gain terms are per side, and each intercept is referred
+block extracted, before the gain steps). The gain terms are per side, and each intercept is referred
 to the available source power. g_m, eta and abs(Z_T) were read from the block
 runs' logs in that run's folder; the model prints the rest.
 
@@ -296,14 +330,17 @@ layout/devices.py. Each passes the kit's KLayout DRC deck and Magic's full
 rules with zero errors, matches its schematic in LVS, and is simulated from
 Magic's capacitance extraction in every bench that uses it. The figures below
 are from ``signoff run signoff/CELL.toml`` for each cell at commit cfa5426 on
-2026-12-23, each ending in SIGNOFF PASS with one row of the project's own on
-the block alone.
+2026-12-23, and for the TIA on 2026-12-24 on the drawing of commit c32eedf,
+each ending in SIGNOFF PASS with one row of the project's own on the block
+alone (the TIA's also at its two lower steps).
 
 =========== ============= =========== ============================================ ====================
 Cell        Size (um)     Wiring (fF) Row, tt / slow_cold / fast_hot               Limit
 =========== ============= =========== ============================================ ====================
 quad        64.8 x 45.8   285         R_on 24.9 / 35.5 / 21.1 Ohm                  at most 40 Ohm
-tia         156.0 x 275.7 3192        Z_T 1.691 / 1.814 / 1.532 kOhm               1.49 to 1.88 kOhm
+tia         190.3 x 462.7 6901        Z_T 1.690 / 1.813 / 1.532 kOhm               1.49 to 1.88 kOhm
+                                      step 1: 0.846 / 0.908 / 0.766 kOhm           0.745 to 0.940 kOhm
+                                      step 2: 0.422 / 0.454 / 0.382 kOhm           0.372 to 0.470 kOhm
 gm_inverter 96.5 x 90.1   498         gm_eff 13.54 / 14.15 / 11.95 mS              11.5 to 15.5 mS
 lo_driver   40.6 x 68.8   318         duty 50.60 / 51.10 / 49.82 %                 48 % to 52 %
 bias_ref    132.0 x 83.0  628         gm R_ref 0.837 / 0.858 / 0.808, worse line   0.758 to 0.926
@@ -315,14 +352,19 @@ routes for both phases and the two coupling MIMs placed alike. The TIA's input
 pair is a common-centroid row (dummy, p, m, m, p, dummy), the R_F units
 alternate between the sides, the CMFB pair, the second stage and the Miller
 networks are mirrored about the centre line, C_F is two columns of four MIM
-units a side and the input shunt a 2 x 2 array. The transconductor's two
+units a side and the input shunt a 2 x 2 array. The step branches' C_F units
+(8 and 16 a side) stand in two more mirrored arrays under the top step's,
+their R_F units sit in the resistor bank beside the top step's, the branch
+switches at the ends of the row that holds the vg_x tracks, and the step
+sinks and sources with their gate switches and the step pins' inverters in
+two rows of their own. The transconductor's two
 sides mirror about one axis, each coupling MIM beside its gate, with the
 servo's replica and reference copy between the two main NMOS. The LO driver's
 two phases mirror about one axis, with the last stage at the edge that faces
 the quad. The reference's MN1 and four MN2 units sit in one row with MN1 in the
 middle, and its two R_ref units are drawn like the R_F units (same width,
 length, heads and orientation). The TIA's extracted differential margin is
-65.4 degrees at tt in the whole circuit (section 4).
+61.3 degrees at tt in the whole circuit (section 4).
 
 .. figure:: plots/quad_layout.png
 
@@ -361,9 +403,12 @@ route table below is generated with it.
 --------
 
 The plots are drawn by doc/plots/make_plots.py (``make plots``, run on
-2026-12-23 at commit cfa5426) from its own runs of the benches named, with
-every block extracted, and the layout plots by layout/render.py (``make
-layout-plots`` and ``make floorplan``).
+2026-12-23 at commit cfa5426, before the gain steps and before mixer_tran's
+window moved to 0.2 us) from its own runs of the benches named, with every
+block extracted, and the layout plots by layout/render.py (``make
+layout-plots`` and ``make floorplan``, at commit c32eedf for the TIA and
+the floor plan). The gain-step plot of section 9 is drawn by
+doc/plots/gain_steps.py from ``make steps``.
 
 .. figure:: plots/gain_supply.png
 
@@ -413,8 +458,10 @@ operating point, and from the reference's gate lines held at zero current at
 full supply. It prints the settling time of each only when all three end in
 the same state inside the window.
 
-The model's whole-circuit run uses the two_tone stimulus over 0.8 us, with
-the window 0.4 us to 0.8 us (one beat period). Its gain is read at the 5 MHz
+The model's whole-circuit run uses the two_tone stimulus over 0.6 us, with
+the window 0.2 us to 0.6 us (one beat period). mixer_tran measures over the
+same 0.2 us to 0.6 us. Both runs start from their operating point and are
+settled by 0.2 us (doc/failures.rst 4.11). Its gain is read at the 5 MHz
 tone as mixer_tran reads it, and the whole circuit's IIP3 as two_tone reads
 it. The two_tone bench itself, with its window of two beat periods, is kept
 for the spectrum plot and is not run in CI.
@@ -439,7 +486,7 @@ Far-blocker IIP3 (dBm)              -0.33    -1.20     -1.41    extracted
 IM3 at the pins (dBc)               -59.35   -57.60    -57.19   extracted
 Gain at 7.5 MHz (dB)                22.04    21.14     22.53    extracted
 vg_p - vg_m at 55 MHz (mV)          14.5     15.2      14.5     extracted
-Model's iip3_oob (dBm)              +2.37    +1.29     +1.30    model
+Model's iip3_oob, same commit (dBm) +2.37    +1.29     +1.30    model
 Review's probe, before repair (dBm) -4.7     -5.8                extracted
 =================================== ======== ========= ======== =========
 
@@ -451,13 +498,139 @@ at this spacing. The review's probe was of the circuit with only the quad
 and the TIA drawn, before the three attempts of doc/failures.rst section 7;
 it was not repeated on that circuit, so the comparison spans the layout
 change as well as the repair. The 0 dBm target on transistors is missed at
-every corner and stays open in signoff/pending (iip3_oob_target).
+every corner and stays open in signoff/pending (iip3_oob_target). The
+bench was not run again with the gain steps, whose drawn devices and
+doubled sense bypasses lowered the model's iip3_oob to +1.70, +0.46 and
++0.71 dBm (section 4).
 
-9. Open items
+The gain steps have a bench of their own, tb/mixer_steps.sp, which ``make
+steps`` runs at the three corners side by side outside CI. It holds the top
+step for mixer_tran's first 0.8 us and window (0.4 us to 0.8 us), then
+raises step1 at 0.8 us and step2 at 1.3 us, and measures each lower step
+over two IF periods after 0.1 us of settling. It prints each step's gain,
+common modes and supply power, and each step's gain less the top step's.
+The TIA's common-mode step (tb/tia_cm_step.sp) drives a current step of
+5 uA for each R_F unit into vg_p and vg_m together with the LO parked, and
+fits the modes that xc and the TIA's two common modes share (a matrix pencil
+over the first 100 ns). It prints the least damping ratio of the modes that
+reach 1 % of a response, which is -1 for a real pole in the right half-plane
+and 0 or below for a response that has not settled by the end of the run.
+
+9. Gain steps
 -------------
 
+The step pins lower the gain by switching branches into the TIA's feedback.
+Each added branch of R_F units and C_F units is switched at its vg_x end by
+an nfet_01v8_lvt switch (96 um for step 1's two units, 192 um for step 2's
+four), whose R_on is 0.8 % of its branch at slow_cold. vg_x is a virtual
+ground, so the switch carries no signal swing. C_F steps with R_F, so the
+R_F*C_F pole stays near 13 MHz at every step. One input sink unit is added
+for every two R_F units, so vg_x stays I_sink*R_F below if_x, and each sink
+unit has a matched pfet_01v8_lvt source into drv_x so the output common mode
+does not move either. The sinks and the sources are switched at their gates.
+The vg shunt stays 4.9 pF, and Miller capacitors of 0.6 pF and 0.67 pF are
+switched in on the drv_x side as C_F grows the feedback factor, so the
+loop's unity-gain frequency moves under 5 % from step to step. Each pin
+drives its switches through an inverter pair.
+
+The table below gives the figures at each step and corner. Gain, IIP3 and
+noise figure are the model's (model bench, block runs at each step, the
+TIA extracted), and the margins and the damping ratio are tia_loop's and
+tia_cm_step's in the whole circuit, extracted, all from ``signoff run
+signoff/mixer.toml`` on 2026-12-24 on the circuit of commit c32eedf.
+The whole circuit's gain at each step is from ``make steps`` on the same
+circuit (tb/mixer_steps.sp, every block extracted).
+
+============================== ==== ======== ========= ======== ===============
+Figure                         Step tt       slow_cold fast_hot Limit
+============================== ==== ======== ========= ======== ===============
+Gain, model (dB)               0    22.92    22.33     23.11    >= 18 (step 0)
+Gain, model (dB)               1    16.98    16.40     17.16
+Gain, model (dB)               2    11.00    10.45     11.17
+Step size, model (dB)          1    -5.94    -5.93     -5.95    -6.02 +- 0.3
+Step size, model (dB)          2    -11.92   -11.89    -11.93   -12.04 +- 0.3
+Gain, whole circuit (dB)       0    22.90    22.30     23.14
+Gain, whole circuit (dB)       1    16.98    16.40     17.22
+Gain, whole circuit (dB)       2    11.02    10.43     11.25
+Step size, whole circuit (dB)  1    -5.92    -5.91     -5.92    -6.02 +- 0.3
+Step size, whole circuit (dB)  2    -11.88   -11.87    -11.89   -12.04 +- 0.3
+Model less whole circuit (dB)  0    +0.02    +0.03     -0.03    within +-1
+Model less whole circuit (dB)  1    0.00     +0.01     -0.05    within +-1
+Model less whole circuit (dB)  2    -0.02    +0.02     -0.07    within +-1
+IIP3, model (dBm)              0    -1.38    -2.34     -1.41    >= -10
+IIP3, model (dBm)              1    +0.36    -0.80     +0.59    >= -10
+IIP3, model (dBm)              2    +0.84    -0.30     +1.07    >= -10
+IIP3, far blockers (dBm)       0    +1.70    +0.46     +0.71    >= -10
+IIP3, far blockers (dBm)       1    +2.58    +1.29     +1.59    >= -10
+IIP3, far blockers (dBm)       2    +2.91    +1.47     +2.02    >= -10
+DSB noise figure (dB)          0    7.66     7.76      7.94     <= 15 at tt
+DSB noise figure (dB)          1    8.42     8.55      8.73
+DSB noise figure (dB)          2    9.84     10.03     10.18
+TIA margin, DM (deg)           0    61.3     62.9      61.0     >= 55
+TIA margin, DM (deg)           1    65.7     67.5      65.2     >= 55
+TIA margin, DM (deg)           2    69.9     72.0      69.3     >= 55
+DM, worst of 20 samples (deg)  0    61.0     62.5      60.7     >= 55
+DM, worst of 20 samples (deg)  1    65.4     67.0      64.9     >= 55
+DM, worst of 20 samples (deg)  2    69.4     71.6      68.9     >= 55
+TIA margin, CM (deg)           0    85.8     91.0      81.9     >= 55
+TIA margin, CM (deg)           1    88.2     93.1      84.6     >= 55
+TIA margin, CM (deg)           2    92.3     97.0      90.1     >= 55
+CM step, least damping ratio   0    0.667    0.660     0.707    >= 0.5
+CM step, least damping ratio   1    0.657    0.650     0.694    >= 0.5
+CM step, least damping ratio   2    0.656    0.647     0.690    >= 0.5
+vcm_vg, LO parked (V)          0    0.303    0.298     0.297    0.30 +- 0.1
+vcm_vg, LO parked (V)          1    0.303    0.298     0.297
+vcm_vg, LO parked (V)          2    0.303    0.299     0.296
+Supply power (mW)              0    12.35    8.55      18.75    <= 14 at tt
+Supply power (mW)              1    12.59    8.69      19.14
+Supply power (mW)              2    13.06    8.89      19.92
+============================== ==== ======== ========= ======== ===============
+
+The gain falls in steps of 5.91 to 5.95 dB and 11.87 to 11.93 dB against
+the nominal 6.02 and 12.04 dB. The TIA's transimpedance through Z_bb gives
+the same shortfall, so it lies in the TIA: the switches take 0.8 % of their
+branches, and the loop gain changes with the feedback factor (the model's
+loop gain at 10 MHz is 7.7, 8.0 and 8.0 at tt); the two were not split. IIP3 rises at the lower steps,
+since the TIA's output swings less for the same input, while the
+transconductor's and the quad's terms stay. The noise figure rises by about
+0.8 and 2.2 dB, because R_F's noise current grows as R_F falls and the OTA's
+noise gain 1 + R_F/Z_bb falls less than the gain. The margins rise with the
+step, because the stepped Miller capacitors hold the unity-gain frequency
+while the nulling zero, in the left half-plane, moves down towards it.
+
+The whole-circuit gains, step sizes and supply powers are mixer_steps'
+figures, and the model is compared with them step by step. When a step pin
+rises, the branch's C_F, whose far end sat at if_x's level, joins vg_x and
+lifts the input common mode by 60 to 80 mV. It settles within about 100 ns
+at tt, where the step's window starts, but at slow_cold it takes about
+400 ns, so there the two halves of the step-2 window differ by 0.06 dB
+(10.40 and 10.46 dB) and the slow_cold step figures read up to 0.06 dB low.
+The static pins are not meant to switch during reception.
+
+The offset at slow_cold over 40 mismatch samples with the LO parked lies
+between -7.42 mV and +7.78 mV at step 1 and between -6.90 mV and +7.18 mV at
+step 2 at 3 sigma (``signoff sim signoff/mixer.toml offset --corner
+slow_cold --samples 40 --at gain_step=1,2``, the run that ``make steps``
+holds; the specification's row binds the top step). With the running offset
+gains of the model (2.76 and 1.88 at slow_cold) that bounds the offset with
+the LO running at 21.4 mV and 13.5 mV.
+
+The differential margins under mismatch at steps 1 and 2 come from the
+signoff run above, which then still held that row; it now runs in ``make
+steps``, because its 120 runs do not fit CI's time. The whole-circuit gain at
+each step does not fit either, and the model's comparison with it is made
+from ``make steps`` rather than inside the model bench.
+
+.. figure:: plots/gain_steps.png
+
+   Conversion gain of the whole circuit at each gain step (make steps,
+   every block extracted).
+
+10. Open items
+--------------
+
 The open items are listed in signoff/pending and printed by every CI run.
-Three cases of the review of the whole circuit stay open, one rule of the
+Two cases of the review of the whole circuit stay open, one rule of the
 review of the plan is not met, and one target of the project's own is missed:
 
 - At slow_cold the LO's rising edge is still the slower one (80.9 ps against
@@ -467,17 +640,16 @@ review of the plan is not met, and one target of the project's own is missed:
   constant-gm current through R_F, and the cascodes have no V_dsat-tracking
   bias. Every device keeps at least 0.07 V of V_DS over V_dsat (tia_op,
   schematic, commit cfa5426; the bench reads schematic device names).
-- The first stage's local CM loop has no margin from a run. Broken at the
-  fold gates, its return ratio is negative at DC, so no phase margin can be
-  read there.
 - With the LO running, the output offset is the OTA's offset times
-  1 + R_F/Z_bb, 4.49 at slow_cold. Applied to the whole static offset of
-  9.27 mV at 3 sigma, that bounds the running offset at 41.6 mV, over the
-  tenth of the swing (25 mV) that the input pair was to keep it under. The
-  static offset was not split into the OTA's and the sinks' shares.
+  1 + R_F/Z_bb, 4.49 at slow_cold at the top step. Applied to the whole
+  static offset of 8.05 mV at 3 sigma, that bounds the running offset at
+  36.1 mV, over the tenth of the swing (25 mV) that the input pair was to
+  keep it under. At steps 1 and 2 the bound is 21.4 mV and 13.5 mV
+  (section 9). The static offset was not split into the OTA's and the
+  sinks' shares.
 - Against far blockers the whole circuit gives -0.33, -1.20 and -1.41 dBm
-  (section 8), short of the 0 dBm target at every corner after three
-  attempts (doc/failures.rst section 7).
+  (section 8, before the gain steps), short of the 0 dBm target at every
+  corner after three attempts (doc/failures.rst section 7).
 
 Known weaknesses that no row catches:
 
@@ -491,7 +663,7 @@ Known weaknesses that no row catches:
   11.9, 9.5 and 15.0 MHz at tt, slow_cold and fast_hot, and under 18 dB
   above 18.9, 15.0 and 23.8 MHz (model curves of ``make plots``, commit
   cfa5426). The specification binds the gain at 5 MHz only.
-- vg_p and vg_m reach the TIA by routes of 103.4 um and 86.4 um, so their
+- vg_p and vg_m reach the TIA by routes of 108.9 um and 91.9 um, so their
   loads differ by 1.7 fF (doc/floorplan.rst). The top level is not drawn.
 - The TIA draws 3.23 mA against 2.9 mA planned, and the transconductor
   2.26 mA against 2.05 mA.

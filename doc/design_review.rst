@@ -292,8 +292,9 @@ TIA's hierarchy, but no device.
        (x falls, if_x and vg_x rise, the input pair's tail loses V_SD and
        current, the cascodes take more), so a phase margin cannot be read at
        this break.
-     - Open in signoff/pending. The whole circuit's stability is shown by
-       tia_loop and by the transients, not for this loop alone.
+     - Closed by W8 (section 6): tia_cm_step reads the loop's modes from a
+       common-mode current step at every gain step, and the row
+       tia_cm_damping holds them.
 
 
 5. Routes and far blockers
@@ -357,3 +358,81 @@ route loads in place.
        12.35 mW, against -1.73, -3.87 and -0.79 dBm, 23.89, 23.81 and
        23.80 dB and 12.10 mW before the repair, when only the quad and
        the TIA were drawn (commit 34a005a).
+
+6. Gain steps
+-------------
+
+The plan's gain steps in R_F (section 8.2 of the architecture) were reviewed
+before they were built, and three cases were left for the design: the
+input common mode moving with R_F (M1), the loop's margin as C_F grows (M2)
+and the first stage's local CM loop (W8). The figures below are from
+``signoff run signoff/mixer.toml`` on 2026-12-24 (section 4 of the datasheet
+names the commit), with all five blocks simulated from their extracted
+layouts and the TIA drawn with its step branches, and from ``make steps`` on
+the same circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figures after the fix
+   * - M1
+     - high
+     - With fixed sinks, R_F/4 cuts the split I_sink R_F from 0.144 V to
+       0.036 V, so vg_x rises to about 0.41 V at tt and the switches lose
+       about 0.1 V of overdrive at slow_cold.
+     - One sink unit on nsink for every two R_F units, switched at its gate
+       through a transmission gate, never in series. Each sink unit has a
+       matched pfet_01v8_lvt source into drv_x, switched with it, because
+       without it the CM loop let vcm_if fall to 0.391 V at step 2 at tt
+       (doc/failures.rst 8.1).
+     - tia_loop's operating point at every step: vcm_vg 0.303, 0.303 and
+       0.303 V at tt, 0.298, 0.298 and 0.299 V at slow_cold, 0.297, 0.297
+       and 0.296 V at fast_hot; the quad switch's gate drive over vg_x
+       (vgs_sw_v) 1.197, 1.052 and 1.353 V at tt, slow_cold and fast_hot,
+       the same within 3 mV at every step. The model's tia_bb gives vcm_vg
+       0.303 V at every step at tt.
+   * - M2
+     - high
+     - Stepping the vg shunt with C_F to hold the feedback factor leaves
+       about 41 degrees at the lowest step.
+     - The shunt stays 4.9 pF and the Miller capacitors step with the
+       feedback factor (1.0, 1.6 and 2.27 pF). The step capacitors are
+       switched on the drv_x side, because on the nulling side their
+       switches barely conducted at slow_cold (doc/failures.rst 8.2). The
+       nulling zero, 1/(2 pi C_c (R_z - 1/g_m2)), moves from about 310 to
+       190 and 140 MHz (computed), in the left half-plane and above the
+       loop's crossing.
+     - tia_loop at every step: differential margin 61.3, 65.7 and
+       69.9 degrees at tt, 62.9, 67.5 and 72.0 at slow_cold, 61.0, 65.2 and
+       69.3 at fast_hot; common mode 85.8 to 97.0 degrees. Worst of 20
+       mismatch samples at steps 1 and 2: 65.4 and 69.4 (tt), 67.0 and
+       71.6 (slow_cold), 64.9 and 68.9 degrees (fast_hot). The unity-gain
+       frequency stays within 5 % of the top step's at every corner.
+   * - W8
+     - medium
+     - The first stage's local CM loop has no stability figure, because its
+       return ratio at the fold gates is negative at DC.
+     - tb/tia_cm_step.sp steps a common-mode current into vg_p and vg_m
+       with the LO parked, and the modes shared by xc and the TIA's common
+       modes are fitted to the response. The row tia_cm_damping fails on a
+       least damping ratio under 0.5, which steady ringing (0) and a
+       right-half-plane pole (below 0) cannot pass. The drawn TIA first
+       read 0.478 at fast_hot, and the sense bypasses were doubled
+       (doc/failures.rst 8.3).
+     - tia_cm_damping: 0.667, 0.657 and 0.656 at tt, 0.660, 0.650 and
+       0.647 at slow_cold, 0.707, 0.694 and 0.690 at fast_hot, at steps 0,
+       1 and 2.
+
+The whole circuit at each step (``make steps``, tb/mixer_steps.sp) gives
+step sizes of -5.92, -5.91 and -5.92 dB at step 1 and -11.88, -11.87 and
+-11.89 dB at step 2 at tt, slow_cold and fast_hot, and the model stays within
+0.07 dB of it at every step. The review's estimate of 0.09 dB for a switch at
+1 % of its branch holds: the step switches are 0.8 % of their branches at
+slow_cold, and the steps fall short of nominal by 0.1 to 0.2 dB. The TIA's
+transimpedance through Z_bb shows the same shortfall (the model's -5.94 and
+-11.92 dB at tt), so it lies in the TIA and not in the RF side.

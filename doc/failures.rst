@@ -286,10 +286,24 @@ otherwise.
     180.6 core-minutes, and at commit 9cf4037 (the same simulations, with
     the lock compared) 23 min 33 s and 165.4 core-minutes. The spread
     between runs is about 15 %, and CI sits near the budget's edge. The
-    next saving found is the
-    transconductor's two-tone decks (about 5 minutes of one core each, six
-    in CI), which carry the whole extracted reference through their
-    600 ns at 2 ps; it was not tried.
+    next saving found was the transconductor's two-tone decks, which
+    carried the whole extracted reference through their 600 ns at 2 ps.
+
+4.11 CI's budget with the gain steps
+    Cause: the gain steps add the TIA's loop runs at two more steps (126
+    more AC runs with the mismatch samples), the common-mode step runs and
+    the model's TIA decks at two more steps.
+    Fix: the transconductor's two-tone decks take ibias_gm from a current
+    source at the reference's own output for that corner, read first by an
+    operating point of the reference into the same load (model/decks/
+    gm_bias.sp). At tt, extracted, the in-band run fell from 255 s to
+    158 s of one core and the far one from 173 s to 104 s, with the
+    transconductor's intercepts within 0.005 dB. mixer_tran and the model's
+    whole two-tone run now measure from 200 ns instead of 400 ns over the
+    same 400 ns window, because the runs start from their operating point
+    and are settled by then: at tt, extracted, the gain over 200 to 400 ns
+    and 400 to 600 ns agrees within 0.001 dB, and the two-tone IIP3 read
+    from 200 ns is within 0.005 dB of that read from 400 ns.
 
 5. Benches
 ----------
@@ -329,8 +343,11 @@ otherwise.
     Cause: broken at the fold gates, the loop's return ratio is negative at
     DC (-91.5 at tt), because the rest of the circuit has a positive CM loop
     through if_x, vg_x and the input pair's tail.
-    Fix: none yet. tia_cm1_loop prints the signed ratio, and the item is
-    listed as open.
+    Fix: tia_cm1_loop still prints the signed ratio. The loop's stability
+    is shown instead by tb/tia_cm_step.sp, which fits the modes of xc and
+    the TIA's common modes after a common-mode current step into vg_x, at
+    every gain step, and the row tia_cm_damping holds their least damping
+    ratio at 0.5 or more (8.3).
 
 6. Model
 --------
@@ -416,3 +433,65 @@ without losing an in-band row.
     be a block run of the quad at the blocker spacing, to see whether its
     share or the transconductor's output swing at the beat binds.
 
+
+8. Gain steps
+-------------
+
+The TIA's R_F, C_F, sinks and Miller capacitors step together with the two
+step pins. The figures below are from tia_op and tia_loop on the schematic
+(``signoff sim signoff/mixer.toml BENCH --schematic --at
+gain_step=0,1,2``), 2026-12-24.
+
+8.1 Step sinks pulled both common modes down
+    Cause: the added sink units draw their current through R_F from the
+    output stage, and the CM loop, with about 15 dB of gain, let vcm_if fall
+    from 0.447 V to 0.428 V at step 1 and 0.391 V at step 2 at tt, with
+    vcm_vg following to 0.248 V. The split stayed 0.144 V.
+    Fix: a matched pfet_01v8_lvt source from ibias feeds drv_x for each sink
+    unit, switched at its gate with the sink. vcm_vg now stays within 4 mV
+    of the top step's at every step and corner (0.303, 0.304 and 0.307 V at
+    tt, 0.299 to 0.303 V at slow_cold, 0.296 to 0.300 V at fast_hot).
+
+8.2 Step Miller capacitors that did not switch at slow_cold
+    Cause: the first step Miller capacitors were switched on the nulling
+    side, whose DC level is the second stage's V_GS (0.64 V at slow_cold),
+    so a switch with its gate at 1.35 V had 0.71 V of V_GS and an R_on of
+    2.8 kOhm at 60 um. The loop's unity-gain frequency rose with the step
+    (94, 118 and 133 MHz at slow_cold with 20 um switches) and the
+    differential margin at step 2 fell to 60.8 degrees.
+    Fix: each step capacitor is switched on the drv_x side (0.42 V at
+    slow_cold), where the same switch has 44 Ohm. The unity-gain frequency
+    now stays at 94, 92 and 92 MHz at slow_cold and 122, 122 and 123 MHz at
+    tt, and the differential margin rises with the step (66.1, 71.1 and
+    75.9 degrees at slow_cold). The drv_x swing moves that R_on, but it
+    sits in series with the capacitor's 53 kOhm at 5 MHz.
+
+8.3 Common-mode ringing at fast_hot on the drawn TIA
+    Cause: with the step devices drawn, a common-mode current step into
+    vg_p and vg_m (tia_cm_step, extracted) rang at 42 MHz at fast_hot with
+    a damping ratio of 0.478 at the top step, under the row's 0.5, and
+    0.504 and 0.541 at steps 1 and 2 (0.54 to 0.62 at tt and slow_cold).
+    The schematic gave 0.67 at fast_hot, so the drawn wiring took the rest.
+    A 0.4 pF bypass across the first stage's sense resistors, in a trial
+    on the extracted netlist, damped that mode to 0.71, which located it
+    in the first stage's local CM loop; a larger bypass across the output
+    average resistors gave only 0.50.
+    Fix: the sense bypasses are 14 um units (0.4 pF). The least damping
+    ratio is now 0.66, 0.65 and 0.69 at tt, slow_cold and fast_hot over
+    the three steps, and the CMFB loop's margin rose from 71.3 to
+    85.8 degrees at tt. The bypasses load the Miller nodes, so the
+    differential margin at the top step fell from 64.1 to 61.3 degrees at
+    tt, 65.7 to 62.9 at slow_cold and 63.5 to 61.0 at fast_hot (tia_loop,
+    extracted).
+
+8.4 Lower steps measured before vg_x had settled at slow_cold
+    Cause: when a step pin rises, the branch's C_F, charged to if_x's level
+    at its far end, joins vg_x and lifts its common mode by 60 to 80 mV.
+    mixer_steps gives each lower step 100 ns before its window, which is
+    enough at tt, but at slow_cold vg_x takes about 400 ns to settle, and
+    the two halves of the step-2 window read 10.40 and 10.46 dB (make steps,
+    every block extracted, 2026-12-24).
+    Fix: none yet. The step sizes at slow_cold (-5.91 and -11.87 dB) read up
+    to 0.06 dB low, inside the rows' 0.3 dB. A longer settling time in
+    mixer_steps, or a branch node precharged to vg_x's level while its
+    switch is off, would remove it.

@@ -92,11 +92,14 @@ def canned(monkeypatch):
     return outputs
 
 
-def swap_lower_steps(outputs, *names):
-    """Hands step 1 the canned runs of step 2 and the other way round."""
+def step_sources(outputs, swapped, *names):
+    """Which canned step each step's runs come from, swapping 1 and 2 if asked."""
+    if not swapped:
+        return {0: 0, 1: 1, 2: 2}
     for name in names:
         first, second = label(name, 1), label(name, 2)
         outputs[first], outputs[second] = outputs[second], outputs[first]
+    return {0: 0, 1: 2, 2: 1}
 
 
 def gain_runs(tmp_path):
@@ -109,10 +112,7 @@ def gain_runs(tmp_path):
 
 @pytest.mark.parametrize("swapped", [False, True])
 def test_each_step_takes_its_own_tia_bb_run(canned, tmp_path, swapped):
-    source = {0: 0, 1: 1, 2: 2}
-    if swapped:
-        swap_lower_steps(canned, "tia_bb")
-        source = {0: 0, 1: 2, 2: 1}
+    source = step_sources(canned, swapped, "tia_bb")
     gain = gain_runs(tmp_path)
     for step, terms in characterise.by_step(gain).items():
         tia = TIA[source[step]]
@@ -136,10 +136,7 @@ def test_each_tia_bb_deck_gets_its_step(canned, tmp_path):
 
 @pytest.mark.parametrize("swapped", [False, True])
 def test_each_step_takes_its_own_noise_run(canned, tmp_path, swapped):
-    source = {0: 0, 1: 1, 2: 2}
-    if swapped:
-        swap_lower_steps(canned, "tia_noise")
-        source = {0: 0, 1: 2, 2: 1}
+    source = step_sources(canned, swapped, "tia_noise")
     noise = characterise.noise_runs(tmp_path, "/header.spice", "/cells.spice", 480.0, STEPS)
     for step, densities in characterise.by_step(noise).items():
         assert densities["s_tia"] == TIA[source[step]]["s_tia"]
@@ -163,10 +160,7 @@ def test_each_step_takes_its_own_two_tone_runs(canned, tmp_path, monkeypatch, sw
         table = f"time mark\n0 {mark}\n1e-9 {mark}\n"
         canned[name] = (gm_keys if name.startswith("gm") else tia_keys, {"tran.txt": table})
     canned["gm_bias"] = ("ibias_gm_ua = 50.44\n", {})
-    source = {0: 0, 1: 1, 2: 2}
-    if swapped:
-        swap_lower_steps(canned, "tia_two_tone", "tia_blocker")
-        source = {0: 0, 1: 2, 2: 1}
+    source = step_sources(canned, swapped, "tia_two_tone", "tia_blocker")
 
     def mark(table):
         return float(table["mark"][0])

@@ -40,7 +40,6 @@ def main(argv):
     figure, axis = plt.subplots(figsize=(6, 3))
     for corner in CORNERS:
         axis.plot(measure.GAIN_STEPS, step_gains(runs, corner), marker="o", label=corner)
-    axis.axhline(18, color="gray", linewidth=0.5)
     axis.set_xticks(measure.GAIN_STEPS)
     axis.set_xticklabels(["00 (top)", "10", "11"])
     axis.set_xlabel("step1 step2")
