@@ -31,6 +31,11 @@ vcm_if in section 4 shows where the loop holds the outputs. The CMFB senses a re
 differential swing does not leak into the common mode that the switches'
 sources follow.
 
+Two static pins, step1 and step2, lower the gain by about 6 dB and 12 dB for
+strong signals. They switch branches of R_F and C_F into the TIA's feedback
+together with its input sinks and Miller capacitors, so both common modes
+and the loop's margins hold at every step (section 9).
+
 The specification asks for no logic. lo_en, step1 and step2 are static pins,
 each buffered by an inverter pair inside its block, so the IP holds no logic
 block, no SystemVerilog, goes through no OpenROAD flow and has no logic fault.
