@@ -304,6 +304,27 @@ otherwise.
     and are settled by then: at tt, extracted, the gain over 200 to 400 ns
     and 400 to 600 ns agrees within 0.001 dB, and the two-tone IIP3 read
     from 200 ns is within 0.005 dB of that read from 400 ns.
+    Not fixed: .ci/run on a clean clone of commit c32eedf (eight cores,
+    a copy of shared beside it, make steps still running on three cores
+    for its first 13 minutes) took 45 min 7 s of wall time and 309.8
+    core-minutes of user time, against about 180, and passed. The drawn
+    TIA made every whole-circuit run slower: the first 40 ns of mixer_tran
+    at tt took 137 s of one core on an idle machine, against 63 s with the
+    TIA before the steps, in the same number of iterations (24988 against
+    24843), nearly all of it in device evaluation (103 s against 46 s).
+    The extracted step switches, sources and sinks are 258 finger devices
+    on the step gate lines, off at the top step; with them taken out of a
+    copy of the netlist the 40 ns took 89 s. A first redraw with fewer,
+    wider fingers (4 and 8 for the branch switches, 4 for the Miller
+    switches and the sources) broke Magic's tap-distance rules (LU.2 and
+    LU.3) and LVS, and was set aside. ngspice's device bypass (.option
+    bypass=1) cut the 40 ns to 92 s but moved the outputs by up to 2 mV in
+    that window, and was not adopted without a whole comparison. At 309.8
+    core-minutes a two-core machine would need about 155 minutes, over CI's
+    120. The run folders' times put the benches of the specification's rows
+    alone at about 220 core-minutes, so moving the gain steps' own rows out
+    of CI would not be enough; the finger-count redraw, with taps kept
+    within 15 um, is the next saving to try.
 
 5. Benches
 ----------
