@@ -307,7 +307,9 @@ otherwise.
     Not fixed: .ci/run on a clean clone of commit c32eedf (eight cores,
     a copy of shared beside it, make steps still running on three cores
     for its first 13 minutes) took 45 min 7 s of wall time and 309.8
-    core-minutes of user time, against about 180, and passed. The drawn
+    core-minutes of user time, against about 180, and passed. A clean clone
+    of commit 8b22ece (the same simulations, nothing beside it, an idle
+    machine) took 47 min 45 s and 346.7 core-minutes, and passed. The drawn
     TIA made every whole-circuit run slower: the first 40 ns of mixer_tran
     at tt took 137 s of one core on an idle machine, against 63 s with the
     TIA before the steps, in the same number of iterations (24988 against
@@ -320,8 +322,8 @@ otherwise.
     LU.3) and LVS, and was set aside. ngspice's device bypass (.option
     bypass=1) cut the 40 ns to 92 s but moved the outputs by up to 2 mV in
     that window, and was not adopted without a whole comparison. At 309.8
-    core-minutes a two-core machine would need about 155 minutes, over CI's
-    120. The run folders' times put the benches of the specification's rows
+    to 346.7 core-minutes a two-core machine would need 155 to 175 minutes,
+    over CI's 120. The run folders' times put the benches of the specification's rows
     alone at about 220 core-minutes, so moving the gain steps' own rows out
     of CI would not be enough; the finger-count redraw, with taps kept
     within 15 um, is the next saving to try.

@@ -133,9 +133,10 @@ corners, `make steps` runs the gain-step runs that CI leaves out, and
 `make crossings` runs every bench at the crossings of the ranges
 and writes doc/crossings.rst.
 `.ci/run` installs what it needs, prints `signoff/pending` and calls
-`make test`. On a clean clone of commit c32eedf it took 45 minutes on eight
-cores and 309.8 core-minutes of user time, over the budget of about 180
-that keeps it within two hours on two cores (doc/failures.rst 4.11).
+`make test`. On a clean clone of commit 8b22ece on an idle eight-core
+machine it took 47 min 45 s and 346.7 core-minutes of user time, over the
+budget of about 180 that keeps it within two hours on two cores
+(doc/failures.rst 4.11).
 
 ## Tools
 
