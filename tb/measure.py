@@ -308,15 +308,22 @@ def read_transient(folder):
     return params, table, vector(table, "time"), params["t_start"], params["t_stop"]
 
 
-def mixer_tran(folder):
-    """Conversion gain, supply power and common modes of the whole circuit."""
-    params, table, time, start, stop = read_transient(folder)
+def conversion_gain_db(table, params, start, stop):
+    """Differential IF at f_if over differential RF at f_rf, in dB, over a window."""
+    time = vector(table, "time")
     rf = vector(table, "rf_p") - vector(table, "rf_m")
     out = vector(table, "if_p") - vector(table, "if_m")
     amplitude_in = abs(fourier(time, rf, params["f_rf"], start, stop))
-    amplitude_out = abs(fourier(time, out, params["f_if"], start, stop))
     if amplitude_in <= 0:
         raise MeasureError("no RF at the transconductor pins")
+    amplitude_out = abs(fourier(time, out, params["f_if"], start, stop))
+    return 20 * math.log10(amplitude_out / amplitude_in)
+
+
+def mixer_tran(folder):
+    """Conversion gain, supply power and common modes of the whole circuit."""
+    params, table, time, start, stop = read_transient(folder)
+    gain_db = conversion_gain_db(table, params, start, stop)
     supply = vector(table, "vdd")
     core = time_mean(time, supply * vector(table, "i_core"), start, stop)
     lo = time_mean(time, supply * vector(table, "i_lo"), start, stop)
@@ -326,7 +333,7 @@ def mixer_tran(folder):
     figures = {"vcm_if": vcm_if, "vcm_vg": vcm_vg, "vgs_sw_v": lo_high - vcm_vg,
                "power_mw": (core + lo) * 1e3, "lo_power_mw": lo * 1e3}
     if in_window(vcm_if, vcm_vg):
-        figures["gain_db"] = 20 * math.log10(amplitude_out / amplitude_in)
+        figures["gain_db"] = gain_db
     return figures
 
 
@@ -343,8 +350,6 @@ def mixer_steps(folder):
     params = read_params(os.path.join(folder, "params.txt"))
     table = read_table(os.path.join(folder, "tran.txt"))
     time = vector(table, "time")
-    rf = vector(table, "rf_p") - vector(table, "rf_m")
-    out = vector(table, "if_p") - vector(table, "if_m")
     figures, gains = {}, {}
     for step in GAIN_STEPS:
         start, stop = params[f"t_start{step}"], params[f"t_stop{step}"]
@@ -354,12 +359,9 @@ def mixer_steps(folder):
         figures[f"vcm_vg{suffix}"] = vcm_vg
         figures[f"power{suffix}_mw"] = params["vdd"] * time_mean(
             time, vector(table, "i_supply"), start, stop) * 1e3
-        amplitude_in = abs(fourier(time, rf, params["f_rf"], start, stop))
-        if amplitude_in <= 0:
-            raise MeasureError("no RF at the transconductor pins")
+        gain_db = conversion_gain_db(table, params, start, stop)
         if in_window(vcm_if, vcm_vg):
-            amplitude_out = abs(fourier(time, out, params["f_if"], start, stop))
-            gains[step] = 20 * math.log10(amplitude_out / amplitude_in)
+            gains[step] = gain_db
             name = "gain_db" if step == 0 else f"gain_step{step}_db"
             figures[name] = gains[step]
     for step in GAIN_STEPS[1:]:
