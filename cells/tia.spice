@@ -14,12 +14,12 @@
 * ==============================================================================
 
 * Mirrors from ibias
-Xbias_diode  ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6  $ 50 uA from bias_ref, long L for mirror accuracy
-Xtail        tail  ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=600  l=1    nf=60  as=174    ad=174    ps=1201   pd=1201   $ 0.52 mA at tt, V_DS 0.43 V over V_dsat at slow_cold
-Xtop_p       x_p   ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=180  l=1    nf=18  as=52.2   ad=52.2   ps=360.6  pd=360.6   $ 0.16 mA cascode branch at tt
-Xtop_m       x_m   ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=180  l=1    nf=18  as=52.2   ad=52.2   ps=360.6  pd=360.6   $ 0.16 mA cascode branch at tt
-Xcm_tail     cs    ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=240  l=1    nf=24  as=69.6   ad=69.6   ps=480.6  pd=480.6   $ 0.20 mA CMFB tail at tt, V_DS 0.11 V over V_dsat at slow_cold
-Xsink_feed   nsink ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6  $ 50 uA into the sink diode
+Xbias_diode  ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    nf=5   as=17.4   ad=17.4   ps=120.6  pd=120.6  $ 50 uA from bias_ref, long L for mirror accuracy
+Xtail        tail  ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=600  l=1    nf=50  as=174    ad=174    ps=1201   pd=1201   $ 0.52 mA at tt, V_DS 0.43 V over V_dsat at slow_cold
+Xtop_p       x_p   ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=180  l=1    nf=15  as=52.2   ad=52.2   ps=360.6  pd=360.6   $ 0.16 mA cascode branch at tt
+Xtop_m       x_m   ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=180  l=1    nf=15  as=52.2   ad=52.2   ps=360.6  pd=360.6   $ 0.16 mA cascode branch at tt
+Xcm_tail     cs    ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=240  l=1    nf=20  as=69.6   ad=69.6   ps=480.6  pd=480.6   $ 0.20 mA CMFB tail at tt, V_DS 0.11 V over V_dsat at slow_cold
+Xsink_feed   nsink ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    nf=5   as=17.4   ad=17.4   ps=120.6  pd=120.6  $ 50 uA into the sink diode
 Xref_feed    vgs_ref ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 25 uA into the CM reference diode
 Xcas_feed    vcasn ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ 25 uA into the cascode bias
 
@@ -39,20 +39,20 @@ Xcas_diode   vcasn vcasn cas_s vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  nf
 Xcas_r       cas_s vss   vss  sky130_fd_pr__res_high_po  w=1 l=27   $ 25 uA x 9.2 kohm, fold nodes at 0.19 V (slow_cold) to 0.30 V (fast_hot)
 
 * Input DC sinks
-Xsink_diode  nsink nsink vss   vss  sky130_fd_pr__nfet_01v8     w=25   l=2    nf=5   as=7.25   ad=7.25   ps=50.58  pd=50.58  $ long L for low gm and low noise
-Xsink_p      vg_p  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.07 V over V_dsat at fast_hot
-Xsink_m      vg_m  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.07 V over V_dsat at fast_hot
+Xsink_diode  nsink nsink vss   vss  sky130_fd_pr__nfet_01v8     w=25   l=2    nf=2   as=7.25   ad=7.25   ps=50.58  pd=50.58  $ long L for low gm and low noise
+Xsink_p      vg_p  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.07 V over V_dsat at fast_hot
+Xsink_m      vg_m  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.07 V over V_dsat at fast_hot
 
 * Step sinks
 * One sink unit for every two R_F units, so vg_x sits I_sink*R_F below if_x at
 * every step. Each unit is switched at its gate, because a series switch would
 * take the sinks' last 0.07 V of headroom.
-Xsink_p1     vg_p  gsink1 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 1 unit, as xsink_p
-Xsink_m1     vg_m  gsink1 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 1 unit, as xsink_m
-Xsink_p2a    vg_p  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_p
-Xsink_p2b    vg_p  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_p
-Xsink_m2a    vg_m  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_m
-Xsink_m2b    vg_m  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=8   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_m
+Xsink_p1     vg_p  gsink1 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 1 unit, as xsink_p
+Xsink_m1     vg_m  gsink1 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 1 unit, as xsink_m
+Xsink_p2a    vg_p  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_p
+Xsink_p2b    vg_p  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_p
+Xsink_m2a    vg_m  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_m
+Xsink_m2b    vg_m  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_m
 
 * Sink gate switches
 * nsink sits near 0.75 V at slow_cold, too close to vdd for an NMOS pass
@@ -70,15 +70,15 @@ Xgs2_off     gsink2 s2b   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 n
 
 * Input pair
 * Wells tied to the common source, to remove body effect and keep tail headroom
-Xin_p        f_m   vg_p  tail  tail sky130_fd_pr__pfet_01v8_lvt w=400  l=0.35 nf=40  as=116    ad=116    ps=800.6  pd=800.6   $ 0.26 mA, gm1 3.4 mS at tt and 2.8 mS at slow_cold
-Xin_m        f_p   vg_m  tail  tail sky130_fd_pr__pfet_01v8_lvt w=400  l=0.35 nf=40  as=116    ad=116    ps=800.6  pd=800.6   $ 0.26 mA, gm1 3.4 mS at tt and 2.8 mS at slow_cold
+Xin_p        f_m   vg_p  tail  tail sky130_fd_pr__pfet_01v8_lvt w=400  l=0.35 nf=32  as=116    ad=116    ps=800.6  pd=800.6   $ 0.26 mA, gm1 3.4 mS at tt and 2.8 mS at slow_cold
+Xin_m        f_p   vg_m  tail  tail sky130_fd_pr__pfet_01v8_lvt w=400  l=0.35 nf=32  as=116    ad=116    ps=800.6  pd=800.6   $ 0.26 mA, gm1 3.4 mS at tt and 2.8 mS at slow_cold
 
 * Folded cascode
 * The fold gates sit on the midpoint of x_p and x_m, so x sits at one V_GS and
 * the drive devices carry twice the fold current. The capacitors across the
 * sense resistors keep that local CM loop fast.
-Xfold_p      f_p   xc_gate vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6   $ 0.42 mA at tt, V_DS 0.08 V over V_dsat at slow_cold
-Xfold_m      f_m   xc_gate vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6   $ 0.42 mA at tt, V_DS 0.08 V over V_dsat at slow_cold
+Xfold_p      f_p   xc_gate vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=8   as=27.84  ad=27.84  ps=192.6  pd=192.6   $ 0.42 mA at tt, V_DS 0.08 V over V_dsat at slow_cold
+Xfold_m      f_m   xc_gate vss   vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.5  nf=8   as=27.84  ad=27.84  ps=192.6  pd=192.6   $ 0.42 mA at tt, V_DS 0.08 V over V_dsat at slow_cold
 Xcas_p       x_p   vcasn f_p   vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=4   as=6.96   ad=6.96   ps=48.58  pd=48.58   $ 0.16 mA at tt, V_DS 0.13 V over V_dsat at fast_hot
 Xcas_m       x_m   vcasn f_m   vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=4   as=6.96   ad=6.96   ps=48.58  pd=48.58   $ 0.16 mA at tt, V_DS 0.13 V over V_dsat at fast_hot
 Xsense_xp    x_p   xc    vss  sky130_fd_pr__res_high_po  w=1 l=55  $ 18 kohm, sets the first-stage DM gain
@@ -90,21 +90,21 @@ Xbypass_xm   x_m   xc         sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF, da
 * Second stage
 * ==============================================================================
 
-Xdrive_p     drv_p x_p   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=32  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ 0.89 mA, gm2 12.0 mS at tt and 10.2 mS at slow_cold, over the 7.9 mS that p2 needs
-Xdrive_m     drv_m x_m   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=32  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ 0.89 mA, gm2 12.0 mS at tt and 10.2 mS at slow_cold, over the 7.9 mS that p2 needs
-Xpload_p     drv_p vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=32  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
-Xpload_m     drv_m vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=32  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
+Xdrive_p     drv_p x_p   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ 0.89 mA, gm2 12.0 mS at tt and 10.2 mS at slow_cold, over the 7.9 mS that p2 needs
+Xdrive_m     drv_m x_m   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ 0.89 mA, gm2 12.0 mS at tt and 10.2 mS at slow_cold, over the 7.9 mS that p2 needs
+Xpload_p     drv_p vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=16  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
+Xpload_m     drv_m vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=16  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
 
 * Step sources
 * Each step's sinks draw their current through R_F from the output stage. A
 * matched source a sink unit feeds it, so the CM loop does not have to, and
 * if_x keeps its level at every step.
-Xsrc_p1      drv_p gsrc1 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=10  as=26.1   ad=26.1   ps=180.6  pd=180.6   $ 80 uA at tt against a sink unit's 79 uA
-Xsrc_m1      drv_m gsrc1 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=10  as=26.1   ad=26.1   ps=180.6  pd=180.6   $ 80 uA at tt against a sink unit's 79 uA
-Xsrc_p2a     drv_p gsrc2 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=10  as=26.1   ad=26.1   ps=180.6  pd=180.6
-Xsrc_p2b     drv_p gsrc2 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=10  as=26.1   ad=26.1   ps=180.6  pd=180.6
-Xsrc_m2a     drv_m gsrc2 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=10  as=26.1   ad=26.1   ps=180.6  pd=180.6
-Xsrc_m2b     drv_m gsrc2 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=10  as=26.1   ad=26.1   ps=180.6  pd=180.6
+Xsrc_p1      drv_p gsrc1 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=8   as=26.1   ad=26.1   ps=180.6  pd=180.6   $ 80 uA at tt against a sink unit's 79 uA
+Xsrc_m1      drv_m gsrc1 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=8   as=26.1   ad=26.1   ps=180.6  pd=180.6   $ 80 uA at tt against a sink unit's 79 uA
+Xsrc_p2a     drv_p gsrc2 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=8   as=26.1   ad=26.1   ps=180.6  pd=180.6
+Xsrc_p2b     drv_p gsrc2 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=8   as=26.1   ad=26.1   ps=180.6  pd=180.6
+Xsrc_m2a     drv_m gsrc2 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=8   as=26.1   ad=26.1   ps=180.6  pd=180.6
+Xsrc_m2b     drv_m gsrc2 vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=90   l=1    nf=8   as=26.1   ad=26.1   ps=180.6  pd=180.6
 
 * Source gate switches
 Xgc1_n       gsrc1 s1    ibias vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
@@ -130,10 +130,10 @@ Xcomp_c1p    cm1_p comp_p      sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF, f
 Xcomp_c1m    cm1_m comp_m      sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 Xcomp_c2p    cm2_p comp_p      sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.67 pF more, f_u 123.2 MHz at tt
 Xcomp_c2m    cm2_m comp_m      sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-Xcomp_s1p    cm1_p s1    drv_p vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=12  as=17.4   ad=17.4   ps=120.6  pd=120.6  $ R_on 44 ohm at slow_cold
-Xcomp_s1m    cm1_m s1    drv_m vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=12  as=17.4   ad=17.4   ps=120.6  pd=120.6
-Xcomp_s2p    cm2_p s2    drv_p vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=12  as=17.4   ad=17.4   ps=120.6  pd=120.6
-Xcomp_s2m    cm2_m s2    drv_m vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=12  as=17.4   ad=17.4   ps=120.6  pd=120.6
+Xcomp_s1p    cm1_p s1    drv_p vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6  $ R_on 44 ohm at slow_cold
+Xcomp_s1m    cm1_m s1    drv_m vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6
+Xcomp_s2p    cm2_p s2    drv_p vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6
+Xcomp_s2m    cm2_m s2    drv_m vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6
 
 * ==============================================================================
 * Output CM feedback
@@ -142,8 +142,8 @@ Xcomp_s2m    cm2_m s2    drv_m vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf
 * The PMOS loads take all their current from this loop. With if_x at vdd the
 * sense devices are off, so the loads turn off and the input sinks pull the TIA
 * out of its second stable state.
-Xcm_sense_p  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58   $ 49 uA at tt
-Xcm_sense_m  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58   $ 49 uA at tt
+Xcm_sense_p  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58   $ 49 uA at tt
+Xcm_sense_m  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58   $ 49 uA at tt
 
 * Output average
 * The sense pair sees only the resistive midpoint of if_p and if_m, so the
@@ -152,8 +152,8 @@ Xcm_avg_p    if_p  if_cm vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ about 42
 Xcm_avg_m    if_m  if_cm vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ about 42 kohm
 Xcm_byp_p    if_p  if_cm       sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF
 Xcm_byp_m    if_m  if_cm       sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF
-Xcm_ref_p    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
-Xcm_ref_m    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=6   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
+Xcm_ref_p    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
+Xcm_ref_m    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
 Xcm_diode    na    na    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ 0.1 mA, lvt keeps the pair drains low
 Xcm_rdiode   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ matches the sense-side drain voltage
 Xcm_mirror   vcmfb na    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ 1:1 into the load diode
@@ -183,10 +183,10 @@ Xrf_m5       if_m  rb2_m vss  sky130_fd_pr__res_high_po  w=1 l=10
 Xrf_m6       if_m  rb2_m vss  sky130_fd_pr__res_high_po  w=1 l=10
 Xrf_m7       if_m  rb2_m vss  sky130_fd_pr__res_high_po  w=1 l=10
 Xrf_m8       if_m  rb2_m vss  sky130_fd_pr__res_high_po  w=1 l=10
-Xsw1_p       rb1_p s1    vg_p  vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.15 nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6   $ R_on 16.5 ohm at slow_cold, 0.8 % of its branch
-Xsw1_m       rb1_m s1    vg_m  vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.15 nf=16  as=27.84  ad=27.84  ps=192.6  pd=192.6   $ R_on 16.5 ohm at slow_cold, 0.8 % of its branch
-Xsw2_p       rb2_p s2    vg_p  vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.15 nf=32  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ R_on 8.2 ohm at slow_cold, 0.8 % of its branch
-Xsw2_m       rb2_m s2    vg_m  vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.15 nf=32  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ R_on 8.2 ohm at slow_cold, 0.8 % of its branch
+Xsw1_p       rb1_p s1    vg_p  vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.15 nf=8   as=27.84  ad=27.84  ps=192.6  pd=192.6   $ R_on 16.5 ohm at slow_cold, 0.8 % of its branch
+Xsw1_m       rb1_m s1    vg_m  vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.15 nf=8   as=27.84  ad=27.84  ps=192.6  pd=192.6   $ R_on 16.5 ohm at slow_cold, 0.8 % of its branch
+Xsw2_p       rb2_p s2    vg_p  vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.15 nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ R_on 8.2 ohm at slow_cold, 0.8 % of its branch
+Xsw2_m       rb2_m s2    vg_m  vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.15 nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ R_on 8.2 ohm at slow_cold, 0.8 % of its branch
 
 * C_F and input shunt
 * Each is built of equal units in parallel, because the kit's DRC flags a MIM

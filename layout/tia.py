@@ -35,45 +35,45 @@ PSTD = "pfet_01v8"
 
 
 # first-stage mirror row, all gates on ibias
-BIAS_DIODE = Fet("bias_diode", PLVT, 60,  1, 6,  "ibias",   "ibias", "vdd")
-TAIL_A     = Fet("tail_a",     PLVT, 300, 1, 30, "tail",    "ibias", "vdd")
-TAIL_B     = Fet("tail_b",     PLVT, 300, 1, 30, "tail",    "ibias", "vdd")
-TOP_P      = Fet("top_p",      PLVT, 180, 1, 18, "x_p",     "ibias", "vdd")
-TOP_M      = Fet("top_m",      PLVT, 180, 1, 18, "x_m",     "ibias", "vdd")
-SINK_FEED  = Fet("sink_feed",  PLVT, 60,  1, 6,  "nsink",   "ibias", "vdd")
+BIAS_DIODE = Fet("bias_diode", PLVT, 60,  1, 5,  "ibias",   "ibias", "vdd")
+TAIL_A     = Fet("tail_a",     PLVT, 300, 1, 25, "tail",    "ibias", "vdd")
+TAIL_B     = Fet("tail_b",     PLVT, 300, 1, 25, "tail",    "ibias", "vdd")
+TOP_P      = Fet("top_p",      PLVT, 180, 1, 15, "x_p",     "ibias", "vdd")
+TOP_M      = Fet("top_m",      PLVT, 180, 1, 15, "x_m",     "ibias", "vdd")
+SINK_FEED  = Fet("sink_feed",  PLVT, 60,  1, 5,  "nsink",   "ibias", "vdd")
 
 # loads and the rest of the mirror
-PLOAD_P    = Fet("pload_p",    PLVT, 160, 0.35, 32, "drv_p",   "vcmfb", "vdd")
-PLOAD_M    = Fet("pload_m",    PLVT, 160, 0.35, 32, "drv_m",   "vcmfb", "vdd")
+PLOAD_P    = Fet("pload_p",    PLVT, 160, 0.35, 16, "drv_p",   "vcmfb", "vdd")
+PLOAD_M    = Fet("pload_m",    PLVT, 160, 0.35, 16, "drv_m",   "vcmfb", "vdd")
 CM_PDIODE  = Fet("cm_pdiode",  PLVT, 22,  0.35, 4,  "vcmfb",   "vcmfb", "vdd", gate_at=0.5)
-CM_TAIL_A  = Fet("cm_tail_a",  PLVT, 120, 1,    12, "cs",      "ibias", "vdd")
-CM_TAIL_B  = Fet("cm_tail_b",  PLVT, 120, 1,    12, "cs",      "ibias", "vdd")
+CM_TAIL_A  = Fet("cm_tail_a",  PLVT, 120, 1,    10, "cs",      "ibias", "vdd")
+CM_TAIL_B  = Fet("cm_tail_b",  PLVT, 120, 1,    10, "cs",      "ibias", "vdd")
 CAS_FEED   = Fet("cas_feed",   PLVT, 30,  1,    3,  "vcasn",   "ibias", "vdd")
 REF_FEED   = Fet("ref_feed",   PLVT, 30,  1,    3,  "vgs_ref", "ibias", "vdd")
 
 # input pair in halves, and the CMFB pair; wells on tail and cs
-IN_P_A     = Fet("in_p_a",     PLVT, 200, 0.35, 20, "f_m",  "vg_p",  "tail")
-IN_P_B     = Fet("in_p_b",     PLVT, 200, 0.35, 20, "f_m",  "vg_p",  "tail")
-IN_M_A     = Fet("in_m_a",     PLVT, 200, 0.35, 20, "f_p",  "vg_m",  "tail")
-IN_M_B     = Fet("in_m_b",     PLVT, 200, 0.35, 20, "f_p",  "vg_m",  "tail")
-IN_DUMMY   = Fet("in_dummy",   PLVT, 20,  0.35, 2,  "tail", "tail",  "tail")
-CM_SENSE_P = Fet("cm_sense_p", PLVT, 30,  0.5,  6,  "na",   "if_cm", "cs")
-CM_SENSE_M = Fet("cm_sense_m", PLVT, 30,  0.5,  6,  "na",   "if_cm", "cs")
-CM_REF_P   = Fet("cm_ref_p",   PLVT, 30,  0.5,  6,  "nb",   "vref",  "cs")
-CM_REF_M   = Fet("cm_ref_m",   PLVT, 30,  0.5,  6,  "nb",   "vref",  "cs")
+IN_P_A     = Fet("in_p_a",     PLVT, 200, 0.35, 16, "f_m",  "vg_p",  "tail")
+IN_P_B     = Fet("in_p_b",     PLVT, 200, 0.35, 16, "f_m",  "vg_p",  "tail")
+IN_M_A     = Fet("in_m_a",     PLVT, 200, 0.35, 16, "f_p",  "vg_m",  "tail")
+IN_M_B     = Fet("in_m_b",     PLVT, 200, 0.35, 16, "f_p",  "vg_m",  "tail")
+IN_DUMMY   = Fet("in_dummy",   PLVT, 25,  0.35, 2,  "tail", "tail",  "tail")
+CM_SENSE_P = Fet("cm_sense_p", PLVT, 30,  0.5,  3,  "na",   "if_cm", "cs", gate_at=0.2, drain_at=0.7)
+CM_SENSE_M = Fet("cm_sense_m", PLVT, 30,  0.5,  3,  "na",   "if_cm", "cs", gate_at=0.2, drain_at=0.7)
+CM_REF_P   = Fet("cm_ref_p",   PLVT, 30,  0.5,  3,  "nb",   "vref",  "cs", gate_at=0.2, drain_at=0.7)
+CM_REF_M   = Fet("cm_ref_m",   PLVT, 30,  0.5,  3,  "nb",   "vref",  "cs", gate_at=0.2, drain_at=0.7)
 
 # second stage and folded cascode
-DRIVE_P    = Fet("drive_p",    NLVT, 192, 0.5, 32, "drv_p", "x_p",   "vss")
-DRIVE_M    = Fet("drive_m",    NLVT, 192, 0.5, 32, "drv_m", "x_m",   "vss")
-FOLD_P     = Fet("fold_p",     NLVT, 96,  0.5, 16, "f_p",   "xc",    "vss")
-FOLD_M     = Fet("fold_m",     NLVT, 96,  0.5, 16, "f_m",   "xc",    "vss")
+DRIVE_P    = Fet("drive_p",    NLVT, 192, 0.5, 16, "drv_p", "x_p",   "vss")
+DRIVE_M    = Fet("drive_m",    NLVT, 192, 0.5, 16, "drv_m", "x_m",   "vss")
+FOLD_P     = Fet("fold_p",     NLVT, 96,  0.5, 8,  "f_p",   "xc",    "vss")
+FOLD_M     = Fet("fold_m",     NLVT, 96,  0.5, 8,  "f_m",   "xc",    "vss")
 CAS_P      = Fet("cas_p",      NLVT, 24,  0.5, 4,  "x_p",   "vcasn", "f_p", gate_at=0.8)
 CAS_M      = Fet("cas_m",      NLVT, 24,  0.5, 4,  "x_m",   "vcasn", "f_m", gate_at=0.8)
 
 # sinks, CMFB mirror and bias diodes
-SINK_DIODE = Fet("sink_diode", NSTD, 25, 2,   5, "nsink",   "nsink",   "vss", gate_at=0.5)
-SINK_P     = Fet("sink_p",     NSTD, 40, 2,   8, "vg_p",    "nsink",   "vss")
-SINK_M     = Fet("sink_m",     NSTD, 40, 2,   8, "vg_m",    "nsink",   "vss")
+SINK_DIODE = Fet("sink_diode", NSTD, 25, 2,   2, "nsink",   "nsink",   "vss", gate_at=0.5)
+SINK_P     = Fet("sink_p",     NSTD, 40, 2,   4, "vg_p",    "nsink",   "vss")
+SINK_M     = Fet("sink_m",     NSTD, 40, 2,   4, "vg_m",    "nsink",   "vss")
 CM_DIODE   = Fet("cm_diode",   NLVT, 20, 0.5, 4, "na",      "na",      "vss", gate_at=0.5)
 CM_RDIODE  = Fet("cm_rdiode",  NLVT, 20, 0.5, 4, "nb",      "nb",      "vss", gate_at=0.5)
 CM_MIRROR  = Fet("cm_mirror",  NLVT, 20, 0.5, 4, "vcmfb",   "na",      "vss", gate_at=0.8, drain_at=0.4)
@@ -81,30 +81,30 @@ REF_DIODE  = Fet("ref_diode",  NLVT, 10, 1,   1, "vgs_ref", "vgs_ref", "vss", ga
 CAS_DIODE  = Fet("cas_diode",  NLVT, 4,  0.5, 1, "vcasn",   "vcasn",   "cas_s", gate_at=-0.6)
 
 # step sinks, each unit a copy of sink_p or sink_m
-SINK_P1    = Fet("sink_p1",    NSTD, 40, 2, 8, "vg_p", "gsink1", "vss")
-SINK_M1    = Fet("sink_m1",    NSTD, 40, 2, 8, "vg_m", "gsink1", "vss")
-SINK_P2A   = Fet("sink_p2a",   NSTD, 40, 2, 8, "vg_p", "gsink2", "vss")
-SINK_M2A   = Fet("sink_m2a",   NSTD, 40, 2, 8, "vg_m", "gsink2", "vss")
-SINK_P2B   = Fet("sink_p2b",   NSTD, 40, 2, 8, "vg_p", "gsink2", "vss")
-SINK_M2B   = Fet("sink_m2b",   NSTD, 40, 2, 8, "vg_m", "gsink2", "vss")
+SINK_P1    = Fet("sink_p1",    NSTD, 40, 2, 4, "vg_p", "gsink1", "vss")
+SINK_M1    = Fet("sink_m1",    NSTD, 40, 2, 4, "vg_m", "gsink1", "vss")
+SINK_P2A   = Fet("sink_p2a",   NSTD, 40, 2, 4, "vg_p", "gsink2", "vss")
+SINK_M2A   = Fet("sink_m2a",   NSTD, 40, 2, 4, "vg_m", "gsink2", "vss")
+SINK_P2B   = Fet("sink_p2b",   NSTD, 40, 2, 4, "vg_p", "gsink2", "vss")
+SINK_M2B   = Fet("sink_m2b",   NSTD, 40, 2, 4, "vg_m", "gsink2", "vss")
 
 # step sources into the outputs
-SRC_P1     = Fet("src_p1",     PLVT, 90, 1, 10, "drv_p", "gsrc1", "vdd")
-SRC_M1     = Fet("src_m1",     PLVT, 90, 1, 10, "drv_m", "gsrc1", "vdd")
-SRC_P2A    = Fet("src_p2a",    PLVT, 90, 1, 10, "drv_p", "gsrc2", "vdd")
-SRC_M2A    = Fet("src_m2a",    PLVT, 90, 1, 10, "drv_m", "gsrc2", "vdd")
-SRC_P2B    = Fet("src_p2b",    PLVT, 90, 1, 10, "drv_p", "gsrc2", "vdd")
-SRC_M2B    = Fet("src_m2b",    PLVT, 90, 1, 10, "drv_m", "gsrc2", "vdd")
+SRC_P1     = Fet("src_p1",     PLVT, 90, 1, 8, "drv_p", "gsrc1", "vdd")
+SRC_M1     = Fet("src_m1",     PLVT, 90, 1, 8, "drv_m", "gsrc1", "vdd")
+SRC_P2A    = Fet("src_p2a",    PLVT, 90, 1, 8, "drv_p", "gsrc2", "vdd")
+SRC_M2A    = Fet("src_m2a",    PLVT, 90, 1, 8, "drv_m", "gsrc2", "vdd")
+SRC_P2B    = Fet("src_p2b",    PLVT, 90, 1, 8, "drv_p", "gsrc2", "vdd")
+SRC_M2B    = Fet("src_m2b",    PLVT, 90, 1, 8, "drv_m", "gsrc2", "vdd")
 
 # R_F branch switches and Miller step switches
-SW1_P      = Fet("sw1_p",      NLVT, 96,  0.15, 16, "rb1_p", "s1", "vg_p")
-SW1_M      = Fet("sw1_m",      NLVT, 96,  0.15, 16, "rb1_m", "s1", "vg_m")
-SW2_P      = Fet("sw2_p",      NLVT, 192, 0.15, 32, "rb2_p", "s2", "vg_p")
-SW2_M      = Fet("sw2_m",      NLVT, 192, 0.15, 32, "rb2_m", "s2", "vg_m")
-COMP_S1P   = Fet("comp_s1p",   NLVT, 60,  0.15, 12, "cm1_p", "s1", "drv_p")
-COMP_S1M   = Fet("comp_s1m",   NLVT, 60,  0.15, 12, "cm1_m", "s1", "drv_m")
-COMP_S2P   = Fet("comp_s2p",   NLVT, 60,  0.15, 12, "cm2_p", "s2", "drv_p")
-COMP_S2M   = Fet("comp_s2m",   NLVT, 60,  0.15, 12, "cm2_m", "s2", "drv_m")
+SW1_P      = Fet("sw1_p",      NLVT, 96,  0.15, 8,  "rb1_p", "s1", "vg_p")
+SW1_M      = Fet("sw1_m",      NLVT, 96,  0.15, 8,  "rb1_m", "s1", "vg_m")
+SW2_P      = Fet("sw2_p",      NLVT, 192, 0.15, 16, "rb2_p", "s2", "vg_p")
+SW2_M      = Fet("sw2_m",      NLVT, 192, 0.15, 16, "rb2_m", "s2", "vg_m")
+COMP_S1P   = Fet("comp_s1p",   NLVT, 60,  0.15, 6,  "cm1_p", "s1", "drv_p", drain_at=0.6)
+COMP_S1M   = Fet("comp_s1m",   NLVT, 60,  0.15, 6,  "cm1_m", "s1", "drv_m", drain_at=0.6)
+COMP_S2P   = Fet("comp_s2p",   NLVT, 60,  0.15, 6,  "cm2_p", "s2", "drv_p", drain_at=0.6)
+COMP_S2M   = Fet("comp_s2m",   NLVT, 60,  0.15, 6,  "cm2_m", "s2", "drv_m", drain_at=0.6)
 
 # sink and source gate switches, step 1 left and step 2 right
 GS1_N      = Fet("gs1_n",      NLVT, 1, 0.15, 1, "gsink1", "s1",  "nsink")
@@ -353,6 +353,10 @@ class Row:
             for stripe in mos.sources:
                 box(cell, "met1", stripe.left, rail_top - 0.1, stripe.right, stripe.bottom + 0.1)
         else:
+            # With an odd count over one the last stripe is a drain, and a
+            # riser on the inner source would cross the drain strap.
+            if mirrored and fet.nf % 2 and fet.nf > 1:
+                raise ValueError(f"{fet.name}: mirrored with an odd finger count and its source off the rail")
             strap = dev.strap(cell, mos.sources, bottom + STRAP_EDGE, bottom + STRAP_EDGE + STRAP_HEIGHT)
             edge = mos.sources[-1] if mirrored else mos.sources[0]
             if mirrored:
@@ -646,9 +650,9 @@ SPINES = [
 # spines from a channel down to a tap rail of row A or between the vdd rails
 RAIL_SPINES = [
     ("tail", -20.0, "B", "A"), ("tail", 20.0, "B", "A"),
-    ("cs",   -40.0, "C", "A"), ("cs",   40.0, "C", "A"),
-    ("vdd",  -44.0, "B", "C"), ("vdd",  44.0, "B", "C"),
-    ("vdd",  -44.0, "C", "G"), ("vdd",  44.0, "C", "G"),
+    ("cs",   -34.0, "C", "A"), ("cs",   34.0, "C", "A"),
+    ("vdd",  -32.0, "B", "C"), ("vdd",  32.0, "B", "C"),
+    ("vdd",  -44.0, "B", "G"), ("vdd",  44.0, "B", "G"),
 ]
 
 
@@ -717,7 +721,8 @@ def draw_tia(layout):
 
     # Miller step capacitors beside row C, over row D's channel
     step_caps = {}
-    x = rows["C"].right + PLATE_GAP
+    outer_spine = max(x for _, x, _, _ in RAIL_SPINES) + SPINE_WIDTH / 2
+    x = max(rows["C"].right, outer_spine) + PLATE_GAP
     for name, size in (("cm1", STEP_C1), ("cm2", STEP_C2)):
         for side, sign in (("p", -1), ("m", 1)):
             left = x if sign > 0 else -x - size
