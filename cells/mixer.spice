@@ -19,10 +19,10 @@ cw_out_p      out_p      vss  3.3f
 cw_out_m      out_m      vss  3.3f
 cw_lo_p       lo_p       vss  4.9f
 cw_lo_m       lo_m       vss  4.9f
-cw_vg_p       vg_p       vss  10.9f
-cw_vg_m       vg_m       vss  9.2f
+cw_vg_p       vg_p       vss  11.4f
+cw_vg_m       vg_m       vss  10.0f
 cw_ibias_gm   ibias_gm   vss  5.0f
-cw_ibias_tia  ibias_tia  vss  11.5f
+cw_ibias_tia  ibias_tia  vss  10.3f
 .ends mixer_core
 
 * ------------------------------------------------------------------------------

@@ -40,8 +40,8 @@ Xcas_r       cas_s vss   vss  sky130_fd_pr__res_high_po  w=1 l=27   $ 25 uA x 9.
 
 * Input DC sinks
 Xsink_diode  nsink nsink vss   vss  sky130_fd_pr__nfet_01v8     w=25   l=2    nf=2   as=7.25   ad=7.25   ps=50.58  pd=50.58  $ long L for low gm and low noise
-Xsink_p      vg_p  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.07 V over V_dsat at fast_hot
-Xsink_m      vg_m  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.07 V over V_dsat at fast_hot
+Xsink_p      vg_p  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.08 V over V_dsat at fast_hot
+Xsink_m      vg_m  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.08 V over V_dsat at fast_hot
 
 * Step sinks
 * One sink unit for every two R_F units, so vg_x sits I_sink*R_F below if_x at
@@ -90,8 +90,8 @@ Xbypass_xm   x_m   xc         sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF, da
 * Second stage
 * ==============================================================================
 
-Xdrive_p     drv_p x_p   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ 0.89 mA, gm2 12.0 mS at tt and 10.2 mS at slow_cold, over the 7.9 mS that p2 needs
-Xdrive_m     drv_m x_m   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ 0.89 mA, gm2 12.0 mS at tt and 10.2 mS at slow_cold, over the 7.9 mS that p2 needs
+Xdrive_p     drv_p x_p   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ 0.90 mA, gm2 12.1 mS at tt and 10.3 mS at slow_cold, over the 7.9 mS that p2 needs
+Xdrive_m     drv_m x_m   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ 0.90 mA, gm2 12.1 mS at tt and 10.3 mS at slow_cold, over the 7.9 mS that p2 needs
 Xpload_p     drv_p vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=16  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
 Xpload_m     drv_m vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=16  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
 
@@ -130,7 +130,7 @@ Xcomp_c1p    cm1_p comp_p      sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF, f
 Xcomp_c1m    cm1_m comp_m      sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 Xcomp_c2p    cm2_p comp_p      sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.67 pF more, f_u 123.2 MHz at tt
 Xcomp_c2m    cm2_m comp_m      sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-Xcomp_s1p    cm1_p s1    drv_p vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6  $ R_on 44 ohm at slow_cold
+Xcomp_s1p    cm1_p s1    drv_p vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6  $ R_on 42 ohm at slow_cold
 Xcomp_s1m    cm1_m s1    drv_m vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6
 Xcomp_s2p    cm2_p s2    drv_p vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6
 Xcomp_s2m    cm2_m s2    drv_m vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6
@@ -183,10 +183,10 @@ Xrf_m5       if_m  rb2_m vss  sky130_fd_pr__res_high_po  w=1 l=10
 Xrf_m6       if_m  rb2_m vss  sky130_fd_pr__res_high_po  w=1 l=10
 Xrf_m7       if_m  rb2_m vss  sky130_fd_pr__res_high_po  w=1 l=10
 Xrf_m8       if_m  rb2_m vss  sky130_fd_pr__res_high_po  w=1 l=10
-Xsw1_p       rb1_p s1    vg_p  vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.15 nf=8   as=27.84  ad=27.84  ps=192.6  pd=192.6   $ R_on 16.5 ohm at slow_cold, 0.8 % of its branch
-Xsw1_m       rb1_m s1    vg_m  vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.15 nf=8   as=27.84  ad=27.84  ps=192.6  pd=192.6   $ R_on 16.5 ohm at slow_cold, 0.8 % of its branch
-Xsw2_p       rb2_p s2    vg_p  vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.15 nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ R_on 8.2 ohm at slow_cold, 0.8 % of its branch
-Xsw2_m       rb2_m s2    vg_m  vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.15 nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ R_on 8.2 ohm at slow_cold, 0.8 % of its branch
+Xsw1_p       rb1_p s1    vg_p  vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.15 nf=8   as=27.84  ad=27.84  ps=192.6  pd=192.6   $ R_on 16.2 ohm at slow_cold, 0.8 % of its branch
+Xsw1_m       rb1_m s1    vg_m  vss  sky130_fd_pr__nfet_01v8_lvt w=96   l=0.15 nf=8   as=27.84  ad=27.84  ps=192.6  pd=192.6   $ R_on 16.2 ohm at slow_cold, 0.8 % of its branch
+Xsw2_p       rb2_p s2    vg_p  vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.15 nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ R_on 8.1 ohm at slow_cold, 0.8 % of its branch
+Xsw2_m       rb2_m s2    vg_m  vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.15 nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ R_on 8.1 ohm at slow_cold, 0.8 % of its branch
 
 * C_F and input shunt
 * Each is built of equal units in parallel, because the kit's DRC flags a MIM

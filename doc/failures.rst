@@ -328,6 +328,35 @@ otherwise.
     of CI would not be enough; the finger-count redraw, with taps kept
     within 15 um, is the next saving to try.
 
+4.12 Rail spine on a Miller step capacitor after the finger redraw
+    Cause: with fewer, wider fingers rows B and C of the TIA grew narrower,
+    so the step Miller capacitors, placed from row C's right edge, moved
+    onto the vdd spine at x = +-44 um, and row C's rail no longer reached
+    that spine. LVS found vdd shorted to drv_m.
+    Fix: the vdd spines stand at +-32 um (rows B to C) and +-44 um (rows B
+    to G, beside row C), and the step capacitors start beyond the outermost
+    rail spine.
+
+4.13 cs spine off its rail after the finger redraw
+    Cause: the cs spine at x = +-40 um no longer landed on row A's narrower
+    cs rail.
+    Fix: the spine moved to +-34 um, where nothing else crosses it.
+
+4.14 Odd finger count on a mirrored device with its source off the rail
+    Cause: the Miller step switches at five fingers put a drain on the outer
+    stripe, so the mirrored copy's source riser landed on an inner source
+    and crossed the drain strap (drv_m shorted to s2 in LVS).
+    Fix: six fingers, and layout/tia.py refuses a mirrored device with an
+    odd finger count above one whose source is off the rail.
+
+4.15 Gate and drain risers overlapping on a narrow device
+    Cause: the CMFB sense and reference devices at three fingers are
+    2.66 um wide, so the gate riser at a quarter of the width and the drain
+    riser at its middle overlapped on met2 (if_cm shorted to na, vref to
+    nb).
+    Fix: the gate riser sits at 0.2 and the drain riser at 0.7 of those
+    four devices' width, and at 0.6 on the Miller step switches.
+
 5. Benches
 ----------
 
