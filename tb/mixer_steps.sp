@@ -18,7 +18,8 @@ mixer_steps: whole-circuit conversion gain at each gain step
 .param f_if     = 5e6
 .param p_rf     = -40
 .param a_lo     = 0.6
-.param t_step   = 5p
+* 10 ps as in mixer_tran, whose gain it reads within 0.002 dB of 5 ps
+.param t_step   = 10p
 .param t_start0 = 400n
 .param t_stop0  = 800n
 .param t_start1 = 900n

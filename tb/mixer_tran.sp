@@ -20,7 +20,9 @@ mixer_tran: whole-circuit conversion gain and supply power
 * over 200-400 ns and 400-600 ns agrees within 0.001 dB (tt, extracted).
 .param t_start = 200n
 .param t_stop  = 600n
-.param t_step  = 5p
+* A 10 ps step reads the gain within 0.002 dB and the power within 0.01 mW
+* of a 5 ps step, in half the steps (tt, extracted).
+.param t_step  = 10p
 * EMF per side of a 100 ohm differential source at p_rf dBm available
 .param a_rf    = {sqrt(8*100*1e-3*10**(p_rf/10))/2}
 

@@ -22,7 +22,9 @@ whole_two_tone: whole circuit in two tones, with the quad's currents brought out
 * the window from 400 ns (tt, extracted).
 .param t_start = 200n
 .param t_stop  = 600n
-.param t_step  = 5p
+* At 10 ps the gain is within 0.002 dB and the IIP3 within 0.1 dB of a 5 ps
+* step (tt, extracted), in half the steps.
+.param t_step  = 10p
 .param a_emf   = {sqrt(8*100*1e-3*10**(p_rf/10))/2}
 
 .csparam f_lo    = {f_lo}
