@@ -123,9 +123,8 @@ The table below gives every row of the specification and the main figures
 beside them at the three corners: tt (1.5 V, 27 C), slow_cold (ss, 1.35 V,
 0 C, resistors and capacitors high) and fast_hot (ff, 1.65 V, 70 C, resistors
 and capacitors low), all at the top gain step. Every figure is from one run,
-``signoff run signoff/mixer.toml`` on 2026-12-24 on the circuit and benches of
-commit c32eedf, which ended in SIGNOFF PASS (the run still held the row
-tia_pm_mismatch_steps, which now runs in ``make steps``). "Extracted" means
+``signoff run signoff/mixer.toml`` on 2026-12-24 inside ``.ci/run`` on a
+clean clone of commit a858929, which ended in SIGNOFF PASS. "Extracted" means
 that all five blocks were simulated from their extracted layouts
 (capacitance only), with the route loads of section 6 on the wires between
 them. "Model" means the model bench of section 5, whose block runs use the
@@ -134,21 +133,21 @@ same extracted netlists.
 ================================ ======== ========= ======== ============= ============== =========
 Figure                           tt       slow_cold fast_hot Limit         Bench          Source
 ================================ ======== ========= ======== ============= ============== =========
-Conversion gain (dB)             22.90    22.30     23.14    >= 18         mixer_tran     extracted
-Model gain (dB)                  22.92    22.33     23.11                  model          model
-Model less transistors (dB)      0.01     0.01      -0.04    within +-1    model          model
-IIP3 (dBm)                       -1.38    -2.34     -1.41    >= -10        model          model
-IIP3 of the whole circuit (dBm)  -0.08    -0.66     -0.09    >= -10 (own)  model          extracted
-IIP3, far blockers (dBm)         +1.70    +0.46     +0.71    >= -10 (own)  model          model
-DSB noise figure (dB)            7.66     7.76      7.94     <= 15 at tt   model          model
-Supply power (mW)                12.35    8.55      18.75    <= 14 at tt   mixer_tran     extracted
-LO driver power (mW)             3.89     2.90      5.23     unbound       mixer_tran     extracted
-vcm_if (V)                       0.447    0.414     0.486    0.45 +- 0.1   mixer_tran     extracted
-vcm_vg (V)                       0.303    0.298     0.297    0.30 +- 0.1   mixer_tran     extracted
-TIA phase margin, DM (deg)       61.3     62.9      61.0     >= 55         tia_loop       extracted
-TIA phase margin, CM (deg)       85.8     91.0      81.9     >= 55         tia_loop       extracted
-DM margin, worst of 20 samples   61.0     62.5      60.7     >= 55         tia_loop       extracted
-CM step, least damping ratio     0.667    0.660     0.707    >= 0.5 (own)  tia_cm_step    extracted
+Conversion gain (dB)             22.89    22.29     23.12    >= 18         mixer_tran     extracted
+Model gain (dB)                  22.91    22.32     23.10                  model          model
+Model less transistors (dB)      0.02     0.02      -0.04    within +-1    model          model
+IIP3 (dBm)                       -1.63    -2.62     -1.49    >= -10        model          model
+IIP3 of the whole circuit (dBm)  -0.42    -1.16     -0.19    >= -10 (own)  model          extracted
+IIP3, far blockers (dBm)         +1.70    +0.49     +0.80    >= -10 (own)  model          model
+DSB noise figure (dB)            7.66     7.76      7.95     <= 15 at tt   model          model
+Supply power (mW)                12.37    8.56      18.77    <= 14 at tt   mixer_tran     extracted
+LO driver power (mW)             3.89     2.90      5.24     unbound       mixer_tran     extracted
+vcm_if (V)                       0.450    0.417     0.489    0.45 +- 0.1   mixer_tran     extracted
+vcm_vg (V)                       0.306    0.301     0.300    0.30 +- 0.1   mixer_tran     extracted
+TIA phase margin, DM (deg)       62.2     63.8      61.8     >= 55         tia_loop       extracted
+TIA phase margin, CM (deg)       87.5     92.7      83.5     >= 55         tia_loop       extracted
+DM margin, worst of 20 samples   61.8     63.4      61.2     >= 55         tia_loop       extracted
+CM step, least damping ratio     0.665    0.657     0.704    >= 0.5 (own)  tia_cm_step    extracted
 Start-up, slowest start (us)     2.05     2.92      1.71     <= 10         powerup        extracted
 (2/pi) gm R_F, stand-in quad     23.86    23.86     23.73    >= 19.5 (own) gm_inverter_ac extracted
 ================================ ======== ========= ======== ============= ============== =========
@@ -156,21 +155,32 @@ Start-up, slowest start (us)     2.05     2.92      1.71     <= 10         power
 The noise figure meets the stretch limit of 12 dB as well. The specification
 binds it at tt only, and the other corners are printed for information. The
 static output offset at slow_cold, over 40 mismatch samples with the LO
-parked, lies between -7.60 mV and +8.05 mV at 3 sigma against the limit of
+parked, lies between -8.55 mV and +7.69 mV at 3 sigma against the limit of
 40 mV (offset bench, extracted, same run). The rows marked own are of the
 project's own: the model's intercept for two blockers 55 and 105 MHz above
 the LO (section 5), the damping of the TIA's common-mode step (section 9),
 and the transconductor's share of the gain budget.
 
-Against the figures before the gain steps (commit cfa5426, every block
-extracted), the gain is 0.01 to 0.02 dB lower, the in-band intercept
-of the whole circuit 0.09 to 0.20 dB higher at tt and slow_cold and 0.16 dB
-lower at fast_hot, and the model's far-blocker intercept 0.6 to 0.8 dB lower.
-The TIA's differential margin is 3.9 to 4.2 degrees lower and its
-common-mode margin 11.5 to 13.5 degrees higher, mostly from the first
-stage's sense bypasses, which were doubled for the common-mode step
-(doc/failures.rst 8.3). The changes were not split further between the step
-devices' wiring, the bypasses and the longer vg routes.
+Against the figures of commit c32eedf, the same circuit with the TIA drawn
+in fingers of 5 um to 10 um and the whole-circuit runs at 5 ps steps, the
+gain is 0.01 to 0.02 dB lower, the model's IIP3 0.08 to 0.28 dB lower, the
+whole circuit's IIP3 0.10 to 0.50 dB lower and the TIA's margins 0.8 to
+0.9 degrees (differential) and 1.6 to 1.7 degrees (common mode) higher. The
+redraw moved some devices into other model bins: at tt the input sink
+draws 0.2 % less and the second stage 0.6 % more (operating point of
+tia_op, schematic, section 6). The 10 ps step alone moves
+the whole circuit's IIP3 at tt by -0.08 dB and its gain by -0.001 dB (same
+circuit at both steps, doc/failures.rst 4.11). At slow_cold the whole circuit's IIP3 is
+sensitive to where its window starts: on c32eedf's run, a window starting at
+0.15 us instead of 0.2 us read -1.54 dBm instead of -0.66 dBm, while the gain
+moved by 0.0003 dB. That figure is therefore good to about 1 dB, far inside
+its row.
+
+Before that, against commit cfa5426 (before the gain steps), the step
+devices and the first stage's sense bypasses, doubled for the common-mode
+step (doc/failures.rst 8.3), had lowered the TIA's differential margin by
+3.9 to 4.2 degrees, raised its common-mode margin by 11.5 to 13.5
+degrees and lowered the model's far-blocker intercept by 0.6 to 0.8 dB.
 
 The gain against supply at the three corners is given below, from mixer_tran
 with ``--at vdd=1.35,1.5,1.65`` (``make plots`` at commit cfa5426, 2026-12-23,
@@ -335,15 +345,15 @@ layout/devices.py. Each passes the kit's KLayout DRC deck and Magic's full
 rules with zero errors, matches its schematic in LVS, and is simulated from
 Magic's capacitance extraction in every bench that uses it. The figures below
 are from ``signoff run signoff/CELL.toml`` for each cell at commit cfa5426 on
-2026-12-23, and for the TIA on 2026-12-24 on the drawing of commit c32eedf,
-each ending in SIGNOFF PASS with one row of the project's own on the block
+2026-12-23, and for the TIA on 2026-12-24 inside ``.ci/run`` on a clean
+clone of commit a858929, each ending in SIGNOFF PASS with one row of the project's own on the block
 alone (the TIA's also at its two lower steps).
 
 =========== ============= =========== ============================================ ====================
 Cell        Size (um)     Wiring (fF) Row, tt / slow_cold / fast_hot               Limit
 =========== ============= =========== ============================================ ====================
 quad        64.8 x 45.8   285         R_on 24.9 / 35.5 / 21.1 Ohm                  at most 40 Ohm
-tia         190.3 x 462.7 6901        Z_T 1.690 / 1.813 / 1.532 kOhm               1.49 to 1.88 kOhm
+tia         190.3 x 485.0 6697        Z_T 1.690 / 1.813 / 1.531 kOhm               1.49 to 1.88 kOhm
                                       step 1: 0.846 / 0.908 / 0.766 kOhm           0.745 to 0.940 kOhm
                                       step 2: 0.422 / 0.454 / 0.382 kOhm           0.372 to 0.470 kOhm
 gm_inverter 96.5 x 90.1   498         gm_eff 13.54 / 14.15 / 11.95 mS              11.5 to 15.5 mS
@@ -369,7 +379,15 @@ two phases mirror about one axis, with the last stage at the edge that faces
 the quad. The reference's MN1 and four MN2 units sit in one row with MN1 in the
 middle, and its two R_ref units are drawn like the R_F units (same width,
 length, heads and orientation). The TIA's extracted differential margin is
-61.3 degrees at tt in the whole circuit (section 4).
+62.2 degrees at tt in the whole circuit (section 4).
+
+The TIA's larger transistors are drawn in fingers of 10 um to 12.5 um, and
+its small bias, CMFB and step-logic devices in narrower ones, so Magic
+extracts 478 transistors from it. Each row has its tap rail under it, which keeps every
+diffusion within the 15 um of Magic's latch-up rules. The first drawing used
+fingers of 5 um to 10 um and gave 727 transistors, which made every
+simulation of the extracted TIA about 2.6 times slower (one tia_zt run at tt,
+14.3 s against 5.4 s) for the same circuit (doc/failures.rst 4.11).
 
 .. figure:: plots/quad_layout.png
 
@@ -411,8 +429,8 @@ The plots are drawn by doc/plots/make_plots.py (``make plots``, run on
 2026-12-23 at commit cfa5426, before the gain steps and before mixer_tran's
 window moved to 0.2 us) from its own runs of the benches named, with every
 block extracted, and the layout plots by layout/render.py (``make
-layout-plots`` and ``make floorplan``, at commit c32eedf for the TIA and
-the floor plan). The gain-step plot of section 9 is drawn by
+layout-plots`` and ``make floorplan``, from the drawing of commit 2ebc52c
+for the TIA and the floor plan). The gain-step plot of section 9 is drawn by
 doc/plots/gain_steps.py from ``make steps``.
 
 .. figure:: plots/gain_supply.png
@@ -466,7 +484,8 @@ the same state inside the window.
 The model's whole-circuit run uses the two_tone stimulus over 0.6 us, with
 the window 0.2 us to 0.6 us (one beat period). mixer_tran measures over the
 same 0.2 us to 0.6 us. Both runs start from their operating point and are
-settled by 0.2 us (doc/failures.rst 4.11). Its gain is read at the 5 MHz
+settled by 0.2 us, and both take steps of at most 10 ps (doc/failures.rst
+4.11). Its gain is read at the 5 MHz
 tone as mixer_tran reads it, and the whole circuit's IIP3 as two_tone reads
 it. The two_tone bench itself, with its window of two beat periods, is kept
 for the spectrum plot and is not run in CI.
@@ -542,60 +561,61 @@ The table below gives the figures at each step and corner. Gain, IIP3 and
 noise figure are the model's (model bench, block runs at each step, the
 TIA extracted), and the margins and the damping ratio are tia_loop's and
 tia_cm_step's in the whole circuit, extracted, all from ``signoff run
-signoff/mixer.toml`` on 2026-12-24 on the circuit of commit c32eedf.
-The whole circuit's gain at each step is from ``make steps`` on the same
-circuit (tb/mixer_steps.sp, every block extracted).
+signoff/mixer.toml`` inside ``.ci/run`` on a clean clone of commit a858929
+on 2026-12-24. The whole circuit's gain and power at each step and the
+margins under mismatch at steps 1 and 2 are from ``make steps`` on the same
+commit (tb/mixer_steps.sp and tia_loop, every block extracted).
 
 ============================== ==== ======== ========= ======== ===============
 Figure                         Step tt       slow_cold fast_hot Limit
 ============================== ==== ======== ========= ======== ===============
-Gain, model (dB)               0    22.92    22.33     23.11    >= 18 (step 0)
-Gain, model (dB)               1    16.98    16.40     17.16
-Gain, model (dB)               2    11.00    10.45     11.17
-Step size, model (dB)          1    -5.94    -5.93     -5.95    -6.02 +- 0.3
-Step size, model (dB)          2    -11.92   -11.89    -11.93   -12.04 +- 0.3
-Gain, whole circuit (dB)       0    22.90    22.30     23.14
-Gain, whole circuit (dB)       1    16.98    16.40     17.22
-Gain, whole circuit (dB)       2    11.02    10.43     11.25
-Step size, whole circuit (dB)  1    -5.92    -5.91     -5.92    -6.02 +- 0.3
-Step size, whole circuit (dB)  2    -11.88   -11.87    -11.89   -12.04 +- 0.3
-Model less whole circuit (dB)  0    +0.02    +0.03     -0.03    within +-1
+Gain, model (dB)               0    22.91    22.32     23.10    >= 18 (step 0)
+Gain, model (dB)               1    16.97    16.39     17.15
+Gain, model (dB)               2    11.00    10.44     11.17
+Step size, model (dB)          1    -5.94    -5.92     -5.94    -6.02 +- 0.3
+Step size, model (dB)          2    -11.92   -11.88    -11.93   -12.04 +- 0.3
+Gain, whole circuit (dB)       0    22.89    22.29     23.12
+Gain, whole circuit (dB)       1    16.97    16.38     17.21
+Gain, whole circuit (dB)       2    11.02    10.42     11.24
+Step size, whole circuit (dB)  1    -5.91    -5.90     -5.92    -6.02 +- 0.3
+Step size, whole circuit (dB)  2    -11.87   -11.87    -11.88   -12.04 +- 0.3
+Model less whole circuit (dB)  0    +0.03    +0.03     -0.03    within +-1
 Model less whole circuit (dB)  1    0.00     +0.01     -0.05    within +-1
 Model less whole circuit (dB)  2    -0.02    +0.02     -0.07    within +-1
-IIP3, model (dBm)              0    -1.38    -2.34     -1.41    >= -10
-IIP3, model (dBm)              1    +0.36    -0.80     +0.59    >= -10
-IIP3, model (dBm)              2    +0.84    -0.30     +1.07    >= -10
-IIP3, far blockers (dBm)       0    +1.70    +0.46     +0.71    >= -10
-IIP3, far blockers (dBm)       1    +2.58    +1.29     +1.59    >= -10
-IIP3, far blockers (dBm)       2    +2.91    +1.47     +2.02    >= -10
-DSB noise figure (dB)          0    7.66     7.76      7.94     <= 15 at tt
-DSB noise figure (dB)          1    8.42     8.55      8.73
-DSB noise figure (dB)          2    9.84     10.03     10.18
-TIA margin, DM (deg)           0    61.3     62.9      61.0     >= 55
-TIA margin, DM (deg)           1    65.7     67.5      65.2     >= 55
-TIA margin, DM (deg)           2    69.9     72.0      69.3     >= 55
-DM, worst of 20 samples (deg)  0    61.0     62.5      60.7     >= 55
-DM, worst of 20 samples (deg)  1    65.4     67.0      64.9     >= 55
-DM, worst of 20 samples (deg)  2    69.4     71.6      68.9     >= 55
-TIA margin, CM (deg)           0    85.8     91.0      81.9     >= 55
-TIA margin, CM (deg)           1    88.2     93.1      84.6     >= 55
-TIA margin, CM (deg)           2    92.3     97.0      90.1     >= 55
-CM step, least damping ratio   0    0.667    0.660     0.707    >= 0.5
-CM step, least damping ratio   1    0.657    0.650     0.694    >= 0.5
-CM step, least damping ratio   2    0.656    0.647     0.690    >= 0.5
-vcm_vg, LO parked (V)          0    0.303    0.298     0.297    0.30 +- 0.1
-vcm_vg, LO parked (V)          1    0.303    0.298     0.297
-vcm_vg, LO parked (V)          2    0.303    0.299     0.296
-Supply power (mW)              0    12.35    8.55      18.75    <= 14 at tt
-Supply power (mW)              1    12.59    8.69      19.14
-Supply power (mW)              2    13.06    8.89      19.92
+IIP3, model (dBm)              0    -1.63    -2.62     -1.49    >= -10
+IIP3, model (dBm)              1    +0.10    -1.09     +0.58    >= -10
+IIP3, model (dBm)              2    +0.60    -0.58     +1.10    >= -10
+IIP3, far blockers (dBm)       0    +1.70    +0.49     +0.80    >= -10
+IIP3, far blockers (dBm)       1    +2.60    +1.35     +1.68    >= -10
+IIP3, far blockers (dBm)       2    +2.96    +1.56     +2.12    >= -10
+DSB noise figure (dB)          0    7.66     7.76      7.95     <= 15 at tt
+DSB noise figure (dB)          1    8.43     8.56      8.74
+DSB noise figure (dB)          2    9.85     10.04     10.18
+TIA margin, DM (deg)           0    62.2     63.8      61.8     >= 55
+TIA margin, DM (deg)           1    66.6     68.4      66.0     >= 55
+TIA margin, DM (deg)           2    70.7     72.9      70.0     >= 55
+DM, worst of 20 samples (deg)  0    61.8     63.4      61.2     >= 55
+DM, worst of 20 samples (deg)  1    66.3     68.0      65.4     >= 55
+DM, worst of 20 samples (deg)  2    70.4     72.5      69.5     >= 55
+TIA margin, CM (deg)           0    87.5     92.7      83.5     >= 55
+TIA margin, CM (deg)           1    89.9     94.7      86.1     >= 55
+TIA margin, CM (deg)           2    93.6     98.2      91.1     >= 55
+CM step, least damping ratio   0    0.665    0.657     0.704    >= 0.5
+CM step, least damping ratio   1    0.655    0.648     0.692    >= 0.5
+CM step, least damping ratio   2    0.655    0.646     0.688    >= 0.5
+vcm_vg, LO parked (V)          0    0.306    0.301     0.300    0.30 +- 0.1
+vcm_vg, LO parked (V)          1    0.306    0.301     0.300
+vcm_vg, LO parked (V)          2    0.306    0.302     0.299
+Supply power (mW)              0    12.37    8.56      18.77    <= 14 at tt
+Supply power (mW)              1    12.60    8.70      19.17
+Supply power (mW)              2    13.07    8.90      19.94
 ============================== ==== ======== ========= ======== ===============
 
-The gain falls in steps of 5.91 to 5.95 dB and 11.87 to 11.93 dB against
+The gain falls in steps of 5.90 to 5.94 dB and 11.87 to 11.93 dB against
 the nominal 6.02 and 12.04 dB. The TIA's transimpedance through Z_bb gives
 the same shortfall, so it lies in the TIA: the switches take 0.8 % of their
 branches, and the loop gain changes with the feedback factor (the model's
-loop gain at 10 MHz is 7.7, 8.0 and 8.0 at tt); the two were not split. IIP3 rises at the lower steps,
+loop gain at 10 MHz is 7.6, 7.9 and 8.0 at tt); the two were not split. IIP3 rises at the lower steps,
 since the TIA's output swings less for the same input, while the
 transconductor's and the quad's terms stay. The noise figure rises by about
 0.8 and 2.2 dB, because R_F's noise current grows as R_F falls and the OTA's
@@ -609,16 +629,17 @@ rises, the branch's C_F, whose far end sat at if_x's level, joins vg_x and
 lifts the input common mode by 60 to 80 mV. It settles within about 100 ns
 at tt, where the step's window starts, but at slow_cold it takes about
 400 ns, so there the two halves of the step-2 window differ by 0.06 dB
-(10.40 and 10.46 dB) and the slow_cold step figures read up to 0.06 dB low.
+(10.39 and 10.45 dB, make steps at commit a858929) and the slow_cold step
+figures read up to 0.06 dB low.
 The static pins are not meant to switch during reception.
 
 The offset at slow_cold over 40 mismatch samples with the LO parked lies
-between -7.42 mV and +7.78 mV at step 1 and between -6.90 mV and +7.18 mV at
+between -7.81 mV and +7.16 mV at step 1 and between -7.29 mV and +6.95 mV at
 step 2 at 3 sigma (``signoff sim signoff/mixer.toml offset --corner
 slow_cold --samples 40 --at gain_step=1,2``, the run that ``make steps``
-holds; the specification's row binds the top step). With the running offset
-gains of the model (2.76 and 1.88 at slow_cold) that bounds the offset with
-the LO running at 21.4 mV and 13.5 mV.
+holds, at commit a858929; the specification's row binds the top step). With
+the running offset gains of the model (2.75 and 1.88 at slow_cold) that
+bounds the offset with the LO running at 21.5 mV and 13.7 mV.
 
 The differential margins under mismatch at steps 1 and 2 come from the
 signoff run above, which then still held that row; it now runs in ``make
@@ -647,9 +668,9 @@ review of the plan is not met, and one target of the project's own is missed:
   schematic, commit cfa5426; the bench reads schematic device names).
 - With the LO running, the output offset is the OTA's offset times
   1 + R_F/Z_bb, 4.49 at slow_cold at the top step. Applied to the whole
-  static offset of 8.05 mV at 3 sigma, that bounds the running offset at
-  36.1 mV, over the tenth of the swing (25 mV) that the input pair was to
-  keep it under. At steps 1 and 2 the bound is 21.4 mV and 13.5 mV
+  static offset of 8.55 mV at 3 sigma, that bounds the running offset at
+  38.4 mV, over the tenth of the swing (25 mV) that the input pair was to
+  keep it under. At steps 1 and 2 the bound is 21.5 mV and 13.7 mV
   (section 9). The static offset was not split into the OTA's and the
   sinks' shares.
 - Against far blockers the whole circuit gives -0.33, -1.20 and -1.41 dBm
@@ -658,17 +679,17 @@ review of the plan is not met, and one target of the project's own is missed:
 
 Known weaknesses that no row catches:
 
-- The CM loop has only about 15 dB of DC gain, so vcm_if sits up to 39 mV
-  from its reference (slow_cold, 0.414 V).
-- The supply power at fast_hot is 18.77 mW. The specification bounds power at
-  tt only.
+- The CM loop has only about 15 dB of DC gain, so vcm_if moves from
+  0.417 V at slow_cold to 0.489 V at fast_hot (mixer_tran, section 4).
+- The supply power at fast_hot is 18.77 mW (section 4). The specification
+  bounds power at tt only.
 - The gain is 0.97 dB lower at tt than with only the quad and the TIA drawn,
   partly from the R_F*C_F pole moved to 13 MHz (section 4). The IF band
   narrowed with it: the model's gain falls 3 dB under its 1 MHz value at
   11.9, 9.5 and 15.0 MHz at tt, slow_cold and fast_hot, and under 18 dB
   above 18.9, 15.0 and 23.8 MHz (model curves of ``make plots``, commit
   cfa5426). The specification binds the gain at 5 MHz only.
-- vg_p and vg_m reach the TIA by routes of 108.9 um and 91.9 um, so their
-  loads differ by 1.7 fF (doc/floorplan.rst). The top level is not drawn.
+- vg_p and vg_m reach the TIA by routes of 114.4 um and 100.0 um, so their
+  loads differ by 1.4 fF (doc/floorplan.rst). The top level is not drawn.
 - The TIA draws 3.23 mA against 2.9 mA planned, and the transconductor
   2.26 mA against 2.05 mA.

@@ -366,10 +366,10 @@ The plan's gain steps in R_F (section 8.2 of the architecture) were reviewed
 before they were built, and three cases were left for the design: the
 input common mode moving with R_F (M1), the loop's margin as C_F grows (M2)
 and the first stage's local CM loop (W8). The figures below are from
-``signoff run signoff/mixer.toml`` on 2026-12-24 (section 4 of the datasheet
-names the commit), with all five blocks simulated from their extracted
-layouts and the TIA drawn with its step branches, and from ``make steps`` on
-the same circuit.
+``signoff run signoff/mixer.toml`` inside ``.ci/run`` on a clean clone of
+commit a858929 on 2026-12-24, with all five blocks simulated from their
+extracted layouts and the TIA drawn with its step branches, and from ``make
+steps`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -390,12 +390,12 @@ the same circuit.
        matched pfet_01v8_lvt source into drv_x, switched with it, because
        without it the CM loop let vcm_if fall to 0.391 V at step 2 at tt
        (doc/failures.rst 8.1).
-     - tia_loop's operating point at every step: vcm_vg 0.303, 0.303 and
-       0.303 V at tt, 0.298, 0.298 and 0.299 V at slow_cold, 0.297, 0.297
-       and 0.296 V at fast_hot; the quad switch's gate drive over vg_x
-       (vgs_sw_v) 1.197, 1.052 and 1.353 V at tt, slow_cold and fast_hot,
-       the same within 3 mV at every step. The model's tia_bb gives vcm_vg
-       0.303 V at every step at tt.
+     - tia_loop's operating point at every step: vcm_vg 0.306, 0.306 and
+       0.306 V at tt, 0.301, 0.301 and 0.302 V at slow_cold, 0.300, 0.300
+       and 0.299 V at fast_hot; the quad switch's gate drive over vg_x
+       (vgs_sw_v) 1.194, 1.049 and 1.350 V at tt, slow_cold and fast_hot,
+       the same within 1 mV at every step. The model's tia_bb gives vcm_vg
+       0.306 V at every step at tt.
    * - M2
      - high
      - Stepping the vg shunt with C_F to hold the feedback factor leaves
@@ -407,12 +407,13 @@ the same circuit.
        nulling zero, 1/(2 pi C_c (R_z - 1/g_m2)), moves from about 310 to
        190 and 140 MHz (computed), in the left half-plane and above the
        loop's crossing.
-     - tia_loop at every step: differential margin 61.3, 65.7 and
-       69.9 degrees at tt, 62.9, 67.5 and 72.0 at slow_cold, 61.0, 65.2 and
-       69.3 at fast_hot; common mode 85.8 to 97.0 degrees. Worst of 20
-       mismatch samples at steps 1 and 2: 65.4 and 69.4 (tt), 67.0 and
-       71.6 (slow_cold), 64.9 and 68.9 degrees (fast_hot). The unity-gain
-       frequency stays within 5 % of the top step's at every corner.
+     - tia_loop at every step: differential margin 62.2, 66.6 and
+       70.7 degrees at tt, 63.8, 68.4 and 72.9 at slow_cold, 61.8, 66.0 and
+       70.0 at fast_hot; common mode 83.5 to 98.2 degrees. Worst of 20
+       mismatch samples at steps 1 and 2: 66.3 and 70.4 (tt), 68.0 and
+       72.5 (slow_cold), 65.4 and 69.5 degrees (fast_hot). The unity-gain
+       frequency stays within 5 % of the top step's at every corner (107,
+       110 and 111 MHz at tt).
    * - W8
      - medium
      - The first stage's local CM loop has no stability figure, because its
@@ -424,13 +425,13 @@ the same circuit.
        right-half-plane pole (below 0) cannot pass. The drawn TIA first
        read 0.478 at fast_hot, and the sense bypasses were doubled
        (doc/failures.rst 8.3).
-     - tia_cm_damping: 0.667, 0.657 and 0.656 at tt, 0.660, 0.650 and
-       0.647 at slow_cold, 0.707, 0.694 and 0.690 at fast_hot, at steps 0,
+     - tia_cm_damping: 0.665, 0.655 and 0.655 at tt, 0.657, 0.648 and
+       0.646 at slow_cold, 0.704, 0.692 and 0.688 at fast_hot, at steps 0,
        1 and 2.
 
 The whole circuit at each step (``make steps``, tb/mixer_steps.sp) gives
-step sizes of -5.92, -5.91 and -5.92 dB at step 1 and -11.88, -11.87 and
--11.89 dB at step 2 at tt, slow_cold and fast_hot, and the model stays within
+step sizes of -5.91, -5.90 and -5.92 dB at step 1 and -11.87, -11.87 and
+-11.88 dB at step 2 at tt, slow_cold and fast_hot, and the model stays within
 0.07 dB of it at every step. The review's estimate of 0.09 dB for a switch at
 1 % of its branch holds: the step switches are 0.8 % of their branches at
 slow_cold, and the steps fall short of nominal by 0.1 to 0.2 dB. The TIA's

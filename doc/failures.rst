@@ -327,6 +327,25 @@ otherwise.
     alone at about 220 core-minutes, so moving the gain steps' own rows out
     of CI would not be enough; the finger-count redraw, with taps kept
     within 15 um, is the next saving to try.
+    Fix: the TIA was drawn again with fewer, wider fingers, 10 um to
+    12.5 um for its larger devices against 5 um to 10 um before, with the
+    tap rails where they were. Magic passes LU.2 and LU.3 and extracts 478
+    transistors against 727, and the layout failures on the way are 4.12 to
+    4.15. One tia_zt run at tt fell from 14.3 s to 5.4 s, and mixer_tran at
+    tt at 10 ps from 599 s to 425 s of one core (both on a loaded machine).
+    The whole-circuit transients (mixer_tran, mixer_steps and the model's
+    whole two-tone run) now take steps of at most 10 ps instead of 5 ps.
+    On the circuit of commit c32eedf at tt, with signoff's start-up lines
+    (5.1), 10 ps gave mixer_tran's gain 0.0011 dB lower and its power
+    0.0022 mW higher than 5 ps. The whole two-tone run at 2.5, 5, 7.5 and
+    10 ps gave an IIP3 of -0.105, -0.079, -0.170 and -0.155 dBm and a gain
+    within 0.0015 dB (the 7.5 ps run without those lines, which left the
+    10 ps figures the same to five digits), so the IIP3 has a numerical
+    spread of about 0.09 dB over the step and 10 ps sits within 0.05 dB of
+    2.5 ps. .ci/run on a clean clone of commit a858929, with a copy of
+    shared beside it and make steps (seven runs) and one more ngspice run
+    going beside it for its whole length, took 45 min 6 s of wall time and
+    183.6 core-minutes of user time, and passed.
 
 4.12 Rail spine on a Miller step capacitor after the finger redraw
     Cause: with fewer, wider fingers rows B and C of the TIA grew narrower,

@@ -22,8 +22,8 @@ whole_two_tone: whole circuit in two tones, with the quad's currents brought out
 * the window from 400 ns (tt, extracted).
 .param t_start = 200n
 .param t_stop  = 600n
-* At 10 ps the gain is within 0.002 dB and the IIP3 within 0.1 dB of a 5 ps
-* step (tt, extracted), in half the steps.
+* At 10 ps the IIP3 is within 0.05 dB and the gain within 0.002 dB of a
+* 2.5 ps step, against 0.03 dB and 0.001 dB at 5 ps (tt, extracted).
 .param t_step  = 10p
 .param a_emf   = {sqrt(8*100*1e-3*10**(p_rf/10))/2}
 

@@ -55,46 +55,45 @@ The table gives the main figures, at the top gain step unless a row says
 otherwise. All five blocks are drawn, and every figure is from their
 extracted layouts (capacitance only) with the route loads of the floor plan,
 unless its source says model. The figures in the tt, slow_cold and fast_hot
-columns were made on 2026-12-24 by `signoff run signoff/mixer.toml` on the
-circuit and benches of commit c32eedf, which ended in SIGNOFF PASS, with the
-mismatch figures from the samples it runs, the TIA's own rows by `signoff
-run signoff/tia.toml`, and the lower steps' offsets by `signoff sim
-signoff/mixer.toml offset --corner slow_cold --samples 40 --at
-gain_step=1,2`, the run that `make steps` holds. Rows marked cfa5426 were not run again after the gain
+columns were made on 2026-12-24 by `signoff run signoff/mixer.toml` inside
+`.ci/run` on a clean clone of commit a858929, which ended in SIGNOFF PASS,
+with the mismatch figures from the samples it runs, the TIA's own rows by
+`signoff run signoff/tia.toml` in the same run, and the lower steps'
+margins under mismatch and offsets by `make steps` on the same commit. Rows marked cfa5426 were not run again after the gain
 steps were added: the supply ends (`make plots`), the far-blocker run (`make
 blocker`), the LO edges and the other blocks' own rows (`signoff run
 signoff/CELL.toml`), all of 2026-12-23 at commit cfa5426.
 
 | figure | tt | slow_cold | fast_hot | limit | bench | source |
 |---|---|---|---|---|---|---|
-| conversion gain (dB) | 22.90 | 22.30 | 23.14 | ≥ 18 | mixer_tran | extracted |
+| conversion gain (dB) | 22.89 | 22.29 | 23.12 | ≥ 18 | mixer_tran | extracted |
 | conversion gain at 1.35 V / 1.65 V (dB), cfa5426 | 22.72 / 23.05 | 22.32 / 22.67 | 22.81 / 23.15 | | mixer_tran | extracted |
-| model gain (dB) | 22.92 | 22.33 | 23.11 | | model | model |
-| model less transistors (dB) | 0.01 | 0.01 | -0.04 | within ±1 | model | model and extracted |
-| gain step 1 / step 2 less the top step (dB) | -5.94 / -11.92 | -5.93 / -11.89 | -5.95 / -11.93 | -6.02 / -12.04 ± 0.3 (own rows) | model | model |
-| IIP3 (dBm) | -1.38 | -2.34 | -1.41 | ≥ -10 | model | model |
-| IIP3 at step 1 / step 2 (dBm) | +0.36 / +0.84 | -0.80 / -0.30 | +0.59 / +1.07 | ≥ -10 (own rows) | model | model |
-| IIP3 of the whole circuit, two tones of -40 dBm (dBm) | -0.08 | -0.66 | -0.09 | ≥ -10 (own row) | model | extracted |
-| IIP3 for blockers 55 and 105 MHz above the LO (dBm) | +1.70 | +0.46 | +0.71 | ≥ -10 (own row) | model | model |
+| model gain (dB) | 22.91 | 22.32 | 23.10 | | model | model |
+| model less transistors (dB) | 0.02 | 0.02 | -0.04 | within ±1 | model | model and extracted |
+| gain step 1 / step 2 less the top step (dB) | -5.94 / -11.92 | -5.92 / -11.88 | -5.94 / -11.93 | -6.02 / -12.04 ± 0.3 (own rows) | model | model |
+| IIP3 (dBm) | -1.63 | -2.62 | -1.49 | ≥ -10 | model | model |
+| IIP3 at step 1 / step 2 (dBm) | +0.10 / +0.60 | -1.09 / -0.58 | +0.58 / +1.10 | ≥ -10 (own rows) | model | model |
+| IIP3 of the whole circuit, two tones of -40 dBm (dBm) | -0.42 | -1.16 | -0.19 | ≥ -10 (own row) | model | extracted |
+| IIP3 for blockers 55 and 105 MHz above the LO (dBm) | +1.70 | +0.49 | +0.80 | ≥ -10 (own row) | model | model |
 | the same on the whole circuit (dBm), cfa5426 | -0.33 | -1.20 | -1.41 | 0 target (own, pending) | blocker | extracted |
-| DSB noise figure (dB), estimate from .noise | 7.66 | 7.76 | 7.94 | ≤ 15 at tt (stretch ≤ 12) | model | model |
-| DSB noise figure at step 1 / step 2 (dB) | 8.42 / 9.84 | 8.55 / 10.03 | 8.73 / 10.18 | unbound | model | model |
+| DSB noise figure (dB), estimate from .noise | 7.66 | 7.76 | 7.95 | ≤ 15 at tt (stretch ≤ 12) | model | model |
+| DSB noise figure at step 1 / step 2 (dB) | 8.43 / 9.85 | 8.56 / 10.04 | 8.74 / 10.18 | unbound | model | model |
 | (2/π)·gm·R_F into a stand-in quad (dB) | 23.86 | 23.86 | 23.73 | ≥ 19.5 (own row) | gm_inverter_ac | extracted |
-| supply power (mW) | 12.35 | 8.55 | 18.75 | ≤ 14 at tt | mixer_tran | extracted |
+| supply power (mW) | 12.37 | 8.56 | 18.77 | ≤ 14 at tt | mixer_tran | extracted |
 | supply power at 1.35 V / 1.65 V (mW), cfa5426 | 10.58 / 14.25 | 8.55 / 11.81 | 14.26 / 18.77 | unbound | mixer_tran | extracted |
-| LO driver power (mW) | 3.89 | 2.90 | 5.23 | unbound | mixer_tran | extracted |
-| vcm_if / vcm_vg (V) | 0.447 / 0.303 | 0.414 / 0.298 | 0.486 / 0.297 | 0.45 / 0.30 ± 0.1 | mixer_tran | extracted |
-| TIA phase margin, differential, steps 0 / 1 / 2 (deg) | 61.3 / 65.7 / 69.9 | 62.9 / 67.5 / 72.0 | 61.0 / 65.2 / 69.3 | ≥ 55 | tia_loop | extracted |
-| TIA phase margin, common mode, steps 0 / 1 / 2 (deg) | 85.8 / 88.2 / 92.3 | 91.0 / 93.1 / 97.0 | 81.9 / 84.6 / 90.1 | ≥ 55 | tia_loop | extracted |
-| differential margin, worst of 20 samples (deg) | 61.0 | 62.5 | 60.7 | ≥ 55 | tia_loop | extracted |
-| the same at steps 1 / 2 (deg) | 65.4 / 69.4 | 67.0 / 71.6 | 64.9 / 68.9 | ≥ 55, runs in make steps | tia_loop | extracted |
-| common-mode step, least damping ratio, steps 0 / 1 / 2 | 0.667 / 0.657 / 0.656 | 0.660 / 0.650 / 0.647 | 0.707 / 0.694 / 0.690 | ≥ 0.5 (own row) | tia_cm_step | extracted |
+| LO driver power (mW) | 3.89 | 2.90 | 5.24 | unbound | mixer_tran | extracted |
+| vcm_if / vcm_vg (V) | 0.450 / 0.306 | 0.417 / 0.301 | 0.489 / 0.300 | 0.45 / 0.30 ± 0.1 | mixer_tran | extracted |
+| TIA phase margin, differential, steps 0 / 1 / 2 (deg) | 62.2 / 66.6 / 70.7 | 63.8 / 68.4 / 72.9 | 61.8 / 66.0 / 70.0 | ≥ 55 | tia_loop | extracted |
+| TIA phase margin, common mode, steps 0 / 1 / 2 (deg) | 87.5 / 89.9 / 93.6 | 92.7 / 94.7 / 98.2 | 83.5 / 86.1 / 91.1 | ≥ 55 | tia_loop | extracted |
+| differential margin, worst of 20 samples (deg) | 61.8 | 63.4 | 61.2 | ≥ 55 | tia_loop | extracted |
+| the same at steps 1 / 2 (deg) | 66.3 / 70.4 | 68.0 / 72.5 | 65.4 / 69.5 | ≥ 55, runs in make steps | tia_loop | extracted |
+| common-mode step, least damping ratio, steps 0 / 1 / 2 | 0.665 / 0.655 / 0.655 | 0.657 / 0.648 / 0.646 | 0.704 / 0.692 / 0.688 | ≥ 0.5 (own row) | tia_cm_step | extracted |
 | start-up, slowest of three starts (µs) | 2.05 | 2.92 | 1.71 | ≤ 10 | powerup | extracted |
-| output offset, 3σ of 40 samples (mV) | | -7.60 / +8.05 | | ≤ 40 | offset | extracted |
-| the same at steps 1 / 2 (mV) | | -7.42 / +7.78, -6.90 / +7.18 | | printed, runs in make steps | offset | extracted |
+| output offset, 3σ of 40 samples (mV) | | -8.55 / +7.69 | | ≤ 40 | offset | extracted |
+| the same at steps 1 / 2 (mV) | | -7.81 / +7.16, -7.29 / +6.95 | | printed, runs in make steps | offset | extracted |
 | LO rise / fall into the drawn quad (ps), cfa5426 | 57.9 / 35.6 | 80.9 / 44.8 | 49.1 / 32.9 | | lo_driver_tran | extracted |
 | switch R_on (Ω), cfa5426 | 24.9 | 35.5 | 21.1 | ≤ 40 (own row) | quad_ron | extracted |
-| TIA transimpedance at 5 MHz, steps 0 / 1 / 2 (kΩ) | 1.690 / 0.846 / 0.422 | 1.813 / 0.908 / 0.454 | 1.532 / 0.766 / 0.382 | own rows | tia_zt | extracted |
+| TIA transimpedance at 5 MHz, steps 0 / 1 / 2 (kΩ) | 1.690 / 0.846 / 0.422 | 1.813 / 0.908 / 0.454 | 1.531 / 0.766 / 0.382 | own rows | tia_zt | extracted |
 | transconductor gm_eff a side (mS), cfa5426 | 13.54 | 14.15 | 11.95 | 11.5 to 15.5 (own row) | gm_eff | extracted |
 | LO duty at the quad pins (%), cfa5426 | 50.60 | 51.10 | 49.82 | 48 to 52 (own row) | lo_duty | extracted |
 | reference gm·R_ref, worse line, cfa5426 | 0.837 | 0.858 | 0.808 | 0.758 to 0.926 (own row) | bias_gm_r | extracted |
@@ -133,9 +132,9 @@ corners, `make steps` runs the gain-step runs that CI leaves out, and
 `make crossings` runs every bench at the crossings of the ranges
 and writes doc/crossings.rst.
 `.ci/run` installs what it needs, prints `signoff/pending` and calls
-`make test`. On a clean clone of commit 8b22ece on an idle eight-core
-machine it took 47 min 45 s and 346.7 core-minutes of user time, over the
-budget of about 180 that keeps it within two hours on two cores
+`make test`. On a clean clone of commit a858929, with `make steps` running
+beside it, it took 45 min 6 s and 183.6 core-minutes of user time, against
+a budget of about 180 that keeps it within two hours on two cores
 (doc/failures.rst 4.11).
 
 ## Tools
