@@ -345,7 +345,10 @@ otherwise.
     2.5 ps. .ci/run on a clean clone of commit a858929, with a copy of
     shared beside it and make steps (seven runs) and one more ngspice run
     going beside it for its whole length, took 45 min 6 s of wall time and
-    183.6 core-minutes of user time, and passed.
+    183.6 core-minutes of user time, and passed. A clean clone of commit
+    214491d (the same simulations, documents changed), with nothing beside
+    it on an idle machine, took 19 min 19 s and 134.5 core-minutes, passed
+    with the same figures in every row, and fits both budgets.
 
 4.12 Rail spine on a Miller step capacitor after the finger redraw
     Cause: with fewer, wider fingers rows B and C of the TIA grew narrower,

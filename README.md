@@ -132,10 +132,10 @@ corners, `make steps` runs the gain-step runs that CI leaves out, and
 `make crossings` runs every bench at the crossings of the ranges
 and writes doc/crossings.rst.
 `.ci/run` installs what it needs, prints `signoff/pending` and calls
-`make test`. On a clean clone of commit a858929, with `make steps` running
-beside it, it took 45 min 6 s and 183.6 core-minutes of user time, against
-a budget of about 180 that keeps it within two hours on two cores
-(doc/failures.rst 4.11).
+`make test`. On a clean clone of commit 214491d with nothing beside it, on
+an idle eight-core machine, it took 19 min 19 s and 134.5 core-minutes of
+user time, inside the budget of about 180 that keeps it within two hours on
+two cores (doc/failures.rst 4.11).
 
 ## Tools
 
