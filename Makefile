@@ -26,7 +26,7 @@ $(foreach name,$(2),wait $$(cat $(1)/$(name).pid) || status=1; echo "== $(call $
 [ $$status -eq 0 ]
 endef
 
-.PHONY: all setup build gds run test unit signoff sim plots layout-plots floorplan blocker steps crossings clean
+.PHONY: all setup build gds run quick test unit signoff sim plots layout-plots floorplan blocker steps crossings clean
 
 all: build
 
@@ -67,8 +67,22 @@ floorplan: gds
 # Simulation
 # ==============================================================================
 
+# CPU time of one run at tt on 2026-12-24: 450 s extracted, 70 s on the
+# schematics
+RUN_MINUTES   ?= 8
+QUICK_MINUTES ?= 2
+
+# The whole-circuit transient, one ngspice run on one core. Each prints what
+# it runs before it starts, because neither prints anything until it ends.
 run: build gds
+	@echo "make run: mixer_tran at $(CORNER), every drawn block extracted;" \
+	      "one ngspice run of about $(RUN_MINUTES) minutes with no output until it ends"
 	$(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner $(CORNER)
+
+quick: build
+	@echo "make quick: mixer_tran at $(CORNER) on the schematics, a first look" \
+	      "in about $(QUICK_MINUTES) minutes; make run gives the extracted figures"
+	$(SIGNOFF) sim signoff/mixer.toml mixer_tran --corner $(CORNER) --schematic
 
 # one bench at one corner, e.g. make sim BENCH=tia_loop CORNER=slow_cold
 sim: build gds

@@ -8,7 +8,7 @@
 * The stability bench reaches drv apart from pgate to break the loop.
 * bias_ref below joins them, and keeps pgate and ngate as its own nodes so
 * start-up benches can hold both by name.
-.subckt bias_ref_core vdd vss ibias_gm ibias_tia drv pgate ngate
+.subckt bias_ref_core vdd vss ibias_gm ibias_tia ibias_tia_q drv pgate ngate
 
 * NMOS unit, V_GS 0.75 V at 50.4 uA at tt. L = 4 holds the tia copy to
 * +1.0 % from 1.35 to 1.65 V at tt.
@@ -67,6 +67,9 @@ xmp3b   ibias_gm  pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=40 l=4 n
 * 0.16 V at slow_cold.
 xmn3    ibias_tia ngate   vss     vss     sky130_fd_pr__nfet_01v8     w=35 l=4 nf=4 as=7.612 ad=5.075 ps=54.24 pd=36.16
 
+* The I/Q pair's second TIA takes its own copy. The single path ties it to vss.
+xmn3q   ibias_tia_q ngate vss     vss     sky130_fd_pr__nfet_01v8     w=35 l=4 nf=4 as=7.612 ad=5.075 ps=54.24 pd=36.16
+
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
@@ -86,6 +89,6 @@ xms3    pgate     kick    vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.5 
 * ------------------------------------------------------------------------------
 * Block pins
 * ------------------------------------------------------------------------------
-.subckt bias_ref vdd vss ibias_gm ibias_tia
-xcore  vdd vss ibias_gm ibias_tia pgate pgate ngate bias_ref_core
+.subckt bias_ref vdd vss ibias_gm ibias_tia ibias_tia_q
+xcore  vdd vss ibias_gm ibias_tia ibias_tia_q pgate pgate ngate bias_ref_core
 .ends bias_ref

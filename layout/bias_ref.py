@@ -50,6 +50,7 @@ MN2B     = Fet("mn2b",  NSTD, 35,   4, 4, "nd2",       "ngate", "nsrc")
 MN2C     = Fet("mn2c",  NSTD, 35,   4, 4, "nd2",       "ngate", "nsrc")
 MN2D     = Fet("mn2d",  NSTD, 35,   4, 4, "nd2",       "ngate", "nsrc")
 MN3      = Fet("mn3",   NSTD, 35,   4, 4, "ibias_tia", "ngate", "vss")
+MN3Q     = Fet("mn3q",  NSTD, 35,   4, 4, "ibias_tia_q", "ngate", "vss")
 N_DUMMY  = Fet("ndum",  NSTD, 8.75, 4, 1, "vss",       "vss",   "vss")
 
 # PMOS pair and output copy in halves
@@ -317,11 +318,11 @@ def well(cell, left, bottom, right, top):
 ROW_Q = [(MLD_M, False), (MLD_O, False), (MS1, False)]
 ROW_A = [(MS3, False), (MS2, False), (MTAIL, False), (MIN_D, False), (MIN_G, True)]
 ROW_N = [(N_DUMMY, False), (MN2A, False), (MN2B, False), (MN1, False),
-         (MN2C, True), (MN2D, True), (N_DUMMY, True), (MN3, False)]
+         (MN2C, True), (MN2D, True), (N_DUMMY, True), (MN3, False), (MN3Q, False)]
 ROW_P = [(MP3A, False), (MP1A, False), (MP2A, False), (MP2B, True), (MP1B, True), (MP3B, True)]
 
 NETS_TIER = ["nsrc", "nd2", "pgate", "ngate", "tail", "mir", "kick", "vss"]
-NETS_N    = ["ngate", "nd2", "nsrc", "ibias_tia"]
+NETS_N    = ["ngate", "nd2", "nsrc", "ibias_tia", "ibias_tia_q"]
 NETS_P    = ["pgate", "ngate", "nd2", "ibias_gm"]
 
 # net, x; every spine lands on each channel that has a track for its net
@@ -435,7 +436,7 @@ def draw_bias_ref(layout):
     low.reach("vss", low.spans["vss"][0], inner_right + RING_WIDTH)
 
     # output tracks run out over the ring
-    for row, net in ((row_p, "ibias_gm"), (row_n, "ibias_tia")):
+    for row, net in ((row_p, "ibias_gm"), (row_n, "ibias_tia"), (row_n, "ibias_tia_q")):
         row.channel.reach(net, row.channel.spans[net][0], ring.right)
 
     for channel in channels:
@@ -444,7 +445,7 @@ def draw_bias_ref(layout):
     # ports
     label(top, "met1", "vdd", row_p.left, row_p.base + RAIL / 2)
     label(top, "met1", "vss", 0, ring.bottom + RING_WIDTH / 2)
-    for row, net in ((row_p, "ibias_gm"), (row_n, "ibias_tia")):
+    for row, net in ((row_p, "ibias_gm"), (row_n, "ibias_tia"), (row_n, "ibias_tia_q")):
         label(top, "met3", net, ring.right - 0.5, sum(row.channel.y(net)) / 2)
     return top
 

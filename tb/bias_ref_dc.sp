@@ -14,7 +14,7 @@ vidd    vdd       vdd_ref   0
 * Reference
 * ------------------------------------------------------------------------------
 
-xref    vdd_ref   0         ibias_gm  ibias_tia  bias_ref
+xref    vdd_ref   0         ibias_gm  ibias_tia  0 bias_ref
 
 * ------------------------------------------------------------------------------
 * Loads as in the circuit

@@ -13,7 +13,7 @@ vsupply vdd       0         {vdd}
 * Reference with the drv to pgate join broken
 * ------------------------------------------------------------------------------
 
-xdut    vdd       0         ibias_gm  ibias_tia  drv  pgate  ngate  bias_ref_core
+xdut    vdd       0         ibias_gm  ibias_tia  0  drv  pgate  ngate  bias_ref_core
 
 * Series voltage and shunt current injection at the break, v(pgate) = v(drv) + vinj
 vinj    pgate     drv       dc 0 ac 1
@@ -21,7 +21,7 @@ iinj    0         pgate     dc 0 ac 0
 
 * Closed copy. Its gate line must match the broken copy's, which shows that
 * the break kept the operating point.
-xclosed vdd       0         ibias2    ibias_tia2 bias_ref
+xclosed vdd       0         ibias2    ibias_tia2  0 bias_ref
 
 * ------------------------------------------------------------------------------
 * Loads as in the circuit

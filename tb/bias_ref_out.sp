@@ -21,7 +21,7 @@ vsupply vdd       0         pwl(0 0 {t_ramp} {vdd})
 * Reference
 * ------------------------------------------------------------------------------
 
-xref    vdd       0         ibias_gm  ibias_tia  bias_ref
+xref    vdd       0         ibias_gm  ibias_tia  0 bias_ref
 
 * ------------------------------------------------------------------------------
 * Replicas of MN1

@@ -28,7 +28,7 @@ vdd3    vdd3    0       {vdd}
 * ------------------------------------------------------------------------------
 
 .subckt startup_copy vdd ibias_gm gm_ref ibias_tia tia_diode
-xref    vdd     0       ibias_gm  ibias_tia  bias_ref
+xref    vdd     0       ibias_gm  ibias_tia  0 bias_ref
 xgm     vdd     0       rf_p      rf_m       gm_ref  out_p  out_m  gm_inverter
 rsrc_p  rf_p    0       50
 rsrc_m  rf_m    0       50

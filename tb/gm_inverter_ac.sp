@@ -15,7 +15,7 @@ vidd_bias vdd     vdd_bias  0
 * Devices under test
 * ------------------------------------------------------------------------------
 
-xref    vdd_bias  0         ibias_gm  ibias_tia  bias_ref
+xref    vdd_bias  0         ibias_gm  ibias_tia  0 bias_ref
 xdut    vdd_gm    0         rf_p      rf_m       ibias_gm  out_p  out_m  gm_inverter
 
 * tia diode on the sink output

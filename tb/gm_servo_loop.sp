@@ -9,7 +9,7 @@ gm_servo_loop: transconductor gate servo loop gain by Tian's injection
 
 vsupply vdd       0         {vdd}
 
-xref    vdd       0         ibias_gm  ibias_tia  bias_ref
+xref    vdd       0         ibias_gm  ibias_tia  0 bias_ref
 
 * tia diode on the sink output
 xptia   ibias_tia ibias_tia vdd       vdd        sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -26,7 +26,7 @@ iinj    0         ngate     dc 0 ac 0
 
 * Closed copy on its own reference. Its gate line must match the broken copy's,
 * which shows that the break kept the operating point.
-xref2   vdd       0         ibias2    ibias_tia2 bias_ref
+xref2   vdd       0         ibias2    ibias_tia2  0 bias_ref
 xptia2  ibias_tia2 ibias_tia2 vdd     vdd        sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xclosed vdd       0         rf2_p     rf2_m      ibias2    out2_p out2_m  gm_inverter
 

@@ -31,7 +31,7 @@ vgm3    vdd3    vgm3    0
 * ------------------------------------------------------------------------------
 
 .subckt startup_copy vdd vdd_gm
-xref    vdd     0       ibias_gm  ibias_tia  bias_ref
+xref    vdd     0       ibias_gm  ibias_tia  0 bias_ref
 xptia   ibias_tia ibias_tia vdd   vdd        sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xdut    vdd_gm  0       rf_p      rf_m       ibias_gm  out_p  out_m  gm_inverter
 rsrc_p  rf_p    0       50

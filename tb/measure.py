@@ -590,6 +590,45 @@ def blocker(folder):
     return figures
 
 
+# ==============================================================================
+# I/Q pair
+# ==============================================================================
+
+def iq_phasors(time, rf, out_i, out_q, f_rf, f_if, start, stop):
+    """Phasors of the I and Q outputs at the IF, each over the RF at the pins."""
+    for name, signal in (("rf", rf), ("I", out_i), ("Q", out_q)):
+        if signal.shape != time.shape or not np.all(np.isfinite(signal)):
+            raise MeasureError(f"{name} output is missing or not finite")
+    amplitude_in = abs(fourier(time, rf, f_rf, start, stop))
+    if amplitude_in <= 0:
+        raise MeasureError("no RF at the transconductor pins")
+    phasor_i = fourier(time, out_i, f_if, start, stop) / amplitude_in
+    phasor_q = fourier(time, out_q, f_if, start, stop) / amplitude_in
+    if min(abs(phasor_i), abs(phasor_q)) <= 0:
+        raise MeasureError("no IF tone at the I or the Q output")
+    return phasor_i, phasor_q
+
+
+def iq_figures(phasor_i, phasor_q):
+    """Gains, I/Q gain and phase error and image rejection of an RF tone above the LO.
+
+    The Q pulse follows the I pulse by a quarter period, so the wanted tone
+    stands at +f_IF of I - jQ, and Q leads I by 90 degrees. The bin at -f_IF
+    of I - jQ is |phasor_i + j phasor_q| and the wanted one |phasor_i - j
+    phasor_q|. Image rejection is negative when the tone lands on the wrong
+    side.
+    """
+    wanted = abs(phasor_i - 1j * phasor_q)
+    image = abs(phasor_i + 1j * phasor_q)
+    phase = math.degrees(np.angle(phasor_q / phasor_i)) - 90
+    figures = {"gain_i_db": 20 * math.log10(abs(phasor_i)),
+               "gain_q_db": 20 * math.log10(abs(phasor_q)),
+               "iq_gain_error_db": 20 * math.log10(abs(phasor_i) / abs(phasor_q)),
+               "iq_phase_error_deg": (phase + 180) % 360 - 180}
+    figures["image_rejection_db"] = 20 * math.log10(wanted / image) if image > 0 else math.inf
+    return figures
+
+
 BENCHES = {"mixer_tran": mixer_tran, "mixer_steps": mixer_steps, "tia_loop": tia_loop,
            "offset": offset, "powerup": powerup, "two_tone": two_tone,
            "tia_cm1_loop": tia_cm1_loop, "tia_cm_step": tia_cm_step,

@@ -23,7 +23,7 @@ Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
 * Circuit with the TIA's xc to xc_gate join broken
 * ------------------------------------------------------------------------------
 * The blocks are wired as in mixer_core, with tia_core in place of tia.
-xbias  vdd 0 ibias_gm ibias_tia                     bias_ref
+xbias  vdd 0 ibias_gm ibias_tia  0                  bias_ref
 xgm    vdd 0 rf_p rf_m ibias_gm out_p out_m         gm_inverter
 xquad  0   out_p out_m lo_p lo_m vg_p vg_m          quad
 xlo    vdd 0 lo_in_p lo_in_m lo_en lo_p lo_m        lo_driver

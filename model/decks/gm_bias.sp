@@ -7,7 +7,7 @@ gm_bias: reference output current into the transconductor at the operating point
 * Supply and reference
 * ------------------------------------------------------------------------------
 Vsupply   vdd        0          {vdd}
-xbias     vdd        0          ibias_ref  ibias_tia  bias_ref
+xbias     vdd        0          ibias_ref  ibias_tia  0 bias_ref
 xtia_load ibias_tia  ibias_tia  vdd        vdd        sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 Vibias    ibias_ref  ibias_gm   0
 

@@ -11,7 +11,7 @@ rf_noise: transconductor and held quad noise current into vg_x at the LO harmoni
 
 vsupply  vdd  0  {vdd}
 
-xref   vdd        0  ibias_gm   ibias_tia  bias_ref
+xref   vdd        0  ibias_gm   ibias_tia  0 bias_ref
 xptia  ibias_tia  ibias_tia  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.5
 + as=2.32  ad=2.32  ps=16.58  pd=16.58
 

@@ -17,7 +17,7 @@ vlo_off  lo_off  0  0
 * Transconductance and divider, outputs shorted at RF
 * ==============================================================================
 
-xref_gm   vdd  0  ibias_gm_g  ibias_tia_g  bias_ref
+xref_gm   vdd  0  ibias_gm_g  ibias_tia_g  0 bias_ref
 xpd_gm    ibias_tia_g  ibias_tia_g  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xgm_g     vdd  0  rf_p_g  rf_m_g  ibias_gm_g  out_p_g  out_m_g  gm_inverter
 
@@ -35,7 +35,7 @@ vshort_m  short_m  0  0
 * Output admittance, inputs on the idle source
 * ==============================================================================
 
-xref_y    vdd  0  ibias_gm_y  ibias_tia_y  bias_ref
+xref_y    vdd  0  ibias_gm_y  ibias_tia_y  0 bias_ref
 xpd_y     ibias_tia_y  ibias_tia_y  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xgm_y     vdd  0  rf_p_y  rf_m_y  ibias_gm_y  out_p_y  out_m_y  gm_inverter
 
@@ -67,7 +67,7 @@ itest_m_s  0  in_m_s  dc 0  ac 0.5 180
 Vstep1 step1 0 {vdd*min(gain_step, 1)}
 Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
 
-xref_z    vdd  0  ibias_gm_z  ibias_tia_z  bias_ref
+xref_z    vdd  0  ibias_gm_z  ibias_tia_z  0 bias_ref
 xquad_z   0  in_p_z  in_m_z  lo_on  lo_off  vg_p_z  vg_m_z  quad
 xtia_z    vdd  0  vg_p_z  vg_m_z  ibias_tia_z  step1  step2  if_p_z  if_m_z  if_p_z  if_m_z  tia
 cload_p_z if_p_z  0  1p
@@ -82,7 +82,7 @@ itest_m_z  0  in_m_z  dc 0  ac 0.5 180
 * Whole RF path, transconductor to TIA
 * ==============================================================================
 
-xref_t    vdd  0  ibias_gm_t  ibias_tia_t  bias_ref
+xref_t    vdd  0  ibias_gm_t  ibias_tia_t  0 bias_ref
 xgm_t     vdd  0  rf_p_t  rf_m_t  ibias_gm_t  out_p_t  out_m_t  gm_inverter
 xquad_t   0  out_p_t  out_m_t  lo_on  lo_off  qvg_p_t  qvg_m_t  quad
 vsense_p  qvg_p_t  vg_p_t  0

@@ -21,7 +21,7 @@ vsupply  vdd  0  {vdd}
 Vstep1 step1 0 {vdd*min(gain_step, 1)}
 Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
 
-xref     vdd  0  ibias_gm  ibias_tia  bias_ref
+xref     vdd  0  ibias_gm  ibias_tia  0 bias_ref
 xtia     vdd  0  vg_p  vg_m  ibias_tia  step1  step2  drv_p  drv_m  if_p  if_m  tia
 cload_p  if_p  0  1p
 cload_m  if_m  0  1p
@@ -41,7 +41,7 @@ iif_m    0  vg_m  dc 0  ac 0.5 180
 * Copy 2, shunt injection
 * ==============================================================================
 
-xref2     vdd  0  ibias_gm2  ibias_tia2  bias_ref
+xref2     vdd  0  ibias_gm2  ibias_tia2  0 bias_ref
 xtia2     vdd  0  vg_p2  vg_m2  ibias_tia2  step1  step2  drv_p2  drv_m2  if_p2  if_m2  tia
 cload_p2  if_p2  0  1p
 cload_m2  if_m2  0  1p

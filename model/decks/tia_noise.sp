@@ -11,7 +11,7 @@ tia_noise: TIA output noise at IF behind a held quad and the running quad's impe
 
 vsupply  vdd  0  {vdd}
 
-xref   vdd       0         ibias_gm  ibias_tia  bias_ref
+xref   vdd       0         ibias_gm  ibias_tia  0 bias_ref
 xngm   ibias_gm  ibias_gm  0  0  sky130_fd_pr__nfet_01v8  w=4.1  l=0.15
 + as=1.19  ad=1.19  ps=8.78  pd=8.78
 

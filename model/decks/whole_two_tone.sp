@@ -63,7 +63,7 @@ Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xbias  vdd  0  ibias_gm  ibias_tia                          bias_ref
+xbias  vdd  0  ibias_gm  ibias_tia  0                       bias_ref
 xgm    vdd  0  rf_p  rf_m  ibias_gm  out_p  out_m           gm_inverter
 xquad  0    qin_p  qin_m  lo_p  lo_m  qvg_p  qvg_m          quad
 xlo    vdd  0  lo_in_p  lo_in_m  lo_en  lo_p  lo_m          lo_driver
