@@ -3,11 +3,13 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Core with the first stage's CM loop brought out
+* OTA shared by the single path and the I/Q pair
 * ------------------------------------------------------------------------------
-* The stability bench reaches xc apart from xc_gate to break the local CM loop
-* of the folded cascode. tia below joins them.
-.subckt tia_core vdd vss vg_p vg_m ibias step1 step2 drv_p drv_m if_p if_m xc xc_gate
+* R_F, C_F, the input shunt and every part whose size follows R_F are in the
+* wrappers, which reach the sink mirror, the step decode and the compensation
+* nodes through the pins after xc_gate.
+.subckt tia_ota vdd vss vg_p vg_m ibias step1 step2 drv_p drv_m if_p if_m xc xc_gate
++ nsink x_p x_m s1 s1b s2 s2b
 
 * ==============================================================================
 * Bias
@@ -38,31 +40,8 @@ Xref_bypass  vref    vss         sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, k
 Xcas_diode   vcasn vcasn cas_s vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  nf=1   as=1.16   ad=1.16   ps=8.58   pd=8.58  $ 1/6 of a cascode at equal density
 Xcas_r       cas_s vss   vss  sky130_fd_pr__res_high_po  w=1 l=27   $ 25 uA x 9.2 kohm, fold nodes at 0.19 V (slow_cold) to 0.30 V (fast_hot)
 
-* Input DC sinks
+* Sink mirror reference
 Xsink_diode  nsink nsink vss   vss  sky130_fd_pr__nfet_01v8     w=25   l=2    nf=2   as=7.25   ad=7.25   ps=50.58  pd=50.58  $ long L for low gm and low noise
-Xsink_p      vg_p  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.08 V over V_dsat at fast_hot
-Xsink_m      vg_m  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.08 V over V_dsat at fast_hot
-
-* Step sinks
-* One sink unit for every two R_F units, so vg_x sits I_sink*R_F below if_x at
-* every step. Each unit is switched at its gate, because a series switch would
-* take the sinks' last 0.07 V of headroom.
-Xsink_p1     vg_p  gsink1 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 1 unit, as xsink_p
-Xsink_m1     vg_m  gsink1 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 1 unit, as xsink_m
-Xsink_p2a    vg_p  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_p
-Xsink_p2b    vg_p  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_p
-Xsink_m2a    vg_m  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_m
-Xsink_m2b    vg_m  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_m
-
-* Sink gate switches
-* nsink sits near 0.75 V at slow_cold, too close to vdd for an NMOS pass
-* device alone, so each gate line is fed through a transmission gate.
-Xgs1_n       gsink1 s1    nsink vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
-Xgs1_p       gsink1 s1b   nsink vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
-Xgs1_off     gsink1 s1b   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
-Xgs2_n       gsink2 s2    nsink vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
-Xgs2_p       gsink2 s2b   nsink vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
-Xgs2_off     gsink2 s2b   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
 
 * ==============================================================================
 * First stage
@@ -94,6 +73,90 @@ Xdrive_p     drv_p x_p   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf
 Xdrive_m     drv_m x_m   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=192  l=0.5  nf=16  as=55.68  ad=55.68  ps=384.6  pd=384.6   $ 0.90 mA, gm2 12.1 mS at tt and 10.3 mS at slow_cold, over the 7.9 mS that p2 needs
 Xpload_p     drv_p vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=16  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
 Xpload_m     drv_m vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.35 nf=16  as=46.4   ad=46.4   ps=320.6  pd=320.6  $ short L keeps the vcmfb pole high
+
+* ==============================================================================
+* Output CM feedback
+* ==============================================================================
+
+* The PMOS loads take all their current from this loop. With if_x at vdd the
+* sense devices are off, so the loads turn off and the input sinks pull the TIA
+* out of its second stable state.
+Xcm_sense_p  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58   $ 49 uA at tt
+Xcm_sense_m  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58   $ 49 uA at tt
+
+* Output average
+* The sense pair sees only the resistive midpoint of if_p and if_m, so the
+* differential swing is not squared into a common-mode error at the beat.
+Xcm_avg_p    if_p  if_cm vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ about 42 kohm
+Xcm_avg_m    if_m  if_cm vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ about 42 kohm
+Xcm_byp_p    if_p  if_cm       sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF
+Xcm_byp_m    if_m  if_cm       sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF
+Xcm_ref_p    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
+Xcm_ref_m    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
+Xcm_diode    na    na    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ 0.1 mA, lvt keeps the pair drains low
+Xcm_rdiode   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ matches the sense-side drain voltage
+Xcm_mirror   vcmfb na    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ 1:1 into the load diode
+Xcm_pdiode   vcmfb vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=22   l=0.35 nf=4   as=6.38   ad=6.38   ps=44.58  pd=44.58  $ 0.1 mA, ratio to the loads set with their DIBL at 1 V V_SD
+
+* ==============================================================================
+* Step decode
+* ==============================================================================
+
+* An inverter pair a pin, so the pins are static CMOS levels in the vdd domain
+* and both senses reach the switches.
+Xstep1_in_n  s1b   step1 vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
+Xstep1_in_p  s1b   step1 vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1   as=0.58   ad=0.58   ps=4.58   pd=4.58
+Xstep1_dr_n  s1    s1b   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1   as=0.58   ad=0.58   ps=4.58   pd=4.58
+Xstep1_dr_p  s1    s1b   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2   as=1.16   ad=1.16   ps=8.58   pd=8.58
+Xstep2_in_n  s2b   step2 vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
+Xstep2_in_p  s2b   step2 vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1   as=0.58   ad=0.58   ps=4.58   pd=4.58
+Xstep2_dr_n  s2    s2b   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1   as=0.58   ad=0.58   ps=4.58   pd=4.58
+Xstep2_dr_p  s2    s2b   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2   as=1.16   ad=1.16   ps=8.58   pd=8.58
+
+.ends tia_ota
+
+* ------------------------------------------------------------------------------
+* Single path, with the first stage's CM loop brought out
+* ------------------------------------------------------------------------------
+* The stability bench reaches xc apart from xc_gate to break the local CM loop
+* of the folded cascode. tia below joins them.
+.subckt tia_core vdd vss vg_p vg_m ibias step1 step2 drv_p drv_m if_p if_m xc xc_gate
+
+xota  vdd vss vg_p vg_m ibias step1 step2 drv_p drv_m if_p if_m xc xc_gate
++ nsink x_p x_m s1 s1b s2 s2b tia_ota
+
+* ==============================================================================
+* Sinks
+* ==============================================================================
+
+* Input DC sinks
+Xsink_p      vg_p  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.08 V over V_dsat at fast_hot
+Xsink_m      vg_m  nsink vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 79 uA at tt, V_DS 0.08 V over V_dsat at fast_hot
+
+* Step sinks
+* One sink unit for every two R_F units, so vg_x sits I_sink*R_F below if_x at
+* every step. Each unit is switched at its gate, because a series switch would
+* take the sinks' last 0.07 V of headroom.
+Xsink_p1     vg_p  gsink1 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 1 unit, as xsink_p
+Xsink_m1     vg_m  gsink1 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 1 unit, as xsink_m
+Xsink_p2a    vg_p  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_p
+Xsink_p2b    vg_p  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_p
+Xsink_m2a    vg_m  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_m
+Xsink_m2b    vg_m  gsink2 vss  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=4   as=11.6   ad=11.6   ps=80.58  pd=80.58   $ step 2 unit, as xsink_m
+
+* Sink gate switches
+* nsink sits near 0.75 V at slow_cold, too close to vdd for an NMOS pass
+* device alone, so each gate line is fed through a transmission gate.
+Xgs1_n       gsink1 s1    nsink vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
+Xgs1_p       gsink1 s1b   nsink vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
+Xgs1_off     gsink1 s1b   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
+Xgs2_n       gsink2 s2    nsink vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
+Xgs2_p       gsink2 s2b   nsink vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
+Xgs2_off     gsink2 s2b   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
+
+* ==============================================================================
+* Output stage parts that follow R_F
+* ==============================================================================
 
 * Step sources
 * Each step's sinks draw their current through R_F from the output stage. A
@@ -134,30 +197,6 @@ Xcomp_s1p    cm1_p s1    drv_p vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf
 Xcomp_s1m    cm1_m s1    drv_m vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6
 Xcomp_s2p    cm2_p s2    drv_p vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6
 Xcomp_s2m    cm2_m s2    drv_m vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   as=17.4   ad=17.4   ps=120.6  pd=120.6
-
-* ==============================================================================
-* Output CM feedback
-* ==============================================================================
-
-* The PMOS loads take all their current from this loop. With if_x at vdd the
-* sense devices are off, so the loads turn off and the input sinks pull the TIA
-* out of its second stable state.
-Xcm_sense_p  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58   $ 49 uA at tt
-Xcm_sense_m  na    if_cm cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58   $ 49 uA at tt
-
-* Output average
-* The sense pair sees only the resistive midpoint of if_p and if_m, so the
-* differential swing is not squared into a common-mode error at the beat.
-Xcm_avg_p    if_p  if_cm vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ about 42 kohm
-Xcm_avg_m    if_m  if_cm vss  sky130_fd_pr__res_high_po  w=0.35 l=40  $ about 42 kohm
-Xcm_byp_p    if_p  if_cm       sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF
-Xcm_byp_m    if_m  if_cm       sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF
-Xcm_ref_p    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
-Xcm_ref_m    nb    vref  cs    cs   sky130_fd_pr__pfet_01v8_lvt w=30   l=0.5  nf=3   as=8.7    ad=8.7    ps=60.58  pd=60.58  $ matches the sense devices
-Xcm_diode    na    na    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ 0.1 mA, lvt keeps the pair drains low
-Xcm_rdiode   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ matches the sense-side drain voltage
-Xcm_mirror   vcmfb na    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4   as=5.8    ad=5.8    ps=40.58  pd=40.58  $ 1:1 into the load diode
-Xcm_pdiode   vcmfb vcmfb vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=22   l=0.35 nf=4   as=6.38   ad=6.38   ps=44.58  pd=44.58  $ 0.1 mA, ratio to the loads set with their DIBL at 1 V V_SD
 
 * ==============================================================================
 * Feedback network
@@ -261,21 +300,6 @@ Xshunt1      vg_p  vg_m        sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5  $ 4.9 p
 Xshunt2      vg_p  vg_m        sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 Xshunt3      vg_p  vg_m        sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 Xshunt4      vg_p  vg_m        sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-
-* ==============================================================================
-* Step decode
-* ==============================================================================
-
-* An inverter pair a pin, so the pins are static CMOS levels in the vdd domain
-* and both senses reach the switches.
-Xstep1_in_n  s1b   step1 vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
-Xstep1_in_p  s1b   step1 vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1   as=0.58   ad=0.58   ps=4.58   pd=4.58
-Xstep1_dr_n  s1    s1b   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1   as=0.58   ad=0.58   ps=4.58   pd=4.58
-Xstep1_dr_p  s1    s1b   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2   as=1.16   ad=1.16   ps=8.58   pd=8.58
-Xstep2_in_n  s2b   step2 vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1   as=0.29   ad=0.29   ps=2.58   pd=2.58
-Xstep2_in_p  s2b   step2 vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1   as=0.58   ad=0.58   ps=4.58   pd=4.58
-Xstep2_dr_n  s2    s2b   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1   as=0.58   ad=0.58   ps=4.58   pd=4.58
-Xstep2_dr_p  s2    s2b   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2   as=1.16   ad=1.16   ps=8.58   pd=8.58
 
 .ends tia_core
 

@@ -33,12 +33,12 @@ echo "vcm_vg = $&vcm_vg"
 echo "split_v = $&split"
 
 * V_DS - V_dsat of each device that must stay saturated, p side
-let m_cas  = @m.xmix.xcore.xtia.xcore.xcas_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmix.xcore.xtia.xcore.xcas_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m_fold = @m.xmix.xcore.xtia.xcore.xfold_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmix.xcore.xtia.xcore.xfold_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m_cas  = @m.xmix.xcore.xtia.xcore.xota.xcas_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmix.xcore.xtia.xcore.xota.xcas_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m_fold = @m.xmix.xcore.xtia.xcore.xota.xfold_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmix.xcore.xtia.xcore.xota.xfold_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let m_sink = @m.xmix.xcore.xtia.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vds] - @m.xmix.xcore.xtia.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
-let m_in   = @m.xmix.xcore.xtia.xcore.xin_p.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xmix.xcore.xtia.xcore.xin_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_tail = @m.xmix.xcore.xtia.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xmix.xcore.xtia.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let v_fold = v(xmix.xcore.xtia.xcore.f_p)
+let m_in   = @m.xmix.xcore.xtia.xcore.xota.xin_p.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xmix.xcore.xtia.xcore.xota.xin_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_tail = @m.xmix.xcore.xtia.xcore.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xmix.xcore.xtia.xcore.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let v_fold = v(xmix.xcore.xtia.xcore.xota.f_p)
 echo "cas_margin_v = $&m_cas"
 echo "fold_margin_v = $&m_fold"
 echo "sink_margin_v = $&m_sink"
