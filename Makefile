@@ -91,13 +91,19 @@ plots: build gds
 	@$(call side_by_side,build/plots,$(PLOT_RUNS),plot_run)
 	$(PYTHON) doc/plots/make_plots.py build/plots doc/plots
 
-# Far-blocker run at the three corners, side by side, outside CI. Each log is
-# kept in build/blocker and printed; a failed corner fails the target once all
-# three have ended.
-blocker_run = $(SIGNOFF) sim signoff/mixer.toml blocker --corner $(1) --out build/blocker/$(1)
+# Far-blocker run and the model at the three corners, side by side, outside
+# CI. Each log is kept in build/blocker and printed, and a failed run fails
+# the target once all six have ended. The model's iip3_oob_dbm less the
+# blocker run's is printed last for every corner.
+$(foreach corner,tt slow_cold fast_hot, \
+    $(eval BLOCKER_ARGS.$(corner) := blocker --corner $(corner)) \
+    $(eval BLOCKER_ARGS.model_$(corner) := model --corner $(corner)))
+BLOCKER_RUNS := tt slow_cold fast_hot model_tt model_slow_cold model_fast_hot
+blocker_run = $(SIGNOFF) sim signoff/mixer.toml $(BLOCKER_ARGS.$(1)) --out build/blocker/$(1)
 
 blocker: build gds
-	@$(call side_by_side,build/blocker,tt slow_cold fast_hot,blocker_run)
+	@$(call side_by_side,build/blocker,$(BLOCKER_RUNS),blocker_run)
+	$(PYTHON) model/compare_blocker.py build/blocker
 
 # The gain steps' runs that do not fit CI's budget, side by side and kept
 # like the blocker runs: the whole circuit's gain at every step and corner,

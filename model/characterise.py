@@ -352,6 +352,9 @@ TIA_IN_BAND = {"f_if1": 5e6, "f_if2": 7.5e6, "t_start": 400e-9, "t_stop": 1200e-
                "t_step": 0.5e-9}
 TIA_OUT_OF_BAND = {"f_if1": 55e6, "f_if2": 105e6, "t_start": 400e-9, "t_stop": 600e-9,
                    "t_step": 0.1e-9}
+QUAD_OUT_OF_BAND = {"f_rf1": 1.555e9, "f_rf2": 1.605e9, "t_start": 100e-9, "t_stop": 300e-9,
+                    "t_step": 10e-12}
+BLOCKER_DBM = -30.0     # available per blocker, as the whole-circuit blocker bench
 STIMULUS = ("f_lo", "f_rf1", "f_rf2", "p_rf", "t_start", "t_stop")
 
 
@@ -375,22 +378,35 @@ def im3_ratio(time, signal, f_a, f_b, start, stop):
     return 10 ** (dbc / 20), tone
 
 
-def quad_ratio(time, i_rf, i_if, f_lo, f_rf1, f_rf2, start, stop):
-    """Third-order product that the quad adds to the current it converts.
+def quad_share(time, i_rf, i_if, f_lo, tone, product, start, stop):
+    """Product over tone that the quad adds to the current it converts.
 
     The RF current's product ratio R_q and the IF current's R_if hold the LO's
     phase and the window's start alike, so |R_if - R_q| is the quad's own
-    share. Both tones must lie above the LO. The worse product is kept.
+    share. Tone and product must lie above the LO.
     """
-    if min(f_rf1, f_rf2, 2 * f_rf1 - f_rf2, 2 * f_rf2 - f_rf1) <= f_lo:
+    if min(tone, product) <= f_lo:
         raise measure.MeasureError("tones and products must lie above the LO")
-    worst = 0.0
-    for tone, other in ((f_rf1, f_rf2), (f_rf2, f_rf1)):
-        product = 2 * tone - other
-        r_q = tone_ratio(time, i_rf, tone, product, start, stop)
-        r_if = tone_ratio(time, i_if, tone - f_lo, product - f_lo, start, stop)
-        worst = max(worst, abs(r_if - r_q))
-    return worst
+    r_q = tone_ratio(time, i_rf, tone, product, start, stop)
+    r_if = tone_ratio(time, i_if, tone - f_lo, product - f_lo, start, stop)
+    return abs(r_if - r_q)
+
+
+def quad_ratio(time, i_rf, i_if, f_lo, f_rf1, f_rf2, start, stop):
+    """Worse third-order product that the quad adds, of the two in band."""
+    return max(quad_share(time, i_rf, i_if, f_lo, tone, 2 * tone - other, start, stop)
+               for tone, other in ((f_rf1, f_rf2), (f_rf2, f_rf1)))
+
+
+def quad_lower_ratio(time, i_rf, i_if, f_lo, f_near, f_far, start, stop):
+    """Product 2 f_near - f_far that the quad adds, over the tone f_near.
+
+    Out of band only this product of the two blockers lands on the IF.
+    """
+    beats = (stop - start) * abs(f_far - f_near)
+    if round(beats) < 1 or abs(beats - round(beats)) > 1e-6 * max(1.0, beats):
+        raise measure.MeasureError(f"window holds {beats:.6f} beat periods, not a whole number")
+    return quad_share(time, i_rf, i_if, f_lo, f_near, 2 * f_near - f_far, start, stop)
 
 
 def whole_measures(table, stimulus):
@@ -508,6 +524,45 @@ def tia_blocker_term(table, stimulus, gain_lin, z_t, current):
     return mixer.iip3_amplitude(blocker_pin, product_pin / blocker_pin)
 
 
+def quad_blocker_term(table, stimulus, pin_amplitude, z_baseband):
+    """Intercept amplitude of the running quad for the blockers, at the pins.
+
+    pin_amplitude is the amplitude per blocker at the transconductor's pins
+    that the run's Norton current stands for. The IF current is taken as the
+    quad's own Norton current, i_if + v_g / Z_bb with Z_bb a side, because at
+    the blocker IFs the TIA's input swings, and its own product there drives
+    current back through the quad that tia_blocker already counts.
+    """
+    if not z_baseband > 0:
+        raise ValueError(f"baseband impedance {z_baseband} is not positive")
+    time = measure.vector(table, "time")
+    start, stop = stimulus["t_start"], stimulus["t_stop"]
+    vcm_if, vcm_vg = measure.common_modes(table, start, stop)
+    if not measure.in_window(vcm_if, vcm_vg):
+        raise measure.MeasureError(f"TIA common modes {vcm_if:.3f} V and {vcm_vg:.3f} V "
+                                   "are outside the plan")
+    v_g = measure.vector(table, "vg_p") - measure.vector(table, "vg_m")
+    i_quad = measure.vector(table, "i_if") + v_g / z_baseband
+    ratio = quad_lower_ratio(time, measure.vector(table, "i_rf"), i_quad, stimulus["f_lo"],
+                             stimulus["f_rf1"], stimulus["f_rf2"], start, stop)
+    return mixer.iip3_amplitude(pin_amplitude, ratio)
+
+
+def quad_drive(gain):
+    """Norton source of the quad's blocker run, and the pin amplitude it stands for.
+
+    The blockers are at the blocker bench's level, the transconductor a linear
+    source with its output admittance at the LO.
+    """
+    pin_amplitude = abs(gain["divider"]) * mixer.available_emf(BLOCKER_DBM)
+    y_out = gain["y_out"][0]
+    drive = {"i_b": mixer.norton_current(gain["g_m"], pin_amplitude),
+             "g_out": y_out.real, "c_out": y_out.imag / (2 * np.pi * F_LO)}
+    if not (drive["g_out"] > 0 and drive["c_out"] >= 0):
+        raise RunError(f"transconductor output admittance {y_out:.4g} S is not an RC")
+    return drive, pin_amplitude
+
+
 def gm_bias(folder, header, netlist):
     """The reference's output current (A) into the transconductor at this corner."""
     figures = simulate("gm_bias", folder, header, netlist, expect=("ibias_gm_ua",))
@@ -515,29 +570,34 @@ def gm_bias(folder, header, netlist):
 
 
 def linearity_runs(folder, header, netlist, gain):
-    """Intercept amplitudes at the pins of the transconductor and the TIA.
+    """Intercept amplitudes at the pins of the transconductor, the TIA and the quad.
 
     In band the tones are the whole circuit's; out of band they are two
     blockers whose product lands on the IF. gain is what gain_runs returned.
     The TIA runs at each of its steps, and the result is the top step's with
-    each lower step's under "steps", the transconductor's terms shared.
+    each lower step's under "steps", the transconductor's and the quad's
+    blocker terms shared. The in-band quad term comes from the whole run.
     """
     gains = by_step(gain)
     gm_drive = {"emf": GM_EMF, "ibias_gm": gm_bias(folder, header, netlist)}
     tia_drive = {"zbb": gain["z_bb"], "ibb": TIA_CURRENT}
+    quad_source, quad_pin = quad_drive(gain)
     runs = {
         "gm_two_tone": Run("gm_two_tone", folder, header, netlist, {**gm_drive, **GM_IN_BAND}),
         "gm_blocker": Run("gm_two_tone", folder, header, netlist,
                           {**gm_drive, **GM_OUT_OF_BAND}, label="gm_blocker"),
+        "quad_blocker": Run("quad_blocker", folder, header, netlist,
+                            {**quad_source, **QUAD_OUT_OF_BAND}),
     }
     for step in gains:
         for label, plan in (("tia_two_tone", TIA_IN_BAND), ("tia_blocker", TIA_OUT_OF_BAND)):
             runs[step_label(label, step)] = Run(
                 "tia_two_tone", folder, header, netlist,
                 {**tia_drive, "gain_step": step, **plan}, label=step_label(label, step))
-    gm_keys = ("f_rf1", "f_rf2", "t_start", "t_stop")
-    tia_keys = ("f_if1", "f_if2", "t_start", "t_stop")
-    stimuli = dict(zip(runs, results(*[(run, gm_keys if label.startswith("gm") else tia_keys)
+    keys = {"gm": ("f_rf1", "f_rf2", "t_start", "t_stop"),
+            "quad": ("f_lo", "f_rf1", "f_rf2", "t_start", "t_stop"),
+            "tia": ("f_if1", "f_if2", "t_start", "t_stop")}
+    stimuli = dict(zip(runs, results(*[(run, keys[label.split("_")[0]])
                                        for label, run in runs.items()])))
 
     def term(label, function, *args, **options):
@@ -548,7 +608,8 @@ def linearity_runs(folder, header, netlist, gain):
             raise RunError(f"{label}: {error}") from None
 
     shared = {"a_gm": term("gm_two_tone", gm_term),
-              "a_gm_oob": term("gm_blocker", gm_term, out_of_band=True)}
+              "a_gm_oob": term("gm_blocker", gm_term, out_of_band=True),
+              "a_quad_oob": term("quad_blocker", quad_blocker_term, quad_pin, gain["z_bb"])}
     terms = {}
     for step, step_gain in gains.items():
         gain_lin = 10 ** (step_gain["gain_db"] / 20)
@@ -593,13 +654,15 @@ def step_figures(step, gain, linear, nf_db, top_gain_db, a_quad):
     figures = {f"gain_step{step}_db": gain["gain_db"],
                f"step{step}_db": gain["gain_db"] - top_gain_db}
 
-    # The quad's term is the top step's at every step. Its intercept at the
-    # pins comes from the swing at vg_x and at the transconductor's output,
-    # which the step does not move to first order, so it does not scale with R_F.
+    # The quad's terms are the top step's at every step, in band and for the
+    # blockers. Its intercept at the pins comes from the swing at vg_x and at
+    # the transconductor's output, which the step does not move to first
+    # order, so it does not scale with R_F.
     if a_quad is not None:
         in_band = mixer.combine_iip3([linear["a_gm"], linear["a_tia"], a_quad])
         figures[f"iip3_step{step}_dbm"] = mixer.available_dbm(in_band / divider)
-    blockers = mixer.combine_iip3([linear["a_gm_oob"], linear["a_tia_oob"]])
+    blockers = mixer.combine_iip3([linear["a_gm_oob"], linear["a_tia_oob"],
+                                   linear["a_quad_oob"]])
     figures.update({
         f"iip3_oob_step{step}_dbm": mixer.available_dbm(blockers / divider),
         f"nf_dsb_step{step}_db": nf_db,
@@ -633,8 +696,9 @@ def model_figures(gain, linear, noise_figures, transistors):
     figures.update({f"iip3_{name}_dbm": mixer.available_dbm(value / divider)
                     for name, value in terms.items()})
 
-    # Out of band the quad's own term has no block run, so it is left out
-    blockers = {"gm": linear["a_gm_oob"], "tia": linear["a_tia_oob"]}
+    # Out of band every term, the quad's too, comes from a block run
+    blockers = {"gm": linear["a_gm_oob"], "tia": linear["a_tia_oob"],
+                "quad": linear["a_quad_oob"]}
     figures["iip3_oob_dbm"] = mixer.available_dbm(mixer.combine_iip3(blockers.values()) / divider)
     figures.update({f"iip3_oob_{name}_dbm": mixer.available_dbm(value / divider)
                     for name, value in blockers.items()})

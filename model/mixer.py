@@ -118,6 +118,20 @@ def available_dbm(emf):
     return 10.0 * math.log10(emf**2 / (8.0 * R_SOURCE) / 1e-3)
 
 
+def available_emf(dbm):
+    """Differential source EMF amplitude of a tone at an available power."""
+    return math.sqrt(8.0 * R_SOURCE * 1e-3 * 10.0 ** (dbm / 10.0))
+
+
+def norton_current(g_m, pin_amplitude):
+    """Short-circuit current per side of the transconductor at a pin amplitude.
+
+    The differential current i_p - i_m is g_m times the pin voltage, so each
+    side carries half of it.
+    """
+    return abs(g_m) * pin_amplitude / 2.0
+
+
 def iip3_amplitude(amplitude, im3_ratio):
     """Input intercept amplitude from a two-tone run at one level.
 

@@ -300,3 +300,132 @@ def test_lower_product_refuses_broken_beat_periods():
     signal = np.cos(2 * math.pi * 55e6 * time)
     with pytest.raises(measure.MeasureError):
         characterise.lower_product(time, signal, 55e6, 105e6, 0.4e-6, 0.59e-6)
+
+
+# ==============================================================================
+# The quad's blocker term
+# ==============================================================================
+
+# Scaled blocker plan: LO 100 MHz, blockers 5.5 and 10.5 MHz above it, so the
+# lower product lands 0.5 MHz above the LO; the window holds 5 beat periods
+F_NEAR = 105.5e6
+F_FAR = 110.5e6
+F_LOWER = 2 * F_NEAR - F_FAR
+BLOCKER_START = 2e-6
+BLOCKER_STOP = 4e-6
+QUAD_STIMULUS = {"f_lo": F_LO, "f_rf1": F_NEAR, "f_rf2": F_FAR, "t_start": BLOCKER_START,
+                 "t_stop": BLOCKER_STOP}
+
+
+def blocker_current(time):
+    """RF current of two blockers with a small lower product of its own."""
+    return tones(time, {F_NEAR: 1e-3, F_FAR: 1e-3 * cmath.exp(0.3j),
+                        F_LOWER: 1e-7 * cmath.exp(1.9j)})
+
+
+Z_BB = 480.0
+
+
+def quad_table(time, lo_phase, ratio, tia_product=0.0, vcm_if=0.45):
+    """Blocker run whose quad adds a lower product of the given ratio.
+
+    tia_product is a differential phasor of the TIA's own at the IF product on
+    vg_x, which drives its current back through the quad's Z_bb.
+    """
+    i_rf = blocker_current(time)
+    i_if = converted(time, i_rf, lo_phase)
+    i_if += if_product(time, F_LOWER - F_LO, 0.5e-3 * cmath.exp(-1j * lo_phase), ratio)
+    v_g = tones(time, {F_LOWER - F_LO: tia_product})
+    i_if -= v_g / Z_BB
+    return {"time": time, "i_rf": i_rf, "i_if": i_if,
+            "if_p": np.full_like(time, vcm_if), "if_m": np.full_like(time, vcm_if),
+            "vg_p": 0.30 + v_g / 2, "vg_m": 0.30 - v_g / 2}
+
+
+@pytest.mark.parametrize("lo_phase", [0.0, 1.3, -2.6])
+def test_quad_lower_ratio_is_zero_for_a_linear_commutation(lo_phase):
+    time = uniform_time(4.2e-6, 0.2e-9)
+    i_rf = blocker_current(time)
+    i_if = converted(time, i_rf, lo_phase)
+    ratio = characterise.quad_lower_ratio(time, i_rf, i_if, F_LO, F_NEAR, F_FAR,
+                                          BLOCKER_START, BLOCKER_STOP)
+    assert ratio < 1e-7
+
+
+@pytest.mark.parametrize("lo_phase", [0.4, -2.0])
+def test_quad_lower_ratio_finds_its_own_product_whatever_the_lo_phase(lo_phase):
+    time = uniform_time(4.2e-6, 0.2e-9)
+    table = quad_table(time, lo_phase, 2e-3 * cmath.exp(0.9j))
+    ratio = characterise.quad_lower_ratio(time, table["i_rf"], table["i_if"], F_LO, F_NEAR,
+                                          F_FAR, BLOCKER_START, BLOCKER_STOP)
+    assert ratio == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_quad_lower_ratio_refuses_broken_beat_periods():
+    time = uniform_time(4.2e-6, 0.2e-9)
+    table = quad_table(time, 0.0, 2e-3)
+    with pytest.raises(measure.MeasureError):
+        characterise.quad_lower_ratio(time, table["i_rf"], table["i_if"], F_LO, F_NEAR, F_FAR,
+                                      BLOCKER_START, 3.9e-6)
+
+
+def test_quad_lower_ratio_refuses_a_product_under_the_lo():
+    time = uniform_time(4.2e-6, 0.2e-9)
+    table = quad_table(time, 0.0, 2e-3)
+    with pytest.raises(measure.MeasureError):
+        characterise.quad_lower_ratio(time, table["i_rf"], table["i_if"], F_LO, F_NEAR,
+                                      116.5e6, BLOCKER_START, BLOCKER_STOP)
+
+
+def test_quad_lower_ratio_refuses_a_missing_blocker():
+    time = uniform_time(4.2e-6, 0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        characterise.quad_lower_ratio(time, np.zeros_like(time), np.zeros_like(time), F_LO,
+                                      F_NEAR, F_FAR, BLOCKER_START, BLOCKER_STOP)
+
+
+@pytest.mark.parametrize("tia_product", [0.0, 2e-4, 3e-4j])
+def test_quad_blocker_term_of_a_known_run(tia_product):
+    # the TIA's own product on vg_x is left to the TIA's term
+    time = uniform_time(4.2e-6, 0.2e-9)
+    table = quad_table(time, 0.8, 4e-3 * cmath.exp(-0.6j), tia_product)
+    term = characterise.quad_blocker_term(table, QUAD_STIMULUS, 0.0276, Z_BB)
+    assert term == pytest.approx(0.0276 / math.sqrt(4e-3), rel=1e-3)
+
+
+def test_quad_blocker_term_refuses_a_baseband_impedance_that_is_not_positive():
+    time = uniform_time(4.2e-6, 0.2e-9)
+    with pytest.raises(ValueError):
+        characterise.quad_blocker_term(quad_table(time, 0.8, 4e-3), QUAD_STIMULUS, 0.0276, 0.0)
+
+
+def test_quad_blocker_term_refuses_a_latched_tia():
+    time = uniform_time(4.2e-6, 0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        characterise.quad_blocker_term(quad_table(time, 0.8, 4e-3, vcm_if=1.4), QUAD_STIMULUS,
+                                       0.0276, Z_BB)
+
+
+def test_quad_blocker_term_refuses_a_missing_current():
+    time = uniform_time(4.2e-6, 0.2e-9)
+    table = quad_table(time, 0.8, 4e-3)
+    del table["i_rf"]
+    with pytest.raises(measure.MeasureError):
+        characterise.quad_blocker_term(table, QUAD_STIMULUS, 0.0276, Z_BB)
+
+
+def test_quad_drive_stands_for_the_pins_at_the_blocker_level():
+    gain = {"divider": complex(0.97, -0.1), "g_m": complex(-0.015, 0.0003),
+            "y_out": [complex(2.2e-3, 1.1e-3)]}
+    drive, pin = characterise.quad_drive(gain)
+    emf = math.sqrt(8 * 100 * 1e-3 * 10 ** (characterise.BLOCKER_DBM / 10))
+    assert pin == pytest.approx(abs(gain["divider"]) * emf)
+    assert drive["i_b"] == pytest.approx(abs(gain["g_m"]) * pin / 2)
+    assert drive["g_out"] == pytest.approx(2.2e-3)
+    assert drive["c_out"] == pytest.approx(1.1e-3 / (2 * math.pi * 1.5e9))
+
+
+def test_quad_drive_refuses_an_output_admittance_that_is_no_rc():
+    gain = {"divider": 0.97, "g_m": -0.015, "y_out": [complex(-2.2e-3, 1.1e-3)]}
+    with pytest.raises(characterise.RunError):
+        characterise.quad_drive(gain)

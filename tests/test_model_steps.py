@@ -150,15 +150,17 @@ def test_each_step_takes_its_own_noise_run(canned, tmp_path, swapped):
 def test_each_step_takes_its_own_two_tone_runs(canned, tmp_path, monkeypatch, swapped):
     # Each table holds one number naming its run; the terms read it back with
     # the gain and Z_T they were handed.
-    marks = {"gm_two_tone": 1.0, "gm_blocker": 2.0}
+    marks = {"gm_two_tone": 1.0, "gm_blocker": 2.0, "quad_blocker": 3.0}
     for step in (0, *STEPS):
         marks[label("tia_two_tone", step)] = 10.0 + step
         marks[label("tia_blocker", step)] = 20.0 + step
     tia_keys = "f_if1 = 5e6\nf_if2 = 7.5e6\nt_start = 4e-7\nt_stop = 1.2e-6\n"
     gm_keys = "f_rf1 = 1.505e9\nf_rf2 = 1.5075e9\nt_start = 2e-7\nt_stop = 6e-7\n"
+    quad_keys = "f_lo = 1.5e9\nf_rf1 = 1.555e9\nf_rf2 = 1.605e9\nt_start = 1e-7\nt_stop = 3e-7\n"
+    keys = {"gm": gm_keys, "quad": quad_keys, "tia": tia_keys}
     for name, mark in marks.items():
         table = f"time mark\n0 {mark}\n1e-9 {mark}\n"
-        canned[name] = (gm_keys if name.startswith("gm") else tia_keys, {"tran.txt": table})
+        canned[name] = (keys[name.split("_")[0]], {"tran.txt": table})
     canned["gm_bias"] = ("ibias_gm_ua = 50.44\n", {})
     source = step_sources(canned, swapped, "tia_two_tone", "tia_blocker")
 
@@ -171,6 +173,9 @@ def test_each_step_takes_its_own_two_tone_runs(canned, tmp_path, monkeypatch, sw
                         lambda table, stimulus, gain_lin: (mark(table), gain_lin))
     monkeypatch.setattr(characterise, "tia_blocker_term",
                         lambda table, stimulus, gain_lin, z_t, current: (mark(table), z_t))
+    monkeypatch.setattr(characterise, "quad_blocker_term",
+                        lambda table, stimulus, pin_amplitude, z_bb: (mark(table), pin_amplitude,
+                                                                      z_bb))
 
     gain = gain_runs(tmp_path)
     linear = characterise.linearity_runs(tmp_path, "/header.spice", "/cells.spice", gain)
@@ -178,6 +183,8 @@ def test_each_step_takes_its_own_two_tone_runs(canned, tmp_path, monkeypatch, sw
         step_gain = characterise.by_step(gain)[step]
         assert terms["a_gm"] == (1.0, False)
         assert terms["a_gm_oob"] == (2.0, True)
+        assert terms["a_quad_oob"] == (3.0, pytest.approx(
+            abs(gain["divider"]) * mixer.available_emf(characterise.BLOCKER_DBM)), gain["z_bb"])
         assert terms["a_tia"] == (10.0 + source[step],
                                   pytest.approx(10 ** (step_gain["gain_db"] / 20)))
         assert terms["a_tia_oob"] == (20.0 + source[step], step_gain["z_t"])
@@ -206,7 +213,7 @@ def test_step_size_of_a_known_pair_of_z_t(canned, tmp_path):
     assert step1["gain_step1_db"] == pytest.approx(gain["gain_db"] - 6.0206, abs=1e-4)
 
 
-LINEAR = {"a_gm": 1.8, "a_gm_oob": 1.4, "a_tia": 0.9, "a_tia_oob": 1.1}
+LINEAR = {"a_gm": 1.8, "a_gm_oob": 1.4, "a_tia": 0.9, "a_tia_oob": 1.1, "a_quad_oob": 1.3}
 
 
 def synthetic(order):
@@ -235,7 +242,7 @@ def test_each_step_figure_comes_from_its_own_step(order):
     figures = characterise.model_figures(gain, linear, noise_figures, TRANSISTORS)
     for step, source in order.items():
         in_band = 1 / math.sqrt(1 / 1.8**2 + 1 / (0.9 + 0.5 * source)**2 + 1 / 1.2**2)
-        blockers = 1 / math.sqrt(1 / 1.4**2 + 1 / (1.1 + 0.3 * source)**2)
+        blockers = 1 / math.sqrt(1 / 1.4**2 + 1 / (1.1 + 0.3 * source)**2 + 1 / 1.3**2)
         assert figures[f"gain_step{step}_db"] == 23.0 - 6.0 * source
         assert figures[f"step{step}_db"] == pytest.approx(-6.0 * source)
         assert figures[f"iip3_step{step}_dbm"] == pytest.approx(mixer.available_dbm(in_band / 0.9))
@@ -248,6 +255,9 @@ def test_each_step_figure_comes_from_its_own_step(order):
         assert figures[f"vcm_if_step{step}"] == pytest.approx(0.447 + 0.005 * source)
         assert figures[f"vcm_vg_step{step}"] == pytest.approx(0.303 - 0.004 * source)
     # the top step's figures keep their names and values
+    blockers = 1 / math.sqrt(1 / 1.4**2 + 1 / 1.1**2 + 1 / 1.3**2)
+    assert figures["iip3_oob_dbm"] == pytest.approx(mixer.available_dbm(blockers / 0.9))
+    assert figures["iip3_oob_quad_dbm"] == pytest.approx(mixer.available_dbm(1.3 / 0.9))
     assert figures["gain_db"] == 23.0
     assert figures["nf_dsb_db"] == 7.5
     assert figures["running_offset_gain"] == pytest.approx(1 + 1800.0 / 480.0)
