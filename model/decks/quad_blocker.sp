@@ -36,7 +36,7 @@ quad_blocker: running quad fed two blockers by a linear source, into the TIA
 * ------------------------------------------------------------------------------
 Vsupply   vdd       0         {vdd}
 Vlo_en    lo_en     0         {vdd}
-xbias     vdd       0         ibias_gm   ibias_tia  bias_ref
+xbias     vdd       0         ibias_gm   ibias_tia  0 bias_ref
 xgm_load  ibias_gm  ibias_gm  0          0          sky130_fd_pr__nfet_01v8 w=4.1 l=0.15 as=1.19 ad=1.19 ps=8.78 pd=8.78
 
 * ------------------------------------------------------------------------------
