@@ -42,6 +42,21 @@ def conversion_gain(g_m, share, z_t, gap):
     return (2.0 / math.pi) * abs(g_m * share) * abs(z_t) * gap
 
 
+def conversion_gain_quarter(g_m, share, z_t, width):
+    """One output of the I/Q pair, whose 25 % pulses convert with sqrt(2)/pi."""
+    return (math.sqrt(2.0) / math.pi) * abs(g_m * share) * abs(z_t) * width
+
+
+def width_factor(gap_s, f_lo):
+    """Fundamental of a 25 % pulse pair shortened by gap_s at each crossing.
+
+    Each pulse conducts for T/4 - gap_s, so its fundamental falls as
+    sin(pi (1/4 - gap_s f_LO)). An overlap (negative gap) is taken as the
+    same loss, as in gap_factor.
+    """
+    return math.sin(math.pi * (0.25 - abs(gap_s) * f_lo)) / math.sin(math.pi / 4)
+
+
 def y_rf(y_out, z_switch):
     """Admittance seen from vg_x through a closed switch into the RF side."""
     return 1.0 / (z_switch + 1.0 / y_out)
@@ -68,8 +83,66 @@ def z_bb(harmonics, admittances):
     return 1.0 / ((8.0 / math.pi**2) * total)
 
 
+def z_bb_quarter(harmonics, admittances):
+    """Baseband impedance per side that the running quad_iq presents to a TIA.
+
+    A TIA input meets the RF side through one 25 % pulse in each half period,
+    so its switching function has odd harmonics of (4 / (n pi)) sin(n pi / 4),
+    whose squares are half those of the 50 % quad's. Z_bb doubles.
+    """
+    return 2.0 * z_bb(harmonics, admittances)
+
+
 def db20(ratio):
     return 20.0 * math.log10(abs(ratio))
+
+
+# ==============================================================================
+# I/Q balance
+# ==============================================================================
+
+def pulse_timing(rises, falls, period):
+    """Width of each phase's pulses and its centre's offset from its slot.
+
+    rises and falls hold each phase's mid-rail crossings in order 0, 90, 180
+    and 270 degrees, the same number of whole pulses each. The offset is the
+    centre less phase 0's less k/4 of a period, averaged over the pulses.
+    """
+    rises, falls = np.asarray(rises, float), np.asarray(falls, float)
+    if rises.shape != falls.shape or rises.ndim != 2 or rises.shape[0] != 4:
+        raise ValueError("four phases of equal pulse counts are needed")
+    if np.any(falls <= rises):
+        raise ValueError("a pulse falls before it rises")
+    widths = (falls - rises).mean(axis=1)
+    centres = (rises + falls) / 2
+    offsets = [np.mean(centres[k] - centres[0] - k * period / 4) for k in range(4)]
+    return widths, np.array(offsets)
+
+
+def iq_balance(widths, offsets, period, y_i, y_q, z_t_i, z_t_q):
+    """I over Q gain ratio and Q's phase lead beyond 90 degrees, in degrees.
+
+    Each path converts with sin(pi w / T) of its mean pulse width. A Q pulse
+    late by d leads Q's IF by 360 d / T, for a tone above the LO. The RF
+    paths' transadmittances y and the TIAs' transimpedances z_t add their
+    own ratios and phases.
+    """
+    width_i = (widths[0] + widths[2]) / 2
+    width_q = (widths[1] + widths[3]) / 2
+    ratio = (math.sin(math.pi * width_i / period) / math.sin(math.pi * width_q / period)
+             * abs(y_i / y_q) * abs(z_t_i / z_t_q))
+    delay = (offsets[1] + offsets[3]) / 2 - (offsets[0] + offsets[2]) / 2
+    phase = 360 * delay / period + math.degrees(np.angle(y_q / y_i) + np.angle(z_t_q / z_t_i))
+    return ratio, (phase + 180) % 360 - 180
+
+
+def image_rejection_db(ratio, phase_deg):
+    """Wanted over image of I - jQ, from the gain ratio and the phase error."""
+    cross = 2 * ratio * math.cos(math.radians(phase_deg))
+    image = 1 + ratio**2 - cross
+    if image <= 0:
+        return math.inf
+    return 10 * math.log10((1 + ratio**2 + cross) / image)
 
 
 # ==============================================================================

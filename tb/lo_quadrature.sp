@@ -49,6 +49,11 @@ set vth_sw = $&vth
 save v(vdd) v(lo_0) v(lo_90) v(lo_180) v(lo_270) i(vsup)
 tran 1p 40n 0 1p
 
+* Pulses for the I/Q balance of a mismatch sample (model/iq_mismatch.py)
+set wr_singlescale
+set wr_vecnames
+wrdata pulses.txt v(lo_0) v(lo_90) v(lo_180) v(lo_270)
+
 * Park levels
 let lo_0_park = -999
 let lo_90_park = -999
@@ -174,6 +179,7 @@ if lo_0_park > -999 & lo_90_park > -999 & lo_180_park > -999 & lo_270_park > -99
   echo "lo_270_park_v = $&lo_270_park"
 end
 echo "vth_v = $vth_sw"
+echo "window_start = 30e-9"
 echo "von_v = $&von"
 if ta > 0 & tb > ta
   let period_ps = 1e12 * period

@@ -202,11 +202,14 @@ def tian_loop_gain(tv, ti):
 LOOP_MODES = {"dm": -1, "cm": 1}
 
 
-def loop_from_runs(folder, mode):
-    """Frequency and loop gain of one mode from tia_loop's two AC runs."""
+def loop_from_runs(folder, mode, prefix=""):
+    """Frequency and loop gain of one mode from a loop bench's two AC runs.
+
+    A bench that breaks more than one TIA names each one's files with a prefix.
+    """
     sign = LOOP_MODES[mode]
-    driven = read_table(os.path.join(folder, f"{mode}_v.txt"))
-    shunt = read_table(os.path.join(folder, f"{mode}_i.txt"))
+    driven = read_table(os.path.join(folder, f"{prefix}{mode}_v.txt"))
+    shunt = read_table(os.path.join(folder, f"{prefix}{mode}_i.txt"))
 
     def pair(table, name):
         return vector(table, f"{name}_p") + sign * vector(table, f"{name}_m")
@@ -389,6 +392,27 @@ def tia_loop(folder):
     return figures
 
 
+def tia_iq_loop(folder):
+    """Phase margins of both loops of the I and the Q TIA, the LO parked."""
+    params = read_params(os.path.join(folder, "params.txt"))
+    figures = {}
+    for path in ("i", "q"):
+        vcm_if, vcm_vg = params[f"vcm_if_{path}"], params[f"vcm_vg_{path}"]
+        figures.update({f"vcm_if_{path}": vcm_if, f"vcm_vg_{path}": vcm_vg})
+        for mode in LOOP_MODES:
+            frequency, loop = loop_from_runs(folder, mode, prefix=f"{path}_")
+            if not in_window(vcm_if, vcm_vg):
+                continue
+            try:
+                pm, unity = phase_margin(frequency, loop)
+            except LoopError as error:
+                print(f"measure tia_iq_loop: {path} {mode}: {error}", file=sys.stderr)
+                continue
+            figures[f"pm_{mode}_{path}_deg"] = pm
+            figures[f"fu_{mode}_{path}_mhz"] = unity / 1e6
+    return figures
+
+
 def tia_cm1_loop(folder):
     """Phase margin of the first stage's local CM loop, broken at one node."""
     params = read_params(os.path.join(folder, "params.txt"))
@@ -428,7 +452,22 @@ def tia_cm_step(folder):
     planned window.
     """
     params = read_params(os.path.join(folder, "params.txt"))
-    table = read_table(os.path.join(folder, "tran.txt"))
+    return cm_step_figures(params, read_table(os.path.join(folder, "tran.txt")))
+
+
+def tia_iq_cm_step(folder):
+    """tia_cm_step's figures for each I/Q TIA, from one step into both."""
+    params = read_params(os.path.join(folder, "params.txt"))
+    figures = {}
+    for path in ("i", "q"):
+        table = read_table(os.path.join(folder, f"tran_{path}.txt"))
+        figures.update({f"{name}_{path}": value
+                        for name, value in cm_step_figures(params, table).items()})
+    return figures
+
+
+def cm_step_figures(params, table):
+    """Figures of one TIA's common-mode step, as tia_cm_step gives them."""
     time = vector(table, "time")
     start, stop = params["t_step"], params["t_stop"]
     ramp_end = start + params["t_rise"]
@@ -507,6 +546,55 @@ def powerup(folder):
     spread = np.ptp(np.array(finals), axis=0)
     agree = bool(np.all(spread <= band))
     alive = all(in_window(vcm_if, vcm_vg) for vcm_if, vcm_vg, _, _ in finals)
+    if agree and alive:
+        figures["settle_us"] = [settle * 1e6 for settle in settles]
+    return figures
+
+
+def path_table(table, path):
+    """One I/Q path's if_x and vg_x under the single path's names."""
+    return {"time": vector(table, "time"),
+            **{f"{node}_{side}": vector(table, f"{node}_{path}_{side}")
+               for node in ("if", "vg") for side in ("p", "m")}}
+
+
+def offset_iq(folder):
+    """Static output offset of each I/Q TIA with the LO parked."""
+    _, table, time, start, stop = read_transient(folder)
+    figures = {}
+    for path in ("i", "q"):
+        single = path_table(table, path)
+        vcm_if, vcm_vg = common_modes(single, start, stop)
+        figures.update({f"vcm_if_{path}": vcm_if, f"vcm_vg_{path}": vcm_vg})
+        if in_window(vcm_if, vcm_vg):
+            out = single["if_p"] - single["if_m"]
+            figures[f"offset_{path}_mv"] = time_mean(time, out, start, stop) * 1e3
+    return figures
+
+
+def powerup_iq(folder):
+    """Settling time of each start of the I/Q circuit, where all starts agree."""
+    params = read_params(os.path.join(folder, "params.txt"))
+    table = read_table(os.path.join(folder, "tran.txt"))
+    time = vector(table, "time")
+    band = params["band"]
+    names = [f"{node}_{path}_{side}" for path in ("i", "q") for node in ("if", "vg")
+             for side in ("p", "m")] + ["bias_gm", "bias_tia_i", "bias_tia_q"]
+    finals, settles, alive = [], [], True
+    for index in range(1, int(params["starts"]) + 1):
+        watched = {name: vector(table, f"{name}{index}") for name in names}
+        ends = []
+        for path in ("i", "q"):
+            vcm_if = (watched[f"if_{path}_p"][-1] + watched[f"if_{path}_m"][-1]) / 2
+            vcm_vg = (watched[f"vg_{path}_p"][-1] + watched[f"vg_{path}_m"][-1]) / 2
+            alive = alive and in_window(vcm_if, vcm_vg)
+            ends += [vcm_if, vcm_vg]
+        finals.append(ends + [watched[name][-1] for name in names[-3:]])
+        settles.append(max(settle_time(time, signal, band, params[f"t_start{index}"])
+                           for signal in watched.values()))
+    figures = {f"vcm_if_i{index}": final[0] for index, final in enumerate(finals, 1)}
+    figures.update({f"vcm_if_q{index}": final[2] for index, final in enumerate(finals, 1)})
+    agree = bool(np.all(np.ptp(np.array(finals), axis=0) <= band))
     if agree and alive:
         figures["settle_us"] = [settle * 1e6 for settle in settles]
     return figures
@@ -632,7 +720,8 @@ def iq_figures(phasor_i, phasor_q):
 BENCHES = {"mixer_tran": mixer_tran, "mixer_steps": mixer_steps, "tia_loop": tia_loop,
            "offset": offset, "powerup": powerup, "two_tone": two_tone,
            "tia_cm1_loop": tia_cm1_loop, "tia_cm_step": tia_cm_step,
-           "blocker": blocker}
+           "blocker": blocker, "tia_iq_loop": tia_iq_loop,
+           "offset_iq": offset_iq, "powerup_iq": powerup_iq, "tia_iq_cm_step": tia_iq_cm_step}
 
 
 def emit(figures, stream=sys.stdout):
