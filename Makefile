@@ -26,7 +26,7 @@ $(foreach name,$(2),wait $$(cat $(1)/$(name).pid) || status=1; echo "== $(call $
 [ $$status -eq 0 ]
 endef
 
-.PHONY: all setup build gds run quick test unit signoff sim plots layout-plots floorplan blocker steps crossings clean
+.PHONY: all setup build gds run quick test unit signoff sim plots layout-plots floorplan blocker steps iq crossings clean
 
 all: build
 
@@ -133,6 +133,16 @@ steps_run = $(SIGNOFF) sim signoff/mixer.toml $(STEPS_ARGS.$(1)) --out build/ste
 steps: build gds
 	@$(call side_by_side,build/steps,$(STEPS_RUNS),steps_run)
 	$(PYTHON) doc/plots/gain_steps.py build/steps doc/plots/gain_steps.png
+
+# The I/Q TIAs' loops under mismatch, 20 samples at every step and corner,
+# which do not fit CI's budget. Run side by side and kept like the steps' runs.
+$(foreach corner,tt slow_cold fast_hot, \
+    $(eval IQ_ARGS.loop_$(corner) := tia_iq_loop --corner $(corner) --samples 20 --at gain_step=0,1,2 -j 2))
+IQ_RUNS := loop_tt loop_slow_cold loop_fast_hot
+iq_run = $(SIGNOFF) sim signoff/mixer_iq.toml $(IQ_ARGS.$(1)) --out build/iq/$(1)
+
+iq: build gds
+	@$(call side_by_side,build/iq,$(IQ_RUNS),iq_run)
 
 # every block bench and the whole-circuit benches at the crossings of the
 # ranges, outside CI; writes doc/crossings.rst

@@ -16,10 +16,11 @@ mixer_tran: whole-circuit conversion gain and supply power
 .param f_if    = 5e6
 .param p_rf    = -40
 .param a_lo    = 0.6
-* The run starts from its operating point and is settled by 200 ns: the gain
-* over 200-400 ns and 400-600 ns agrees within 0.001 dB (tt, extracted).
-.param t_start = 200n
-.param t_stop  = 600n
+* The run starts from its operating point and is settled by 150 ns: the gain
+* over 150-550 ns and 200-600 ns agrees within 0.0002 dB at slow_cold and
+* 0.001 dB at tt (extracted).
+.param t_start = 150n
+.param t_stop  = 550n
 * A 10 ps step reads the gain within 0.002 dB and the power within 0.01 mW
 * of a 5 ps step, in half the steps (tt, extracted).
 .param t_step  = 10p

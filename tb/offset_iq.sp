@@ -6,8 +6,10 @@ offset_iq: static output offsets of both I/Q TIAs with the LO parked
 
 .option klu
 
-.param t_start = 4u
-.param t_stop  = 5u
+* The run starts from its operating point, and both offsets read the same to
+* 0.1 uV over 1-2 us and 4-5 us (slow_cold, two mismatch samples).
+.param t_start = 1u
+.param t_stop  = 2u
 .param t_step  = 2n
 .csparam t_start = {t_start}
 .csparam t_stop  = {t_stop}

@@ -8,7 +8,6 @@ tia_iq_supply: supply current and idle point of the I/Q TIA at one gain step
 vsupply  vdd    0  {vdd}
 vtia     vdd_t  0  {vdd}
 
-.param gain_step = 0
 Vstep1 step1 0 {vdd*min(gain_step, 1)}
 Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
 

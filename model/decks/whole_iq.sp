@@ -15,8 +15,9 @@ whole_iq: whole I/Q circuit, one tone above the LO, both outputs and the supplie
 .param f_if    = 5e6
 .param p_rf    = -40
 .param a_lo    = 0.6
-.param t_start = 200n
-.param t_stop  = 600n
+* As mixer_tran, settled by 150 ns
+.param t_start = 150n
+.param t_stop  = 550n
 .param t_step  = 10p
 * EMF per side of a 100 ohm differential source at p_rf dBm available
 .param a_rf    = {sqrt(8*100*1e-3*10**(p_rf/10))/2}
@@ -49,7 +50,6 @@ Vlo_m lo_src_m 0 sin(0 {a_lo} {2*f_lo} 0 0 180)
 Rlo_p lo_src_p lo2_in_p 50
 Rlo_m lo_src_m lo2_in_m 50
 
-.param gain_step = 0
 Vstep1 step1 0 {vdd*min(gain_step, 1)}
 Vstep2 step2 0 {vdd*max(gain_step - 1, 0)}
 
