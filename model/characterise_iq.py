@@ -7,7 +7,7 @@ on transistors, and prints both sets of figures.
 
 The RF side's terms come from the single path's rf_path deck, the TIA's from
 tia_bb run on tia_iq through the running quad_iq's baseband impedance, and the
-pulses' gap from lo_quadrature's own bench. The whole circuit runs once, from
+pulses' overlap from lo_quadrature's own bench. The whole circuit runs once, from
 the start, because it takes most of the bench's time.
 """
 
@@ -105,7 +105,7 @@ def iq_deck(folder, name):
 
 
 def rf_side(folder, header, netlist):
-    """RF terms of the single path, the quad_iq's Z_bb and the pulses' gap."""
+    """RF terms of the single path, the quad_iq's Z_bb and the pulses' overlap."""
     names = characterise.rf_names()
     rf_expect = [name for pair in names.values() for name in pair]
     rf_figures, lo_figures = results(
@@ -120,7 +120,7 @@ def rf_side(folder, header, netlist):
     except ValueError as error:
         raise RunError(f"z_bb: {error}") from None
     return {"g_m": rf["gm"], "share": mixer.eta(y_out[0], rf["z_path"]), "z_bb": z_bb,
-            "divider": rf["divider"], "gap_s": lo_figures["overlap_ps"] * 1e-12}
+            "divider": rf["divider"], "overlap_s": lo_figures["overlap_ps"] * 1e-12}
 
 
 def tia_runs(folder, header, netlist, z_bb):
@@ -154,9 +154,9 @@ def model_figures(rf, tia, transistors, vdd):
     Power at the lower steps is the whole run's at the top step with both
     TIAs' measured step in supply current added.
     """
-    width = mixer.width_factor(rf["gap_s"], F_LO)
+    width = mixer.width_factor(rf["overlap_s"], F_LO)
     figures = dict(transistors)
-    figures.update({"z_bb_iq_ohm": rf["z_bb"], "gap_iq_ps": rf["gap_s"] * 1e12,
+    figures.update({"z_bb_iq_ohm": rf["z_bb"], "overlap_iq_ps": rf["overlap_s"] * 1e12,
                     "width_factor_db": mixer.db20(width)})
     for step in STEPS:
         gain = mixer.conversion_gain_quarter(rf["g_m"], rf["share"], tia[step]["z_t"], width)

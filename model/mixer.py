@@ -47,14 +47,18 @@ def conversion_gain_quarter(g_m, share, z_t, width):
     return (math.sqrt(2.0) / math.pi) * abs(g_m * share) * abs(z_t) * width
 
 
-def width_factor(gap_s, f_lo):
-    """Fundamental of a 25 % pulse pair shortened by gap_s at each crossing.
+def width_factor(overlap_s, f_lo):
+    """Fundamental of a 25 % pulse pair against ideal pulses.
 
-    Each pulse conducts for T/4 - gap_s, so its fundamental falls as
-    sin(pi (1/4 - gap_s f_LO)). An overlap (negative gap) is taken as the
-    same loss, as in gap_factor.
+    Adjacent pulses that overlap by overlap_s above the switches' threshold
+    split the current equally while both conduct, which leaves
+    cos(pi overlap f_LO), as gap_factor does for the quad. A gap (negative
+    overlap) shortens each pulse to T/4 - gap, whose fundamental falls as
+    sin(pi (1/4 - gap f_LO)), because the current of the gap is taken as lost.
     """
-    return math.sin(math.pi * (0.25 - abs(gap_s) * f_lo)) / math.sin(math.pi / 4)
+    if overlap_s >= 0:
+        return math.cos(math.pi * overlap_s * f_lo)
+    return math.sin(math.pi * (0.25 + overlap_s * f_lo)) / math.sin(math.pi / 4)
 
 
 def y_rf(y_out, z_switch):

@@ -90,3 +90,19 @@ def test_garbled_pulse_fails():
     falls[1][2] = rises[1][2] - 1e-12
     with pytest.raises(ValueError, match="falls before"):
         mixer.pulse_timing(rises, falls, PERIOD)
+
+
+def test_width_factor_of_overlap_and_gap():
+    f_lo = 1.5e9
+    assert mixer.width_factor(0.0, f_lo) == pytest.approx(1.0)
+    # an overlap costs to second order, a gap to first order
+    assert mixer.width_factor(20e-12, f_lo) == pytest.approx(math.cos(math.pi * 0.03))
+    gap = mixer.width_factor(-20e-12, f_lo)
+    assert gap == pytest.approx(math.sin(math.pi * (0.25 - 0.03)) / math.sin(math.pi / 4))
+    assert gap < mixer.width_factor(20e-12, f_lo)
+
+
+def test_quarter_gain_is_3_db_under_the_quad():
+    quad = mixer.conversion_gain(10e-3, 1.0, 2e3, 1.0)
+    quarter = mixer.conversion_gain_quarter(10e-3, 1.0, 2e3, 1.0)
+    assert mixer.db20(quad / quarter) == pytest.approx(3.01, abs=0.01)
