@@ -16,8 +16,7 @@ xcc_m       lo2_in_m in_m             sky130_fd_pr__cap_mim_m3_1  w=12  l=12
 xrf_p       s1_p   in_p   vss         sky130_fd_pr__res_high_po   w=0.35  l=20
 xrf_m       s1_m   in_m   vss         sky130_fd_pr__res_high_po   w=0.35  l=20
 
-* LVT devices keep the trip point in strong inversion at slow_cold. s1 swings
-* 0.03 to 1.24 V there at 3 GHz.
+* LVT devices keep the trip point in strong inversion at slow_cold
 xn1_p       s1_p   in_p   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=6  l=0.15
 + ad=1.74  as=1.74  pd=12.58  ps=12.58
 xp1_p       s1_p   in_p   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35
@@ -30,19 +29,19 @@ xp1_m       s1_m   in_m   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35
 * ------------------------------------------------------------------------------
 * Clock stage
 * ------------------------------------------------------------------------------
-* Both latches take their clock from ck_p and ck_m, so their events share one
-* crossing. At slow_cold the crossings of ck_p and ck_m come 165.9 and
-* 167.4 ps apart.
-xn2_p       ck_p   s1_p   vss    vss  sky130_fd_pr__nfet_01v8     w=12  l=0.15
-+ ad=3.48  as=3.48  pd=24.58  ps=24.58
-xp2_p       ck_p   s1_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=24  l=0.15
-+ ad=6.96  as=6.96  pd=48.58  ps=48.58
-xn2_m       ck_m   s1_m   vss    vss  sky130_fd_pr__nfet_01v8     w=12  l=0.15
-+ ad=3.48  as=3.48  pd=24.58  ps=24.58
-xp2_m       ck_m   s1_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=24  l=0.15
-+ ad=6.96  as=6.96  pd=48.58  ps=48.58
+* Both latches and all four pulse gates take their clock from ck_p and ck_m.
+* At 12/24 um ck_p peaked at 1.01 V at slow_cold under the pulse gates, so
+* the stage is 16/40 um.
+xn2_p       ck_p   s1_p   vss    vss  sky130_fd_pr__nfet_01v8     w=16  l=0.15
++ ad=4.64  as=4.64  pd=32.58  ps=32.58
+xp2_p       ck_p   s1_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=40  l=0.15
++ ad=11.6  as=11.6  pd=80.58  ps=80.58
+xn2_m       ck_m   s1_m   vss    vss  sky130_fd_pr__nfet_01v8     w=16  l=0.15
++ ad=4.64  as=4.64  pd=32.58  ps=32.58
+xp2_m       ck_m   s1_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=40  l=0.15
++ ad=11.6  as=11.6  pd=80.58  ps=80.58
 
-* Cross-coupled pair at a sixth of the stage
+* Cross-coupled pair
 xnx_pm      ck_m   ck_p   vss    vss  sky130_fd_pr__nfet_01v8     w=2  l=0.15
 + ad=0.58  as=0.58  pd=4.58  ps=4.58
 xpx_pm      ck_m   ck_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15
@@ -55,11 +54,10 @@ xpx_mp      ck_p   ck_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15
 * ------------------------------------------------------------------------------
 * Divider latches
 * ------------------------------------------------------------------------------
-* C2MOS latches with a shared tail and head, so both output edges are driven
-* by the clock. LVT pull-downs let the latch toggle at 3.6 GHz at slow_cold,
-* where the output falls 66 ps and rises 100 ps after the clock crossing at
-* 3 GHz. With keepers of 1 and 2 um the pair settled with i_p equal to
-* i_m at slow_cold from a symmetric start.
+* C2MOS latches with a shared tail and head. The latches only select which
+* clock pulse reaches each phase, so their delay sets no pulse edge. It must
+* stay under half a clock period. With keepers of 0.6/3 um the pair settled
+* with i_p equal to i_m at slow_cold, so they stay at 1.5/4 um.
 
 * Latch I, transparent while ck_p is high
 xta         ta_n   ck_p   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.15  nf=2
@@ -105,9 +103,8 @@ xkb_np      q_p    q_m    vss    vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15
 xkb_pp      q_p    q_m    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15
 + ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* A symmetric start can leave both latches with i_p equal to i_m. lo_en low
-* pulls i_p up to break the tie, and the other three nodes carry the same
-* device switched off to keep the loads equal.
+* Start-up. lo_en low pulls i_p up to break a symmetric start, and the other
+* three nodes carry the same device switched off to keep the loads equal.
 xr_i_p      i_p    lo_en  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 xr_i_m      i_m    vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15
@@ -118,198 +115,130 @@ xr_q_m      q_m    vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
-* Phase buffers
+* Pulse gates
 * ------------------------------------------------------------------------------
-* Two NAND2 stages per latch output. lo_en low drives bi_p and bq_m high and
-* bi_m and bq_p low, so the gates below park lo_0 high and the others low.
-xnu_s_i_p   ui_p   i_p    nui_p  vss  sky130_fd_pr__nfet_01v8     w=3  l=0.15
-+ ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnu_e_i_p   nui_p  vdd    vss    vss  sky130_fd_pr__nfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-xpu_s_i_p   ui_p   i_p    vdd    vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xpu_e_i_p   ui_p   vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
-xnv_s_i_p   bi_p   ui_p   nbi_p  vss  sky130_fd_pr__nfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-xnv_e_i_p   nbi_p  lo_en  vss    vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
-xpv_s_i_p   bi_p   ui_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15  nf=2
-+ ad=2.32  as=4.64  pd=16.58  ps=33.16
-xpv_e_i_p   bi_p   lo_en  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
+* NAND3 of a latch phase, the clock half that falls inside it, and the enable.
+* Both pulse edges come from the same clock half, so the width is the clock's
+* high time plus the skew of this gate against the driver, and I and Q differ
+* only by mismatch. The clock PMOS sets the width, -0.7 points per um at tt
+* and -0.5 at fast_hot (14 um gave 25.3 and 26.2 %). The enable NMOS is
+* static.
 
-xnu_s_i_m   ui_m   i_m    nui_m  vss  sky130_fd_pr__nfet_01v8     w=3  l=0.15
-+ ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnu_e_i_m   nui_m  lo_en  vss    vss  sky130_fd_pr__nfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-xpu_s_i_m   ui_m   i_m    vdd    vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xpu_e_i_m   ui_m   lo_en  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
-xnv_s_i_m   bi_m   ui_m   nbi_m  vss  sky130_fd_pr__nfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-xnv_e_i_m   nbi_m  vdd    vss    vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
-xpv_s_i_m   bi_m   ui_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15  nf=2
-+ ad=2.32  as=4.64  pd=16.58  ps=33.16
-xpv_e_i_m   bi_m   vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
+* lo_0, i_p and ck_m
+xgc0        a0     ck_m   g0     vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xgd0        g0     i_p    h0     vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xge0        h0     vdd    vss    vss  sky130_fd_pr__nfet_01v8     w=16  l=0.15
++ ad=4.64  as=4.64  pd=32.58  ps=32.58
+xgpc0       a0     ck_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=15  l=0.15
++ ad=4.35  as=4.35  pd=30.58  ps=30.58
+xgpd0       a0     i_p    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
+xgpe0       a0     vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-xnu_s_q_p   uq_p   q_p    nuq_p  vss  sky130_fd_pr__nfet_01v8     w=3  l=0.15
-+ ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnu_e_q_p   nuq_p  lo_en  vss    vss  sky130_fd_pr__nfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-xpu_s_q_p   uq_p   q_p    vdd    vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xpu_e_q_p   uq_p   lo_en  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
-xnv_s_q_p   bq_p   uq_p   nbq_p  vss  sky130_fd_pr__nfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-xnv_e_q_p   nbq_p  vdd    vss    vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
-xpv_s_q_p   bq_p   uq_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15  nf=2
-+ ad=2.32  as=4.64  pd=16.58  ps=33.16
-xpv_e_q_p   bq_p   vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
+* lo_90, q_p and ck_p
+xgc90       a90    ck_p   g90    vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xgd90       g90    q_p    h90    vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xge90       h90    lo_en  vss    vss  sky130_fd_pr__nfet_01v8     w=16  l=0.15
++ ad=4.64  as=4.64  pd=32.58  ps=32.58
+xgpc90      a90    ck_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=15  l=0.15
++ ad=4.35  as=4.35  pd=30.58  ps=30.58
+xgpd90      a90    q_p    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
+xgpe90      a90    lo_en  vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-xnu_s_q_m   uq_m   q_m    nuq_m  vss  sky130_fd_pr__nfet_01v8     w=3  l=0.15
-+ ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnu_e_q_m   nuq_m  vdd    vss    vss  sky130_fd_pr__nfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-xpu_s_q_m   uq_m   q_m    vdd    vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xpu_e_q_m   uq_m   vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
-xnv_s_q_m   bq_m   uq_m   nbq_m  vss  sky130_fd_pr__nfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-xnv_e_q_m   nbq_m  lo_en  vss    vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
-xpv_s_q_m   bq_m   uq_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15  nf=2
-+ ad=2.32  as=4.64  pd=16.58  ps=33.16
-xpv_e_q_m   bq_m   lo_en  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
+* lo_180, i_m and ck_m
+xgc180      a180   ck_m   g180   vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xgd180      g180   i_m    h180   vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xge180      h180   lo_en  vss    vss  sky130_fd_pr__nfet_01v8     w=16  l=0.15
++ ad=4.64  as=4.64  pd=32.58  ps=32.58
+xgpc180     a180   ck_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=15  l=0.15
++ ad=4.35  as=4.35  pd=30.58  ps=30.58
+xgpd180     a180   i_m    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
+xgpe180     a180   lo_en  vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* The pairs pull each buffered output onto the crossing of its complement.
-* bi_p and bi_m cross within 0.1 ps at slow_cold and 4.6 ps at tt, and bi_p
-* is high for 50.0 % of the period at slow_cold.
-xxun_i_p    ui_p   ui_m   vss    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
-xxup_i_p    ui_p   ui_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
+* lo_270, q_m and ck_p
+xgc270      a270   ck_p   g270   vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xgd270      g270   q_m    h270   vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xge270      h270   lo_en  vss    vss  sky130_fd_pr__nfet_01v8     w=16  l=0.15
++ ad=4.64  as=4.64  pd=32.58  ps=32.58
+xgpc270     a270   ck_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=15  l=0.15
++ ad=4.35  as=4.35  pd=30.58  ps=30.58
+xgpd270     a270   q_m    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
 + ad=0.58  as=0.58  pd=4.58  ps=4.58
-xxun_i_m    ui_m   ui_p   vss    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
-xxup_i_m    ui_m   ui_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
+xgpe270     a270   lo_en  vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
 + ad=0.58  as=0.58  pd=4.58  ps=4.58
-xxbn_i_p    bi_p   bi_m   vss    vss  sky130_fd_pr__nfet_01v8     w=2  l=0.15
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-xxbp_i_p    bi_p   bi_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-xxbn_i_m    bi_m   bi_p   vss    vss  sky130_fd_pr__nfet_01v8     w=2  l=0.15
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-xxbp_i_m    bi_m   bi_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-xxun_q_p    uq_p   uq_m   vss    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
-xxup_q_p    uq_p   uq_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-xxun_q_m    uq_m   uq_p   vss    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
-xxup_q_m    uq_m   uq_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-xxbn_q_p    bq_p   bq_m   vss    vss  sky130_fd_pr__nfet_01v8     w=2  l=0.15
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-xxbp_q_p    bq_p   bq_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-xxbn_q_m    bq_m   bq_p   vss    vss  sky130_fd_pr__nfet_01v8     w=2  l=0.15
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-xxbp_q_m    bq_m   bq_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.58  ps=10.58
-
-* ------------------------------------------------------------------------------
-* Phase gates
-* ------------------------------------------------------------------------------
-* Pulses start on the series pull-down and end on the pull-up. bi_p to a0
-* is 88 ps at slow_cold and 60 ps at tt.
-xna_r0      a0     bi_p   na0    vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xna_f0      na0    bq_m   vss    vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xpa_r0      a0     bi_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
-xpa_f0      a0     bq_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
-
-xna_r90     a90    bq_p   na90   vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xna_f90     na90   bi_p   vss    vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xpa_r90     a90    bq_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
-xpa_f90     a90    bi_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
-
-xna_r180    a180   bi_m   na180  vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xna_f180    na180  bq_p   vss    vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xpa_r180    a180   bi_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
-xpa_f180    a180   bq_p   vdd    vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
-
-xna_r270    a270   bq_m   na270  vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xna_f270    na270  bi_m   vss    vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15
-+ ad=1.74  as=1.74  pd=12.58  ps=12.58
-xpa_r270    a270   bq_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
-xpa_f270    a270   bi_m   vdd    vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16
 
 * ------------------------------------------------------------------------------
 * Output drivers
 * ------------------------------------------------------------------------------
-* Each phase drives two switch gates of quad_iq and its route. a0 to lo_0 is
-* 125 ps at slow_cold, and the edges are 88 ps rising and 59 ps falling at
-* tt (10 to 90 %).
-xnd0        lo_0   a0     vss    vss  sky130_fd_pr__nfet_01v8     w=14  l=0.15  nf=2
-+ ad=2.03  as=4.06  pd=14.58  ps=29.16
-xpd0        lo_0   a0     vdd    vdd  sky130_fd_pr__pfet_01v8     w=28  l=0.15  nf=4
-+ ad=4.06  as=6.09  pd=29.16  ps=43.74
-xnd90       lo_90  a90    vss    vss  sky130_fd_pr__nfet_01v8     w=14  l=0.15  nf=2
-+ ad=2.03  as=4.06  pd=14.58  ps=29.16
-xpd90       lo_90  a90    vdd    vdd  sky130_fd_pr__pfet_01v8     w=28  l=0.15  nf=4
-+ ad=4.06  as=6.09  pd=29.16  ps=43.74
-xnd180      lo_180 a180   vss    vss  sky130_fd_pr__nfet_01v8     w=14  l=0.15  nf=2
-+ ad=2.03  as=4.06  pd=14.58  ps=29.16
-xpd180      lo_180 a180   vdd    vdd  sky130_fd_pr__pfet_01v8     w=28  l=0.15  nf=4
-+ ad=4.06  as=6.09  pd=29.16  ps=43.74
-xnd270      lo_270 a270   vss    vss  sky130_fd_pr__nfet_01v8     w=14  l=0.15  nf=2
-+ ad=2.03  as=4.06  pd=14.58  ps=29.16
-xpd270      lo_270 a270   vdd    vdd  sky130_fd_pr__pfet_01v8     w=28  l=0.15  nf=4
-+ ad=4.06  as=6.09  pd=29.16  ps=43.74
+* NAND2 into two quad_iq switch gates and the route. lo_en low parks lo_0
+* high here and the other three low in their pulse gates. The enable NMOS is
+* static, so its width costs no switching power.
+xnd0        lo_0   a0     d0     vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=0.15  nf=4
++ ad=3.48  as=5.22  pd=25.16  ps=37.74
+xne0        d0     lo_en  vss    vss  sky130_fd_pr__nfet_01v8     w=32  l=0.15  nf=4
++ ad=4.64  as=6.96  pd=33.16  ps=49.74
+xpd0        lo_0   a0     vdd    vdd  sky130_fd_pr__pfet_01v8     w=48  l=0.15  nf=6
++ ad=6.96  as=9.28  pd=49.74  ps=66.32
+xpe0        lo_0   lo_en  vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
+xnd90       lo_90  a90    d90    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=0.15  nf=4
++ ad=3.48  as=5.22  pd=25.16  ps=37.74
+xne90       d90    vdd    vss    vss  sky130_fd_pr__nfet_01v8     w=32  l=0.15  nf=4
++ ad=4.64  as=6.96  pd=33.16  ps=49.74
+xpd90       lo_90  a90    vdd    vdd  sky130_fd_pr__pfet_01v8     w=48  l=0.15  nf=6
++ ad=6.96  as=9.28  pd=49.74  ps=66.32
+xpe90       lo_90  vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
+xnd180      lo_180 a180   d180   vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=0.15  nf=4
++ ad=3.48  as=5.22  pd=25.16  ps=37.74
+xne180      d180   vdd    vss    vss  sky130_fd_pr__nfet_01v8     w=32  l=0.15  nf=4
++ ad=4.64  as=6.96  pd=33.16  ps=49.74
+xpd180      lo_180 a180   vdd    vdd  sky130_fd_pr__pfet_01v8     w=48  l=0.15  nf=6
++ ad=6.96  as=9.28  pd=49.74  ps=66.32
+xpe180      lo_180 vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
+xnd270      lo_270 a270   d270   vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=0.15  nf=4
++ ad=3.48  as=5.22  pd=25.16  ps=37.74
+xne270      d270   vdd    vss    vss  sky130_fd_pr__nfet_01v8     w=32  l=0.15  nf=4
++ ad=4.64  as=6.96  pd=33.16  ps=49.74
+xpd270      lo_270 a270   vdd    vdd  sky130_fd_pr__pfet_01v8     w=48  l=0.15  nf=6
++ ad=6.96  as=9.28  pd=49.74  ps=66.32
+xpe270      lo_270 vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 * Not drawn yet. At 0.1 fF/um from a sketch with the clock stage between the
-* latches (30 um to each), the latch outputs 25 um to the buffers, the
-* buffered phases 40 um across the four gates, and each output 60 um to its
-* two switch columns.
-cw_ck_p     ck_p   vss    3f
-cw_ck_m     ck_m   vss    3f
+* latches and the pulse gates (50 um of clock route), the latch outputs 25 um
+* to the gates and each output 60 um to its two switch columns.
+cw_ck_p     ck_p   vss    5f
+cw_ck_m     ck_m   vss    5f
 cw_i_p      i_p    vss    2.5f
 cw_i_m      i_m    vss    2.5f
 cw_q_p      q_p    vss    2.5f
 cw_q_m      q_m    vss    2.5f
-cw_bi_p     bi_p   vss    4f
-cw_bi_m     bi_m   vss    4f
-cw_bq_p     bq_p   vss    4f
-cw_bq_m     bq_m   vss    4f
+cw_a0       a0     vss    1f
+cw_a90      a90    vss    1f
+cw_a180     a180   vss    1f
+cw_a270     a270   vss    1f
 cw_lo_0     lo_0   vss    6f
 cw_lo_90    lo_90  vss    6f
 cw_lo_180   lo_180 vss    6f
 cw_lo_270   lo_270 vss    6f
 
 .ends lo_quadrature
+
