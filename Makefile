@@ -134,11 +134,13 @@ steps: build gds
 	@$(call side_by_side,build/steps,$(STEPS_RUNS),steps_run)
 	$(PYTHON) doc/plots/gain_steps.py build/steps doc/plots/gain_steps.png
 
-# The I/Q TIAs' loops under mismatch, 20 samples at every step and corner,
-# which do not fit CI's budget. Run side by side and kept like the steps' runs.
+# The I/Q runs under mismatch that do not fit CI's budget, side by side and
+# kept like the steps' runs: the I/Q TIAs' loops, 20 samples at every step and
+# corner, and the I/Q balance from block runs, 30 samples at tt.
 $(foreach corner,tt slow_cold fast_hot, \
     $(eval IQ_ARGS.loop_$(corner) := tia_iq_loop --corner $(corner) --samples 20 --at gain_step=0,1,2 -j 2))
-IQ_RUNS := loop_tt loop_slow_cold loop_fast_hot
+IQ_ARGS.balance := iq_mismatch --corner tt --samples 30 -j 2
+IQ_RUNS := loop_tt loop_slow_cold loop_fast_hot balance
 iq_run = $(SIGNOFF) sim signoff/mixer_iq.toml $(IQ_ARGS.$(1)) --out build/iq/$(1)
 
 iq: build gds

@@ -423,6 +423,28 @@ otherwise.
     every gain step, and the row tia_cm_damping holds their least damping
     ratio at 0.5 or more (8.3).
 
+5.7 Loop benches with no core to break on a drawn block
+    Cause: bias_ref_loop and gm_servo_loop break their loops in the
+    schematic's core subcircuits (bias_ref_core, gm_inverter_core). With the
+    blocks drawn, the configuration supplies only their extracted top cells,
+    and ngspice stopped on an unknown subcircuit, so the loops had no row.
+    Fix: tb/loop_break.py builds the core from the extracted netlist by moving
+    the drains of the schematic's drv devices onto a net of their own, and
+    fails unless their total width matches the schematic's. At slow_cold
+    the servo loop reads 70.6 degrees extracted against 79.9 on the
+    schematic, and the reference's loop 89.5 degrees.
+
+5.8 A model deck's own parameter hid the model's gain step
+    Cause: model/decks/tia_iq_supply.sp set gain_step = 0 after the model's
+    own .param line, so the later line won and every step read the top
+    step's 3.196 mA at tt.
+    Fix: the deck leaves gain_step to the model, as tia_bb does.
+
+5.9 The I/Q model's RF deck found no quad
+    Cause: rf_path holds the single path's quad and TIA as the held switch
+    and the TIA input, and mixer_iq.toml listed neither.
+    Fix: the I/Q configuration lists the drawn quad and TIA, extracted.
+
 6. Model
 --------
 
@@ -506,6 +528,23 @@ without losing an in-band row.
     stays open in signoff/pending (iip3_oob_target). The next step would
     be a block run of the quad at the blocker spacing, to see whether its
     share or the transconductor's output swing at the beat binds.
+
+7.5 The model's out-of-band figure above the whole circuit's
+    Cause: with no term for the quad, the model's iip3_oob read 2.5 to
+    2.7 dB above the whole-circuit blocker run, optimistic where the far
+    blocker figure is weakest.
+    Fix: model/decks/quad_blocker.sp runs the drawn quad and LO driver into
+    the TIA, driven by a linear Norton source with the transconductor's
+    output admittance, and the quad's term is the product it adds to the
+    current it converts. The IF current is read as the quad's own Norton
+    current (i_if + v_g/Z_bb), because read from i_if alone it also carries
+    the TIA's own product on vg_x, which the TIA's term already counts, and
+    the quad's term read 2.4 dB low (+0.20 against +2.55 dBm at tt). A first
+    cut at a 20 ps step read -5.7 dBm, and 10 ps is within 0.1 dB of 5 and
+    2.5 ps. The model now gives -0.91, -2.13 and -1.34 dBm at tt, slow_cold
+    and fast_hot, and make blocker on the same circuit -0.74, -1.85 and
+    -1.68 dBm, within 0.17, 0.28 and 0.34 dB (every block extracted,
+    2026-12-24).
 
 
 8. Gain steps
