@@ -136,11 +136,14 @@ steps: build gds
 
 # The I/Q runs under mismatch that do not fit CI's budget, side by side and
 # kept like the steps' runs: the I/Q TIAs' loops, 20 samples at every step and
-# corner, and the I/Q balance from block runs, 30 samples at tt.
+# corner, the I/Q balance from block runs, 30 samples at tt, and the whole I/Q
+# circuit's start-up at every corner.
 $(foreach corner,tt slow_cold fast_hot, \
     $(eval IQ_ARGS.loop_$(corner) := tia_iq_loop --corner $(corner) --samples 20 --at gain_step=0,1,2 -j 2))
 IQ_ARGS.balance := iq_mismatch --corner tt --samples 30 -j 2
-IQ_RUNS := loop_tt loop_slow_cold loop_fast_hot balance
+$(foreach corner,tt slow_cold fast_hot, \
+    $(eval IQ_ARGS.start_$(corner) := powerup_iq --corner $(corner)))
+IQ_RUNS := loop_tt loop_slow_cold loop_fast_hot balance start_tt start_slow_cold start_fast_hot
 iq_run = $(SIGNOFF) sim signoff/mixer_iq.toml $(IQ_ARGS.$(1)) --out build/iq/$(1)
 
 iq: build gds

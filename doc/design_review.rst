@@ -437,3 +437,118 @@ step sizes of -5.91, -5.90 and -5.92 dB at step 1 and -11.87, -11.87 and
 slow_cold, and the steps fall short of nominal by 0.1 to 0.2 dB. The TIA's
 transimpedance through Z_bb shows the same shortfall (the model's -5.94 and
 -11.92 dB at tt), so it lies in the TIA and not in the RF side.
+
+7. Fully drawn core and the I/Q pair
+------------------------------------
+
+The review of the fully drawn core and of the plan for the I/Q pair left four
+repairs of the single path (W9 to W12) and six cases for the I/Q pair (M6 to
+M11). Unless an entry says otherwise, the figures below are from
+``signoff run signoff/mixer_iq.toml`` at commit 35bd106 (2026-12-24), with
+the reference and the transconductor simulated from their extracted layouts
+and quad_iq, lo_quadrature and tia_iq from their schematics with estimated
+wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figures after the fix
+   * - W9
+     - medium
+     - The reference's loop, the transconductor's servo, both blocks'
+       start-ups and the TIA's escape from its latched state had benches
+       but no row, so CI did not run them.
+     - Rows of the project's own in signoff/mixer.toml at every corner. The
+       two loop benches break the drawn blocks in a core built from their
+       extracted netlists (tb/loop_break.py, doc/failures.rst 5.7).
+     - ref_loop_pm, gm_servo_pm (at least 55 degrees), six start-up rows
+       and tia_escape (at most 10 us). At slow_cold, extracted: servo loop
+       70.6 degrees, reference loop 89.5 degrees, start-ups 2.81 us and
+       2.97 us at worst, escape 0.05 us (signoff sim, 2026-12-24). All met
+       in ``signoff run signoff/mixer.toml`` at commit 801bffc.
+   * - W10
+     - medium
+     - doc/crossings.rst predated the last changes, and the whole circuit's
+       in-band IIP3 at fast_hot with 1.35 V was its lowest figure.
+     - ``make crossings`` again, with every block extracted, each gain
+       step, and the I/Q pair's shortest benches.
+     - doc/crossings.rst, generated, with the intercept's terms at that
+       crossing.
+   * - W11
+     - medium
+     - The model's out-of-band IIP3 had no term for the quad and read 2.5
+       to 2.7 dB above the whole-circuit blocker run.
+     - The quad's term from a block run at the blockers' spacing
+       (model/decks/quad_blocker.sp, doc/failures.rst 7.5), and ``make
+       blocker`` prints the model less the whole circuit at each corner.
+     - Model -0.91, -2.13 and -1.34 dBm against the whole circuit's -0.74,
+       -1.85 and -1.68 dBm at tt, slow_cold and fast_hot, within 0.34 dB
+       (every block extracted, 2026-12-24).
+   * - W12
+     - low
+     - ``make run`` printed nothing for about 13 minutes.
+     - ``make run`` says what it runs and that one run takes about 8
+       minutes (450 s of CPU at tt, extracted); ``make quick`` runs the
+       same bench on the schematics in about 2 minutes (70 s at tt).
+     - The README's commands.
+   * - M6
+     - high
+     - The whole I/Q circuit twice a corner would not fit CI.
+     - It runs once a corner inside the I/Q model's bench
+       (model/characterise_iq.py), which prints the transistor figures
+       beside the model's, and the rows read those. The offset benches and
+       mixer_tran end where their waveforms show them settled (the offset
+       reads the same to 0.1 uV over 1 to 2 us and 4 to 5 us). The runs
+       under mismatch that do not fit run in ``make iq``.
+     - One whole I/Q run takes 339 s of CPU at tt. The CI time is in the
+       README.
+   * - M7
+     - high
+     - Pulse samples and R_on spread alone would miss the TIAs' share of
+       the I/Q gain error.
+     - model/iq_mismatch.py takes each sample's pulse widths and timing,
+       the RF path through each held phase and both TIAs at 5 MHz from
+       block runs, and combines them in the model's balance equations,
+       which are tested on known spreads.
+     - ``make iq``; the pulse-width spread of lo_quadrature dominates
+       (signoff/pending, iq_mismatch_balance).
+   * - M8
+     - medium
+     - The I/Q pair's power was over 21 mW and the work order named no
+       step.
+     - Power rows at every step, and rows for lo_quadrature (7.0 mW) and
+       each TIA (2.9 mA).
+     - 22.15, 22.51 and 23.22 mW at steps 0, 1 and 2 at tt (model_iq);
+       lo_quadrature 8.94 mW and each TIA 3.20 mA, all over and listed in
+       signoff/pending.
+   * - M9
+     - medium
+     - 25 % commutation and four switch gaps leave about 18.6 dB at
+       slow_cold with the single path's R_F.
+     - R_F of 2.41 kOhm around the same tia_ota, with sinks, C_F and
+       Miller capacitors to match, and every TIA row of its own.
+     - I and Q gain 22.46, 21.54 and 22.70 dB at tt, slow_cold and
+       fast_hot. I/Q TIA rows in signoff/mixer_iq.toml at every step.
+   * - M10
+     - medium
+     - Read at +5 MHz of I + jQ, a correct circuit fails and a swapped one
+       passes.
+     - Image rejection is the +5 MHz bin of I - jQ over the -5 MHz bin,
+       negative on the wrong side, tested on synthetic I and Q in both
+       orders (tests/test_measure_iq.py).
+     - image_rejection: 123.6, 94.9 and 130.1 dB nominal at tt,
+       slow_cold and fast_hot.
+   * - M11
+     - low
+     - The pulse rows gave no level and bounded the width too tightly.
+     - Widths at mid-rail within 25 +- 1 %, the overlap at vg_x + V_th
+       printed, the I less Q width within +-2.4 ps, and a planted skew
+       (tests/faults/lo_quadrature_skew.patch) caught by that row.
+     - Widths 24.81, 25.11 to 25.16 and 24.39 to 24.40 % at tt, slow_cold
+       and fast_hot; overlap -13.5, -36.7 and -5.2 ps (schematic,
+       lo_quadrature's third attempt).

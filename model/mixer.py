@@ -53,12 +53,11 @@ def width_factor(overlap_s, f_lo):
     Adjacent pulses that overlap by overlap_s above the switches' threshold
     split the current equally while both conduct, which leaves
     cos(pi overlap f_LO), as gap_factor does for the quad. A gap (negative
-    overlap) shortens each pulse to T/4 - gap, whose fundamental falls as
-    sin(pi (1/4 - gap f_LO)), because the current of the gap is taken as lost.
+    overlap) is taken the same way: its current is held on the coupling
+    node and passes to the switch that turns on next, which moves each
+    pulse's window by half the gap but keeps its width.
     """
-    if overlap_s >= 0:
-        return math.cos(math.pi * overlap_s * f_lo)
-    return math.sin(math.pi * (0.25 + overlap_s * f_lo)) / math.sin(math.pi / 4)
+    return math.cos(math.pi * abs(overlap_s) * f_lo)
 
 
 def y_rf(y_out, z_switch):

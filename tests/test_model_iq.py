@@ -95,11 +95,9 @@ def test_garbled_pulse_fails():
 def test_width_factor_of_overlap_and_gap():
     f_lo = 1.5e9
     assert mixer.width_factor(0.0, f_lo) == pytest.approx(1.0)
-    # an overlap costs to second order, a gap to first order
     assert mixer.width_factor(20e-12, f_lo) == pytest.approx(math.cos(math.pi * 0.03))
-    gap = mixer.width_factor(-20e-12, f_lo)
-    assert gap == pytest.approx(math.sin(math.pi * (0.25 - 0.03)) / math.sin(math.pi / 4))
-    assert gap < mixer.width_factor(20e-12, f_lo)
+    # a gap's current reaches the next switch, so it costs what an overlap does
+    assert mixer.width_factor(-20e-12, f_lo) == pytest.approx(mixer.width_factor(20e-12, f_lo))
 
 
 def test_quarter_gain_is_3_db_under_the_quad():

@@ -49,6 +49,39 @@ Code 01 is not a gain step. It gives R_F of six units (about −9.5 dB) with
 the C_F, sinks and Miller capacitors of that branch, and is neither
 simulated nor specified.
 
+## I/Q pair
+
+A second top level, cells/mixer_iq.spice, gives I and Q outputs from one
+transconductor for a low-IF receiver. Each side's coupling MIM feeds four
+switches of the quad's size (quad_iq), and lo_quadrature divides a 3 GHz LO
+by two and combines its phases into four 25 % pulses, so one switch a side
+conducts at a time and the RF current reaches one TIA. Both TIAs wrap the
+single path's OTA (tia_ota) in a feedback network of their own with R_F raised
+to 2.41 kΩ (three branches of two res_high_po units), and each takes its own
+output of the reference. A tone above the LO stands at +5 MHz of I − jQ.
+
+```
+ rf_p, rf_m ─┤ gm_inverter ├─ out_p, out_m ─┤ quad_iq ├─ vg_i_p, vg_i_m ─┤ tia_iq ├─ if_i_p, if_i_m
+                  ▲ ibias_gm                │         └─ vg_q_p, vg_q_m ─┤ tia_iq ├─ if_q_p, if_q_m
+ bias_ref ────────┴──── ibias_tia_i, ibias_tia_q ─────────────────────────▶ both TIAs
+ lo2_in_p, lo2_in_m, lo_en ─┤ lo_quadrature ├─ lo_0, lo_90, lo_180, lo_270 ─▶ quad_iq
+```
+
+The I/Q pair has the pins below. step1 and step2 select the same three gain
+steps in both TIAs.
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.35 V to 1.65 V, one domain |
+| rf_p, rf_m | input | RF, 1.5 GHz, from a 100 Ω differential source |
+| lo2_in_p, lo2_in_m | input | LO sine at twice the LO, 3 GHz, about 0.6 V peak a side from 50 Ω |
+| lo_en | input | CMOS level; low parks lo_0 on and the other phases off |
+| step1, step2 | input | gain step, as in the single path |
+| if_i_p, if_i_m | output | I output, 5 MHz IF, common mode about 0.45 V, 1 pF load each |
+| if_q_p, if_q_m | output | Q output, the same |
+
+@@IQ_RESULTS@@
+
 ## Results
 
 The table gives the main figures, at the top gain step unless a row says
