@@ -128,10 +128,14 @@ steps: build gds
 	@$(call side_by_side,build/steps,$(STEPS_RUNS),steps_run)
 	$(PYTHON) doc/plots/gain_steps.py build/steps doc/plots/gain_steps.png
 
-# every block bench and the whole-circuit benches at the crossings of the
-# ranges, outside CI; writes doc/crossings.rst
+# Every block bench, the TIA's benches at each gain step, the whole-circuit
+# benches and the model at the crossings of the ranges, outside CI, three runs
+# at a time; writes doc/crossings.rst. About three hours on a loaded machine.
+# CROSSINGS_ARGS=--resume keeps the runs that a stopped run finished.
+CROSSINGS_JOBS ?= 3
+
 crossings: build gds
-	$(PYTHON) tb/crossings.py --out build/crossings --doc doc/crossings.rst
+	$(PYTHON) tb/crossings.py --jobs $(CROSSINGS_JOBS) --out build/crossings --doc doc/crossings.rst $(CROSSINGS_ARGS)
 
 # ==============================================================================
 # Tests and sign-off
