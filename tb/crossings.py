@@ -29,11 +29,11 @@ CORNER_TEXT = {
 }
 STEPS = (0, 1, 2)
 
-# The whole-circuit transients run their lower steps only at the two crossings
-# at 1.35 V, where headroom and linearity are least; the lower steps take the
-# intercept up and the gain down by design, and all 24 runs would take about
-# five hours at three jobs.
-WHOLE_LOWER_CORNERS = ["fast_hot_1v35", "slow_cold_rc_low"]
+# The whole-circuit transients take 25 to 40 CPU-minutes each, so they run at
+# the top step alone. The model's block runs give every step's gain and
+# intercept at every crossing, and its own whole-circuit two-tone run (600 ns
+# at 10 ps) stands in for two_tone (1.2 us at 5 ps) where two_tone is not run.
+TWO_TONE_CORNERS = ("slow_cold_1v65", "fast_hot_1v35")
 
 
 @dataclass
@@ -53,13 +53,13 @@ class Bench:
 
 # cost is a rough CPU time in minutes, used only to start the long runs first
 SINGLE = [
-    Bench("model", corners=("fast_hot_1v35", "fast_hot"), weight=2, cost=45,
+    Bench("model", corners=(*CORNERS, "fast_hot"), weight=2, cost=45,
           figures=("iip3_dbm", "iip3_gm_dbm", "iip3_tia_dbm", "iip3_quad_dbm",
                    "iip3_transistors_dbm", "gain_db", "gain_transistors_db",
                    "iip3_step1_dbm", "iip3_step2_dbm", "iip3_oob_dbm", "iip3_oob_gm_dbm",
                    "iip3_oob_tia_dbm", "vcm_if", "vcm_vg")),
-    Bench("two_tone", steps=STEPS, cost=11),
-    Bench("mixer_tran", steps=STEPS, cost=8),
+    Bench("two_tone", steps=(0,), corners=TWO_TONE_CORNERS, cost=40),
+    Bench("mixer_tran", steps=(0,), cost=27),
     Bench("tia_cm_step", steps=STEPS, cost=2),
     Bench("tia_loop", steps=STEPS, cost=1.5),
     Bench("bias_ref_startup", cost=1),
@@ -72,8 +72,8 @@ SINGLE = [
     Bench("tia_cm1_loop", steps=STEPS, schematic=True, cost=0.3),
     Bench("bias_ref_dc", cost=0.3),
     Bench("gm_inverter_ac", corners=(*CORNERS, "fast_hot"), cost=0.3),
-    Bench("quad_ron", cost=0.1),
-    Bench("lo_driver_tran", cost=0.3),
+    Bench("quad_ron", corners=(*CORNERS, "fast_hot"), cost=0.1),
+    Bench("lo_driver_tran", corners=(*CORNERS, "fast_hot"), cost=0.3),
 ]
 
 # the I/Q pair's shortest benches, at the top gain step
@@ -88,8 +88,6 @@ CONFIGS = {
     "single": ("tb/crossings.toml", "signoff/mixer.toml", SINGLE),
     "iq":     ("tb/crossings_iq.toml", "signoff/mixer_iq.toml", IQ),
 }
-
-WHOLE = {"two_tone", "mixer_tran"}
 
 DOCUMENT_ORDER = ["bias_ref_dc", "bias_ref_loop", "bias_ref_startup", "gm_inverter_ac",
                   "gm_servo_loop", "gm_servo_startup", "quad_ron", "lo_driver_tran",
@@ -164,8 +162,6 @@ def jobs_of(family, config, benches):
     for bench in benches:
         for corner in bench.corners:
             for step in bench.steps:
-                if bench.name in WHOLE and step not in (0, None) and corner not in WHOLE_LOWER_CORNERS:
-                    continue
                 jobs.append(Job(family, config, bench, corner, step))
     return jobs
 
@@ -186,12 +182,55 @@ def launch(job, out, cpus):
 
     process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                                preexec_fn=pin)
+    (folder / "pid").write_text(str(process.pid))
     return process, log, time.time()
 
 
+def cpu_seconds(pid):
+    """CPU time of a live process and of the children it has waited for."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError:
+        return None
+    return sum(int(field) for field in fields[11:15]) / os.sysconf("SC_CLK_TCK")
+
+
+def orphan(job, out):
+    """A run that a stopped crossings.py left going, adopted by its pid file."""
+    path = out / job.key / "pid"
+    if not path.is_file() or (out / job.key / "status.json").is_file():
+        return None
+    pid = int(path.read_text())
+    try:
+        arguments = Path(f"/proc/{pid}/cmdline").read_bytes().split(b"\0")
+    except OSError:
+        return None
+    if str(out / job.key / "sim").encode() not in arguments:
+        return None
+    start = path.stat().st_mtime
+    return {"pid": pid, "start": start, "cpu_s": cpu_seconds(pid) or 0.0}
+
+
+def finish(job, out, returncode, start, cpu, adopted=False):
+    end = time.time()
+    record = {"command": job.command(out), "returncode": returncode,
+              "start": round(start, 1), "end": round(end, 1), "wall_s": round(end - start, 1),
+              "cpu_s": round(cpu, 1)}
+    if adopted:
+        record["adopted"] = True
+    (out / job.key / "status.json").write_text(json.dumps(record, indent=1))
+    (out / job.key / "pid").unlink(missing_ok=True)
+    print(f"{job.key}: exited {returncode} after {record['wall_s']:.0f} s", flush=True)
+    return record
+
+
 def run_jobs(jobs, out, slots, resume, start_new=True):
-    """Runs every job, the costliest first, within the slots; returns records."""
-    records, pending = {}, []
+    """Runs every job within the slots and returns their records.
+
+    The costliest go first, but one slot is kept for the short benches while
+    any is waiting, so a run cut short still covers every block.
+    """
+    records, pending, adopted = {}, [], {}
     for job in jobs:
         status = out / job.key / "status.json"
         if (resume or not start_new) and status.is_file():
@@ -200,15 +239,33 @@ def run_jobs(jobs, out, slots, resume, start_new=True):
                 records[job.key] = record
                 print(f"{job.key}: kept ({record['returncode']})", flush=True)
                 continue
+        if resume and start_new and (entry := orphan(job, out)):
+            adopted[job.key] = (job, entry)
+            print(f"{job.key}: adopted pid {entry['pid']}", flush=True)
+            continue
         if start_new:
             pending.append(job)
-    pending.sort(key=lambda job: -job.bench.cost)
+    pending.sort(key=lambda job: (-job.bench.weight, -job.bench.cost))
 
     cpus = sorted(os.sched_getaffinity(0))[-slots:]
     running = {}
-    while pending or running:
-        free = slots - sum(job.bench.weight for job, *_ in running.values())
-        ready = next((job for job in pending if job.bench.weight <= free), None)
+    long_cost = 5
+    while pending or running or adopted:
+        busy = [job for job, *_ in running.values()] + [job for job, _ in adopted.values()]
+        free = slots - sum(job.bench.weight for job in busy)
+        short_waiting = any(job.bench.cost < long_cost for job in pending)
+        long_busy = sum(job.bench.weight for job in busy if job.bench.cost >= long_cost)
+        # A job of several slots waits for the short runs to end rather than
+        # be passed over by every single-slot run.
+        heavy = next((job for job in pending if job.bench.weight > 1), None)
+        short_busy = sum(job.bench.weight for job in busy if job.bench.cost < long_cost)
+        if heavy is not None and free < heavy.bench.weight <= free + short_busy:
+            candidates = [heavy]
+        else:
+            candidates = pending
+        ready = next((job for job in candidates if job.bench.weight <= free
+                      and (job.bench.weight > 1 or job.bench.cost < long_cost or not short_waiting
+                           or long_busy + job.bench.weight <= slots - 1)), None)
         if ready is not None:
             pending.remove(ready)
             process, log, start = launch(ready, out, cpus)
@@ -216,19 +273,30 @@ def run_jobs(jobs, out, slots, resume, start_new=True):
             print(f"{ready.key}: started", flush=True)
             continue
 
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
+        try:
+            pid, status, usage = os.wait4(-1, os.WNOHANG if adopted else 0)
+        except ChildProcessError:
+            pid = 0
+        if pid in running:
+            job, process, log, start = running.pop(pid)
+            log.close()
+            records[job.key] = finish(job, out, os.waitstatus_to_exitcode(status), start,
+                                      usage.ru_utime + usage.ru_stime)
             continue
-        job, process, log, start = running.pop(pid)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        log.close()
-        record = {"command": job.command(out), "returncode": process.returncode,
-                  "start": round(start, 1), "end": round(time.time(), 1),
-                  "wall_s": round(time.time() - start, 1),
-                  "cpu_s": round(usage.ru_utime + usage.ru_stime, 1)}
-        (out / job.key / "status.json").write_text(json.dumps(record, indent=1))
-        records[job.key] = record
-        print(f"{job.key}: exited {process.returncode} after {record['wall_s']:.0f} s", flush=True)
+
+        # An adopted run's exit status is lost with its parent, so it is read
+        # from the log's closing line, and its CPU time from the last sample.
+        for key, (job, entry) in list(adopted.items()):
+            cpu = cpu_seconds(entry["pid"])
+            if cpu is not None:
+                entry["cpu_s"] = cpu
+                continue
+            text = (out / job.key / "signoff.log").read_text(errors="replace")
+            returncode = 0 if "Not a sign-off." in text else 1
+            records[key] = finish(job, out, returncode, entry["start"], entry["cpu_s"], adopted=True)
+            del adopted[key]
+        if adopted:
+            time.sleep(5)
     return records
 
 
@@ -238,6 +306,7 @@ def run_jobs(jobs, out, slots, resume, start_new=True):
 
 SUMMARY = re.compile(r"^(\w+) (\w+)(?: gain_step=([\d.]+))?: (.*)$")
 ROW = re.compile(r"^row (\w+), (.*)$")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 
 def parse_value(text):
@@ -259,7 +328,8 @@ def read_result(job, out, record, specs):
             for item in match.group(4).split(", "):
                 name, _, value = item.partition("=")
                 if value:
-                    figures.setdefault(name.strip(), parse_value(value.strip()))
+                    value = re.sub(r" and \d+ more$", "", value.strip())
+                    figures.setdefault(name.strip(), parse_value(value))
         match = ROW.match(line)
         if match:
             spec = specs.get(match.group(1), {})
@@ -268,6 +338,15 @@ def read_result(job, out, record, specs):
                 met = match.group(2).startswith("met")
                 rows.append({"row": match.group(1), "text": match.group(2), "met": met,
                              "scope": scope})
+    # The summary line stops after some figures, and the logs hold the rest
+    for folder in sorted((out / job.key / "sim" / "spec" / job.bench.name).glob("*/")):
+        for log in ("command.log", "run.log", "post.log"):
+            if (folder / log).is_file():
+                for line in (folder / log).read_text(errors="replace").splitlines():
+                    match = FIGURE.match(line)
+                    if match and match.group(1) not in figures:
+                        figures[match.group(1)] = float(match.group(2))
+
     if record["returncode"] != 0:
         tail = [line for line in text.splitlines()[1:] if line.strip()][-3:]
         failure = f"signoff sim exited {record['returncode']}: " + " / ".join(tail)[-400:]
@@ -382,15 +461,24 @@ INTERCEPT_ROWS = [
     ("whole circuit, the model's two-tone run (dBm)", "model", "{corner}", "iip3_transistors_dbm",
      "model bench, extracted"),
     ("model, terms combined (dBm)", "model", "{corner}", "iip3_dbm", "model"),
-    ("transconductor term (dBm)", "model", "{corner}", "iip3_gm_dbm", "model, block run"),
+    ("transconductor into a held quad (dBm)", "model", "{corner}", "iip3_gm_dbm",
+     "model, block run"),
     ("TIA term (dBm)", "model", "{corner}", "iip3_tia_dbm", "model, block run"),
     ("quad term (dBm)", "model", "{corner}", "iip3_quad_dbm", "model, whole-circuit run"),
+    ("transconductor output current in the whole circuit (dBm)", "split", "{corner}", "gm",
+     "model bench's whole-circuit run, split by tb/crossings.py"),
+    ("IF current in the whole circuit (dBm)", "split", "{corner}", "if",
+     "model bench's whole-circuit run, split by tb/crossings.py"),
     ("model at gain step 1 (dBm)", "model", "{corner}", "iip3_step1_dbm", "model"),
     ("model at gain step 2 (dBm)", "model", "{corner}", "iip3_step2_dbm", "model"),
     ("whole circuit at gain step 1 (dBm)", "two_tone", "{corner}_step1", "iip3_dbm",
      "two_tone, extracted"),
     ("whole circuit at gain step 2 (dBm)", "two_tone", "{corner}_step2", "iip3_dbm",
      "two_tone, extracted"),
+    ("TIA input common mode vg_x (V)", "model", "{corner}", "vcm_vg", "model bench, extracted"),
+    ("switch R_on (ohm)", "quad_ron", "{corner}", "ron_ohm", "quad_ron, extracted"),
+    ("LO gap, both switches off (ps)", "lo_driver_tran", "{corner}", "gap_ps",
+     "lo_driver_tran, extracted"),
     ("transconductor supply current (mA)", "gm_inverter_ac", "{corner}", "idd_gm_ma",
      "gm_inverter_ac, extracted"),
     ("transconductor output common mode (V)", "gm_inverter_ac", "{corner}", "vout_dc_v",
@@ -400,59 +488,115 @@ INTERCEPT_ROWS = [
     ("PMOS V_SG (V)", "gm_inverter_ac", "{corner}", "vsgp_v", "gm_inverter_ac, extracted"),
 ]
 
-TERMS = {"iip3_gm_dbm": "the transconductor's", "iip3_tia_dbm": "the TIA's",
-         "iip3_quad_dbm": "the quad's"}
+
+def split_whole(out, corner):
+    """The model's whole-circuit run split at the quad's input, worse product.
+
+    The transconductor's output current there carries its products as loaded
+    by the running quad and TIA, which its own block run into a held quad
+    does not see. The quad's share is the IF current's products less those,
+    as the model takes it.
+    """
+    folder = out / "single" / "model" / corner / "sim" / "spec" / "model" / corner
+    if not (folder / "whole_two_tone" / "tran.txt").is_file():
+        return {}
+    sys.path[:0] = [str(ROOT / "model"), str(ROOT / "tb")]
+    import characterise
+    import measure
+    import mixer
+    try:
+        stimulus = characterise.parse_figures((folder / "whole_two_tone" / "run.log").read_text())
+        rf = characterise.parse_figures((folder / "rf_path" / "run.log").read_text())
+        divider = abs(complex(rf["divider_re"], rf["divider_im"]))
+        table = measure.read_table(folder / "whole_two_tone" / "tran.txt")
+        time = measure.vector(table, "time")
+        f_lo, f_a, f_b = stimulus["f_lo"], stimulus["f_rf1"], stimulus["f_rf2"]
+        start, stop = stimulus["t_start"], stimulus["t_stop"]
+        amplitude = characterise.tone_amplitude(time, measure.vector(table, "pin"), f_a, f_b,
+                                                start, stop)
+        i_rf, i_if = measure.vector(table, "i_rf"), measure.vector(table, "i_if")
+        ratios = {"gm": 0.0, "quad": 0.0, "if": 0.0}
+        for tone, other in ((f_a, f_b), (f_b, f_a)):
+            product = 2 * tone - other
+            r_rf = characterise.tone_ratio(time, i_rf, tone, product, start, stop)
+            r_if = characterise.tone_ratio(time, i_if, tone - f_lo, product - f_lo, start, stop)
+            for name, ratio in (("gm", r_rf), ("quad", r_if - r_rf), ("if", r_if)):
+                ratios[name] = max(ratios[name], abs(ratio))
+        return {name: mixer.available_dbm(mixer.iip3_amplitude(amplitude, ratio) / divider)
+                for name, ratio in ratios.items()}
+    except (KeyError, ValueError, measure.MeasureError):
+        return {}
 
 
-def intercept(results, lines):
+def intercept(results, out, lines):
     """The lowest in-band intercept, its block terms and the supply's part in it."""
     low, high = "fast_hot_1v35", "fast_hot"
-    value = lambda bench, corner, name: figure(results, f"single/{bench}/{corner}", name)
+    splits = {corner: split_whole(out, corner) for corner in (low, high)}
 
-    whole = {job: result["figures"]["iip3_dbm"] for job, result in results.items()
+    def value(bench, corner, name):
+        if bench == "split":
+            return splits.get(corner, {}).get(name)
+        return figure(results, f"single/{bench}/{corner}", name)
+
+    def pair(bench, name):
+        values = value(bench, low, name), value(bench, high, name)
+        return values if None not in values else None
+
+    whole = {job.split("/")[-1]: result["figures"]["iip3_dbm"] for job, result in results.items()
              if job.startswith("single/two_tone/") and isinstance(result["figures"].get("iip3_dbm"), float)}
-    model_low = value("model", low, "iip3_transistors_dbm")
-    model_high = value("model", high, "iip3_transistors_dbm")
-    terms = {name: value("model", low, name) for name in TERMS}
-    terms_high = {name: value("model", high, name) for name in TERMS}
-
     text = []
     if whole:
         worst = min(whole, key=whole.get)
-        corner_step = worst.split("/")[-1]
-        text.append(f"The lowest whole-circuit in-band IIP3 of these runs is {whole[worst]:.2f} dBm "
-                    f"(two_tone at {corner_step.replace('_step', ', gain step ')}, every block "
-                    f"extracted), against the specification's -10 dBm.")
-    if model_low is not None and model_high is not None:
-        text.append(f"The model's whole-circuit two-tone run, on the same extracted circuit, gives "
-                    f"{model_low:.2f} dBm at {low} and {model_high:.2f} dBm at {high}, so lowering "
-                    f"the supply from 1.65 V to 1.35 V at ff and 70 C costs "
-                    f"{model_high - model_low:.1f} dB.")
-    if all(term is not None for term in terms.values()):
-        lowest = min(terms, key=terms.get)
-        text.append(f"Of the model's block terms at {low}, {TERMS[lowest]} own intercept is the "
-                    f"lowest at {terms[lowest]:.2f} dBm, against "
-                    + " and ".join(f"{TERMS[name]} {terms[name]:.2f} dBm"
-                                   for name in TERMS if name != lowest) + ".")
-        if all(term is not None for term in terms_high.values()):
-            moves = {name: terms_high[name] - terms[name] for name in TERMS}
-            text.append("From 1.65 V to 1.35 V the terms fall by "
-                        + ", ".join(f"{moves[name]:.1f} dB ({TERMS[name][4:-2]})" for name in TERMS)
-                        + ".")
-    vout = value("gm_inverter_ac", low, "vout_dc_v"), value("gm_inverter_ac", high, "vout_dc_v")
-    current = value("gm_inverter_ac", low, "idd_gm_ma"), value("gm_inverter_ac", high, "idd_gm_ma")
-    vds = value("gm_inverter_ac", low, "vdsn_v"), value("gm_inverter_ac", high, "vdsn_v")
-    if None not in vout + current + vds:
-        text.append(
-            f"The transconductor's PMOS gates are fed from its outputs, so its output common "
-            f"mode sits one V_SG under the supply and falls with it, {vout[0]:.3f} V at 1.35 V "
-            f"against {vout[1]:.3f} V at 1.65 V, while the constant-gm reference holds its "
-            f"current ({current[0]:.2f} and {current[1]:.2f} mA). The NMOS, which carries most "
-            f"of the gm, then has {vds[0]:.3f} V across it instead of {vds[1]:.3f} V, and its "
-            f"gm bends sooner with the output swing.")
+        corner, _, step = worst.rpartition("_step")
+        text.append(f"The lowest whole-circuit in-band IIP3 of these runs is {whole[worst]:.2f} dBm, "
+                    f"from two_tone at {corner} and gain step {step} with every block extracted, "
+                    "against the specification's -10 dBm.")
+    model_whole = pair("model", "iip3_transistors_dbm")
+    if model_whole:
+        text.append(f"The model's own whole-circuit two-tone run, on the same extracted circuit "
+                    f"with a shorter window and a 10 ps step, gives {model_whole[0]:.2f} dBm at "
+                    f"{low} and {model_whole[1]:.2f} dBm at {high}, so the lower supply alone "
+                    f"costs {model_whole[1] - model_whole[0]:.1f} dB at ff and 70 C.")
+    terms = {"the transconductor into a held quad": pair("model", "iip3_gm_dbm"),
+             "the TIA": pair("model", "iip3_tia_dbm"),
+             "the quad's share": pair("model", "iip3_quad_dbm"),
+             "the transconductor's output current in the whole circuit": pair("split", "gm")}
+    if all(terms.values()):
+        named = sorted(terms, key=lambda name: terms[name][0])
+        text.append(f"Of the terms at {low} the lowest is {named[0]} at "
+                    f"{terms[named[0]][0]:.2f} dBm, followed by "
+                    + ", ".join(f"{name} at {terms[name][0]:.2f} dBm" for name in named[1:-1])
+                    + f" and {named[-1]} at {terms[named[-1]][0]:.2f} dBm.")
+        moves = sorted(terms, key=lambda name: terms[name][0] - terms[name][1])
+        text.append("From 1.65 V to 1.35 V "
+                    + ", ".join(f"{name} falls {terms[name][1] - terms[name][0]:.1f} dB"
+                                for name in moves[:-1])
+                    + f" and {moves[-1]} {terms[moves[-1]][1] - terms[moves[-1]][0]:.1f} dB.")
+        text.append("The transconductor's output current is taken at the quad's input in the "
+                    "model's whole-circuit run, and the quad's share is what the IF current "
+                    "adds to its products, as the model takes it. The transconductor's own "
+                    "block run holds the quad's far side at a fixed 0.30 V, so it does not see "
+                    "the swing that the running quad and TIA leave at its output.")
+    ron, gap, vds = pair("quad_ron", "ron_ohm"), pair("lo_driver_tran", "gap_ps"), pair("gm_inverter_ac", "vdsn_v")
+    if ron and gap and vds:
+        text.append(f"The loss therefore sits at the transconductor's output node, which the "
+                    f"switches hold. At 1.35 V their R_on is {ron[0]:.1f} ohm against "
+                    f"{ron[1]:.1f} ohm at 1.65 V, the LO leaves both switches off for "
+                    f"{gap[0]:.1f} ps instead of {gap[1]:.1f} ps, and the transconductor's NMOS, "
+                    f"which carries most of its gm, has {vds[0]:.3f} V across it instead of "
+                    f"{vds[1]:.3f} V, so the larger swing at that node meets a device closer "
+                    "to the edge of saturation.")
+    steps = [value("two_tone", f"{low}_step{step}", "iip3_dbm") for step in (1, 2)]
+    model_steps = [value("model", low, f"iip3_step{step}_dbm") for step in (1, 2)]
+    if None not in model_steps:
+        sentence = (f"At the lower gain steps the model gives {model_steps[0]:.2f} and "
+                    f"{model_steps[1]:.2f} dBm at {low}")
+        if None not in steps:
+            sentence += f", and two_tone {steps[0]:.2f} and {steps[1]:.2f} dBm"
+        text.append(sentence + ".")
     if not text:
-        text.append("The runs that give the in-band IIP3 at fast_hot_1v35 did not finish, so it is "
-                    "not given here.")
+        text.append(f"The runs that give the in-band IIP3 at {low} did not finish, so it is not "
+                    "given here.")
 
     title = "1. Lowest figure"
     lines += [title, "-" * len(title), ""]
@@ -463,8 +607,8 @@ def intercept(results, lines):
         if cells != ["--", "--"]:
             body.append([label] + cells + [source])
     if body:
-        lines += wrap(f"The in-band IIP3 at {low} and at {high} and the transconductor's "
-                      "operating point are given below, at the top gain step unless a row "
+        lines += wrap(f"The in-band IIP3 at {low} and at {high}, its terms and the operating "
+                      "points behind them are given below, at the top gain step unless a row "
                       "says otherwise.") + [""]
         lines += grid(["figure", low, high, "source"], body) + [""]
 
@@ -480,7 +624,7 @@ def wrap(text, width=88):
     return lines + ([line] if line else [])
 
 
-def write(path, jobs, results, command, absent, wall):
+def write(path, jobs, results, command, absent, wall, out):
     today = datetime.date.today().isoformat()
     cpu = sum(result["cpu_s"] for result in results.values())
     lines = [
@@ -511,16 +655,20 @@ def write(path, jobs, results, command, absent, wall):
     lines += [""]
     lines += wrap(
         "The TIA's own benches, tia_loop and tia_cm_step ran at gain steps 0, 1 and 2 at every "
-        "crossing. mixer_tran and two_tone ran at every step at "
-        + " and ".join(WHOLE_LOWER_CORNERS) + ", the crossings at 1.35 V, and at the top step "
-        "at the other two. The model ran at fast_hot_1v35 and, for comparison, at fast_hot ("
-        + CORNER_TEXT["fast_hot"] + "), as did gm_inverter_ac. A row with no gain step of its "
+        "crossing, and the other blocks' benches at the top step. The whole-circuit transients "
+        "take 25 to 40 CPU-minutes each, so mixer_tran ran at the top step, two_tone at the top "
+        "step at " + " and ".join(TWO_TONE_CORNERS) + ", and the model at every crossing. The "
+        "model's block runs give the gain and intercept of every step, and its own "
+        "whole-circuit two-tone run (600 ns at a 10 ps step, against two_tone's 1.2 us at 5 ps) "
+        "gives the whole circuit's intercept at the top step. The model, gm_inverter_ac, "
+        "quad_ron and lo_driver_tran also ran at fast_hot (" + CORNER_TEXT["fast_hot"] + ") "
+        "for comparison. A row with no gain step of its "
         "own is stated at the top step and is listed only for the top step's runs. A figure "
         "shown as -- was not printed. A whole-circuit bench prints no gain, margin or intercept "
         "when its common modes leave the planned window.")
     lines += [""]
 
-    intercept(results, lines)
+    intercept(results, Path(out), lines)
 
     missed = misses(jobs, results)
     failed = [job for job in jobs if job.key not in results or results[job.key]["failure"]]
@@ -586,7 +734,7 @@ def main(argv=None):
 
     if not args.only:
         command = " ".join(["python3", "tb/crossings.py"] + (argv if argv is not None else sys.argv[1:]))
-        write(args.doc, jobs, results, command, absent, wall)
+        write(args.doc, jobs, results, command, absent, wall, out)
 
     missed = misses(jobs, results)
     failed = [job for job in jobs if job.key not in results or results[job.key]["failure"]]
