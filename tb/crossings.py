@@ -78,11 +78,13 @@ SINGLE = [
 
 # the I/Q pair's shortest benches, at the top gain step
 IQ = [
-    Bench("tia_iq_loop", steps=(0,), cost=1.5),
+    Bench("tia_iq_loop", steps=STEPS, cost=1.5),
     Bench("tia_iq_latch", steps=(0,), cost=0.5),
     Bench("lo_quadrature", cost=0.5),
     Bench("lo_quadrature_div", cost=0.5),
 ]
+
+FAMILY_TEXT = {"single": "single path", "iq": "I/Q pair"}
 
 CONFIGS = {
     "single": ("tb/crossings.toml", "signoff/mixer.toml", SINGLE),
@@ -183,6 +185,7 @@ def launch(job, out, cpus):
     process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                                preexec_fn=pin)
     (folder / "pid").write_text(str(process.pid))
+    (folder / "source").write_text(source_commit())
     return process, log, time.time()
 
 
@@ -213,7 +216,9 @@ def orphan(job, out):
 
 def finish(job, out, returncode, start, cpu, adopted=False):
     end = time.time()
-    record = {"command": job.command(out), "returncode": returncode,
+    marker = out / job.key / "source"
+    source = marker.read_text().strip() if marker.is_file() else source_commit()
+    record = {"command": job.command(out), "returncode": returncode, "source": source,
               "start": round(start, 1), "end": round(end, 1), "wall_s": round(end - start, 1),
               "cpu_s": round(cpu, 1)}
     if adopted:
@@ -352,7 +357,7 @@ def read_result(job, out, record, specs):
         failure = f"signoff sim exited {record['returncode']}: " + " / ".join(tail)[-400:]
     elif not figures:
         failure = "no figure printed"
-    return {"figures": figures, "rows": rows, "failure": failure, **record}
+    return {"figures": figures, "rows": rows, "failure": failure, "source": "unknown", **record}
 
 
 # ==============================================================================
@@ -448,8 +453,7 @@ def figure(results, key, name):
 
 def source_commit():
     """Last commit that changed what the runs simulate."""
-    paths = ["cells", "layout", "model", "signoff", "tb/*.sp", "tb/measure.py", "tb/loop_break.py",
-             "tb/crossings.toml", "tb/crossings_iq.toml"]
+    paths = ["cells", "layout", "model", "signoff", "tb/*.sp", "tb/measure.py", "tb/loop_break.py"]
     result = subprocess.run(["git", "log", "-1", "--format=%h", "--"] + paths, cwd=ROOT,
                             capture_output=True, text=True)
     return result.stdout.strip() or "unknown"
@@ -542,21 +546,30 @@ def intercept(results, out, lines):
         values = value(bench, low, name), value(bench, high, name)
         return values if None not in values else None
 
-    whole = {job.split("/")[-1]: result["figures"]["iip3_dbm"] for job, result in results.items()
-             if job.startswith("single/two_tone/") and isinstance(result["figures"].get("iip3_dbm"), float)}
+    whole = {}
+    for job, result in results.items():
+        _, bench, column = job.split("/")
+        name = {"two_tone": "iip3_dbm", "model": "iip3_transistors_dbm"}.get(bench)
+        corner = column.split("_step")[0]
+        if name and corner in CORNERS and isinstance(result["figures"].get(name), float):
+            whole[bench, corner] = result["figures"][name]
     text = []
     if whole:
-        worst = min(whole, key=whole.get)
-        corner, _, step = worst.rpartition("_step")
-        text.append(f"The lowest whole-circuit in-band IIP3 of these runs is {whole[worst]:.2f} dBm, "
-                    f"from two_tone at {corner} and gain step {step} with every block extracted, "
-                    "against the specification's -10 dBm.")
+        bench, corner = min(whole, key=whole.get)
+        source = "two_tone" if bench == "two_tone" else "the model bench's whole-circuit run"
+        text.append(f"The lowest in-band IIP3 of the whole circuit at the crossings is "
+                    f"{whole[bench, corner]:.2f} dBm, at {corner} and the top gain step from "
+                    f"{source}, every block extracted, against the specification's -10 dBm.")
+        if bench == "model" and ("two_tone", corner) in whole:
+            text.append(f"two_tone gives {whole['two_tone', corner]:.2f} dBm there.")
     model_whole = pair("model", "iip3_transistors_dbm")
     if model_whole:
-        text.append(f"The model's own whole-circuit two-tone run, on the same extracted circuit "
-                    f"with a shorter window and a 10 ps step, gives {model_whole[0]:.2f} dBm at "
-                    f"{low} and {model_whole[1]:.2f} dBm at {high}, so the lower supply alone "
-                    f"costs {model_whole[1] - model_whole[0]:.1f} dB at ff and 70 C.")
+        text.append(f"At {high}, the same process, temperature and passives at 1.65 V, the model "
+                    f"bench's whole-circuit run gives {model_whole[1]:.2f} dBm against "
+                    f"{model_whole[0]:.2f} dBm at {low}, so the lower supply alone costs "
+                    f"{model_whole[1] - model_whole[0]:.1f} dB.")
+    paragraphs = [text]
+    text = []
     terms = {"the transconductor into a held quad": pair("model", "iip3_gm_dbm"),
              "the TIA": pair("model", "iip3_tia_dbm"),
              "the quad's share": pair("model", "iip3_quad_dbm"),
@@ -572,6 +585,8 @@ def intercept(results, out, lines):
                     + ", ".join(f"{name} falls {terms[name][1] - terms[name][0]:.1f} dB"
                                 for name in moves[:-1])
                     + f" and {moves[-1]} {terms[moves[-1]][1] - terms[moves[-1]][0]:.1f} dB.")
+        paragraphs.append(text)
+        text = []
         text.append("The transconductor's output current is taken at the quad's input in the "
                     "model's whole-circuit run, and the quad's share is what the IF current "
                     "adds to its products, as the model takes it. The transconductor's own "
@@ -594,13 +609,16 @@ def intercept(results, out, lines):
         if None not in steps:
             sentence += f", and two_tone {steps[0]:.2f} and {steps[1]:.2f} dBm"
         text.append(sentence + ".")
-    if not text:
-        text.append(f"The runs that give the in-band IIP3 at {low} did not finish, so it is not "
-                    "given here.")
+    paragraphs.append(text)
+    paragraphs = [paragraph for paragraph in paragraphs if paragraph]
+    if not paragraphs:
+        paragraphs = [[f"The runs that give the in-band IIP3 at {low} did not finish, so it is "
+                       "not given here."]]
 
     title = "1. Lowest figure"
     lines += [title, "-" * len(title), ""]
-    lines += wrap(" ".join(text)) + [""]
+    for paragraph in paragraphs:
+        lines += wrap(" ".join(paragraph)) + [""]
     body = []
     for label, bench, key, name, source in INTERCEPT_ROWS:
         cells = [number(value(bench, key.format(corner=corner), name)) for corner in (low, high)]
@@ -627,6 +645,9 @@ def wrap(text, width=88):
 def write(path, jobs, results, command, absent, wall, out):
     today = datetime.date.today().isoformat()
     cpu = sum(result["cpu_s"] for result in results.values())
+    sources = {}
+    for key, result in results.items():
+        sources.setdefault(key.split("/")[0], set()).add(result.get("source", "unknown"))
     lines = [
         ".. " + "=" * 78,
         ".. crossings.rst    Benches at the crossings of the ranges",
@@ -648,10 +669,15 @@ def write(path, jobs, results, command, absent, wall, out):
     lines += [""]
     lines += wrap(
         f"This file was generated on {today} by ``{command}`` (``make crossings``), which ran "
-        f"every bench through ``signoff sim`` on tb/crossings.toml at commit {source_commit()}, "
-        f"the last commit that changed the cells, layouts, benches or model. The runs took "
-        f"{wall / 60:.0f} minutes of wall time and {cpu / 60:.0f} CPU-minutes at "
-        f"{command.split('--jobs ')[1].split()[0] if '--jobs ' in command else 'three'} jobs.")
+        "every bench through ``signoff sim``, on tb/crossings.toml for the single path and on "
+        "tb/crossings_iq.toml for the I/Q pair. "
+        + " ".join(f"The {FAMILY_TEXT[family]}'s runs were made at commit "
+                   f"{' and '.join(sorted(commits))}." for family, commits in sources.items())
+        + " That is the last commit that changed the cells, layouts, benches or model when "
+        f"they ran. The runs took {wall / 60:.0f} minutes of wall time and {cpu / 60:.0f} "
+        "CPU-minutes, with at most "
+        f"{command.split('--jobs ')[1].split()[0] if '--jobs ' in command else 'three'} "
+        "runs at a time.")
     lines += [""]
     lines += wrap(
         "The TIA's own benches, tia_loop and tia_cm_step ran at gain steps 0, 1 and 2 at every "
