@@ -385,7 +385,7 @@ def column_name(corner, step):
     return corner if step is None else f"{corner} s{step}"
 
 
-def bench_table(bench, columns, results):
+def bench_table(bench, columns, results, steps=True):
     """Figures of one bench, a column for each corner and gain step it ran at."""
     names = list(bench.figures)
     if not names:
@@ -393,7 +393,7 @@ def bench_table(bench, columns, results):
             for name in results.get(column, {}).get("figures", {}):
                 if name not in names:
                     names.append(name)
-    header = ["figure"] + [column_name(*column) for column in columns]
+    header = ["figure"] + [column_name(*column) if steps else column[0] for column in columns]
     body = [[name] + [number(results.get(column, {}).get("figures", {}).get(name))
                       for column in columns] for name in names]
     return grid(header, body)
@@ -408,12 +408,17 @@ def section(number_, bench, jobs, results, lines):
     where = "at each crossing and gain step" if stepped else "at each crossing"
     source = ("on the schematic, because the bench " + SCHEMATIC_REASON[bench.name]
               if bench.schematic else "with every drawn block extracted")
-    if any(by_column.get(column, {}).get("figures") for column in columns):
-        text = f"The figures of {bench.name} {where} are given below, {source}."
-        if stepped:
-            text += " A column headed s1 or s2 ran at gain step 1 or 2, and s0 at the top step."
-        lines += wrap(text) + [""]
-        lines += bench_table(bench, columns, by_column)
+    if any(by_column.get(column, {}).get("figures") for column in columns) and stepped:
+        lines += wrap(f"The figures of {bench.name} {where} are given below, {source}, a table "
+                      "for each step.")
+        for step in dict.fromkeys(step for _, step in columns):
+            part = [column for column in columns if column[1] == step]
+            lines += ["", f"The figures at gain step {step}{', the top step,' if step == 0 else ''} "
+                          "are given below.", ""]
+            lines += bench_table(bench, part, by_column, steps=False)
+    elif any(by_column.get(column, {}).get("figures") for column in columns):
+        lines += wrap(f"The figures of {bench.name} {where} are given below, {source}.") + [""]
+        lines += bench_table(bench, columns, by_column, steps=False)
     else:
         lines += [f"No figure of {bench.name} was printed."]
 
@@ -534,8 +539,8 @@ def split_whole(out, corner):
 
 def intercept(results, out, lines):
     """The lowest in-band intercept, its block terms and the supply's part in it."""
-    low, high = "fast_hot_1v35", "fast_hot"
-    splits = {corner: split_whole(out, corner) for corner in (low, high)}
+    low, high, other = "fast_hot_1v35", "fast_hot", "slow_cold_rc_low"
+    splits = {corner: split_whole(out, corner) for corner in (low, high, other)}
 
     def value(bench, corner, name):
         if bench == "split":
@@ -561,7 +566,8 @@ def intercept(results, out, lines):
                     f"{whole[bench, corner]:.2f} dBm, at {corner} and the top gain step from "
                     f"{source}, every block extracted, against the specification's -10 dBm.")
         if bench == "model" and ("two_tone", corner) in whole:
-            text.append(f"two_tone gives {whole['two_tone', corner]:.2f} dBm there.")
+            text.append(f"The two_tone bench, with its longer window and finer step, gives "
+                        f"{whole['two_tone', corner]:.2f} dBm there.")
     model_whole = pair("model", "iip3_transistors_dbm")
     if model_whole:
         text.append(f"At {high}, the same process, temperature and passives at 1.65 V, the model "
@@ -580,27 +586,44 @@ def intercept(results, out, lines):
                     f"{terms[named[0]][0]:.2f} dBm, followed by "
                     + ", ".join(f"{name} at {terms[name][0]:.2f} dBm" for name in named[1:-1])
                     + f" and {named[-1]} at {terms[named[-1]][0]:.2f} dBm.")
-        moves = sorted(terms, key=lambda name: terms[name][0] - terms[name][1])
-        text.append("From 1.65 V to 1.35 V "
-                    + ", ".join(f"{name} falls {terms[name][1] - terms[name][0]:.1f} dB"
-                                for name in moves[:-1])
-                    + f" and {moves[-1]} {terms[moves[-1]][1] - terms[moves[-1]][0]:.1f} dB.")
-        paragraphs.append(text)
-        text = []
-        text.append("The transconductor's output current is taken at the quad's input in the "
-                    "model's whole-circuit run, and the quad's share is what the IF current "
-                    "adds to its products, as the model takes it. The transconductor's own "
-                    "block run holds the quad's far side at a fixed 0.30 V, so it does not see "
-                    "the swing that the running quad and TIA leave at its output.")
-    ron, gap, vds = pair("quad_ron", "ron_ohm"), pair("lo_driver_tran", "gap_ps"), pair("gm_inverter_ac", "vdsn_v")
-    if ron and gap and vds:
-        text.append(f"The loss therefore sits at the transconductor's output node, which the "
-                    f"switches hold. At 1.35 V their R_on is {ron[0]:.1f} ohm against "
-                    f"{ron[1]:.1f} ohm at 1.65 V, the LO leaves both switches off for "
-                    f"{gap[0]:.1f} ps instead of {gap[1]:.1f} ps, and the transconductor's NMOS, "
-                    f"which carries most of its gm, has {vds[0]:.3f} V across it instead of "
-                    f"{vds[1]:.3f} V, so the larger swing at that node meets a device closer "
-                    "to the edge of saturation.")
+    paragraphs.append(text)
+    text = []
+
+    current, output = value("split", low, "if"), value("model", low, "iip3_transistors_dbm")
+    if all(terms.values()) and current is not None and output is not None:
+        held, loaded, share = (terms[name] for name in (
+            "the transconductor into a held quad",
+            "the transconductor's output current in the whole circuit", "the quad's share"))
+        text.append(f"The current that the quad delivers to the TIA already carries the products "
+                    f"of a {current:.2f} dBm intercept in the whole-circuit run, against "
+                    f"{output:.2f} dBm at the output, so the loss lies ahead of the TIA. The "
+                    f"transconductor's output current is read at the quad's input in that run, "
+                    f"and the quad's share is what the IF current adds to its products, as the "
+                    f"model takes it. Into a held quad the transconductor falls only "
+                    f"{held[1] - held[0]:.1f} dB from 1.65 V to 1.35 V, while in the running "
+                    f"circuit its output current falls {loaded[1] - loaded[0]:.1f} dB and the "
+                    f"quad's share {share[1] - share[0]:.1f} dB. Its block run holds the quad in "
+                    f"one state with the far side at a fixed 0.30 V, so what moves is the "
+                    f"transconductor's output node as the running quad and TIA load it.")
+    paragraphs.append(text)
+    text = []
+
+    ron = [value("quad_ron", corner, "ron_ohm") for corner in (low, other)]
+    gap = [value("lo_driver_tran", corner, "gap_ps") for corner in (low, other)]
+    other_share, other_whole = value("model", other, "iip3_quad_dbm"), value("model", other, "iip3_transistors_dbm")
+    vg, tia = value("model", low, "vcm_vg"), value("model", low, "iip3_tia_dbm")
+    crossing = lambda name: [value("model", corner, name) for corner in CORNERS]
+    lowest = lambda name, level: None not in crossing(name) and level == min(crossing(name))
+    if None not in ron + gap + [other_share, other_whole, vg, tia] and lowest("vcm_vg", vg) \
+            and lowest("iip3_tia_dbm", tia) and ron[1] > ron[0] and gap[1] > gap[0]:
+        text.append(f"The supply alone does not set it. At {other}, also at 1.35 V with low "
+                    f"passives, the switches' R_on ({ron[1]:.1f} ohm) and the LO's gap "
+                    f"({gap[1]:.1f} ps) exceed those at {low} ({ron[0]:.1f} ohm, {gap[0]:.1f} ps), "
+                    f"yet the quad's share is {other_share:.2f} dBm and the whole circuit "
+                    f"{other_whole:.2f} dBm. The low intercept belongs to the fast, hot devices "
+                    f"at the bottom of the supply, where the TIA's input common mode also sits "
+                    f"lowest ({vg:.3f} V against the planned 0.30 V) and the TIA's own term is "
+                    f"lowest of the crossings ({tia:.2f} dBm).")
     steps = [value("two_tone", f"{low}_step{step}", "iip3_dbm") for step in (1, 2)]
     model_steps = [value("model", low, f"iip3_step{step}_dbm") for step in (1, 2)]
     if None not in model_steps:
@@ -608,6 +631,9 @@ def intercept(results, out, lines):
                     f"{model_steps[1]:.2f} dBm at {low}")
         if None not in steps:
             sentence += f", and two_tone {steps[0]:.2f} and {steps[1]:.2f} dBm"
+        top = value("model", low, "iip3_dbm")
+        if top is not None and min(model_steps) > top:
+            sentence += f", above the top step's {top:.2f} dBm from the same terms"
         text.append(sentence + ".")
     paragraphs.append(text)
     paragraphs = [paragraph for paragraph in paragraphs if paragraph]
@@ -621,14 +647,15 @@ def intercept(results, out, lines):
         lines += wrap(" ".join(paragraph)) + [""]
     body = []
     for label, bench, key, name, source in INTERCEPT_ROWS:
-        cells = [number(value(bench, key.format(corner=corner), name)) for corner in (low, high)]
-        if cells != ["--", "--"]:
+        cells = [number(value(bench, key.format(corner=corner), name))
+                 for corner in (low, high, other)]
+        if set(cells) != {"--"}:
             body.append([label] + cells + [source])
     if body:
-        lines += wrap(f"The in-band IIP3 at {low} and at {high}, its terms and the operating "
-                      "points behind them are given below, at the top gain step unless a row "
-                      "says otherwise.") + [""]
-        lines += grid(["figure", low, high, "source"], body) + [""]
+        lines += wrap(f"The in-band IIP3 at {low}, at {high} and at {other}, its terms and the "
+                      "operating points behind them are given below, at the top gain step "
+                      "unless a row says otherwise.") + [""]
+        lines += grid(["figure", low, high, other, "source"], body) + [""]
 
 
 def wrap(text, width=88):
