@@ -26,13 +26,19 @@ CORNER_TEXT = {
     "slow_cold_rc_low": "ss, 1.35 V, 0 C, res and cap low",
     "fast_hot_rc_high": "ff, 1.65 V, 70 C, res and cap high",
     "fast_hot":         "ff, 1.65 V, 70 C, res and cap low",
+    "slow_cold":        "ss, 1.35 V, 0 C, res and cap high",
+    "tt":               "tt, 1.5 V, 27 C",
 }
 STEPS = (0, 1, 2)
 
-# The whole-circuit transients take 25 to 40 CPU-minutes each, so they run at
-# the top step alone. The model's block runs give every step's gain and
-# intercept at every crossing, and its own whole-circuit two-tone run (600 ns
-# at 10 ps) stands in for two_tone (1.2 us at 5 ps) where two_tone is not run.
+# the I/Q pair's LO benches also run at the sign-off corners, to tell a miss
+# at a crossing from one at every corner
+SIGNOFF_CORNERS = ("tt", "slow_cold", "fast_hot")
+
+# two_tone takes about 26 CPU-minutes a run, so it runs at the top step and at
+# two crossings alone. The model's block runs give every step's intercept at
+# every crossing, and its own whole-circuit two-tone run (600 ns at 10 ps)
+# stands in for two_tone (1.2 us at 5 ps) elsewhere.
 TWO_TONE_CORNERS = ("slow_cold_1v65", "fast_hot_1v35")
 
 
@@ -45,6 +51,7 @@ class Bench:
     figures: tuple = ()
     weight: int = 1
     cost: float = 1.0
+    command_paths: tuple = ()
 
 
 # ==============================================================================
@@ -53,13 +60,13 @@ class Bench:
 
 # cost is a rough CPU time in minutes, used only to start the long runs first
 SINGLE = [
-    Bench("model", corners=(*CORNERS, "fast_hot"), weight=2, cost=45,
+    Bench("model", corners=(*CORNERS, "fast_hot"), weight=2, cost=45, command_paths=("model/characterise.py", "model/mixer.py"),
           figures=("iip3_dbm", "iip3_gm_dbm", "iip3_tia_dbm", "iip3_quad_dbm",
                    "iip3_transistors_dbm", "gain_db", "gain_transistors_db",
                    "iip3_step1_dbm", "iip3_step2_dbm", "iip3_oob_dbm", "iip3_oob_gm_dbm",
                    "iip3_oob_tia_dbm", "vcm_if", "vcm_vg")),
-    Bench("two_tone", steps=(0,), corners=TWO_TONE_CORNERS, cost=40),
-    Bench("mixer_tran", steps=(0,), cost=27),
+    Bench("two_tone", steps=(0,), corners=TWO_TONE_CORNERS, cost=26),
+    Bench("mixer_tran", steps=STEPS, cost=9),
     Bench("tia_cm_step", steps=STEPS, cost=2),
     Bench("tia_loop", steps=STEPS, cost=1.5),
     Bench("bias_ref_startup", cost=1),
@@ -80,8 +87,8 @@ SINGLE = [
 IQ = [
     Bench("tia_iq_loop", steps=STEPS, cost=1.5),
     Bench("tia_iq_latch", steps=(0,), cost=0.5),
-    Bench("lo_quadrature", cost=0.5),
-    Bench("lo_quadrature_div", cost=0.5),
+    Bench("lo_quadrature", corners=(*CORNERS, *SIGNOFF_CORNERS), cost=0.5),
+    Bench("lo_quadrature_div", corners=(*CORNERS, *SIGNOFF_CORNERS), cost=0.5),
 ]
 
 FAMILY_TEXT = {"single": "single path", "iq": "I/Q pair"}
@@ -111,7 +118,7 @@ def read_config(path):
     """Specs, benches and corners of a configuration with its includes."""
     path = ROOT / path
     data = tomllib.loads(path.read_text())
-    merged = {"spec": [], "bench": [], "corner": []}
+    merged = {"spec": [], "bench": [], "corner": [], "cell": []}
     for include in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
         for key, values in read_config(include).items():
             merged[key] += values
@@ -326,7 +333,7 @@ def parse_value(text):
 def read_result(job, out, record, specs):
     """Figures, judged rows and failure of one finished job."""
     text = (out / job.key / "signoff.log").read_text(errors="replace")
-    figures, rows, failure = {}, [], None
+    figures, rows, failure, missed_any, schematic_of = {}, [], None, False, ""
     for line in text.splitlines():
         match = SUMMARY.match(line)
         if match and match.group(1) == job.bench.name and match.group(2) == job.corner:
@@ -335,8 +342,11 @@ def read_result(job, out, record, specs):
                 if value:
                     value = re.sub(r" and \d+ more$", "", value.strip())
                     figures.setdefault(name.strip(), parse_value(value))
+        if line.startswith("Not a sign-off. Schematic of "):
+            schematic_of = line.split("Schematic of ", 1)[1].split(";")[0].strip()
         match = ROW.match(line)
         if match:
+            missed_any = missed_any or not match.group(2).startswith("met")
             spec = specs.get(match.group(1), {})
             stated, scope = applies(spec, job.corner, job.step)
             if stated:
@@ -352,12 +362,14 @@ def read_result(job, out, record, specs):
                     if match and match.group(1) not in figures:
                         figures[match.group(1)] = float(match.group(2))
 
-    if record["returncode"] != 0:
+    # signoff sim also exits 1 when a row is missed, which is no failure of the run
+    if record["returncode"] != 0 and not (figures and missed_any and record["returncode"] == 1):
         tail = [line for line in text.splitlines()[1:] if line.strip()][-3:]
         failure = f"signoff sim exited {record['returncode']}: " + " / ".join(tail)[-400:]
     elif not figures:
         failure = "no figure printed"
-    return {"figures": figures, "rows": rows, "failure": failure, "source": "unknown", **record}
+    return {"figures": figures, "rows": rows, "failure": failure, "source": "unknown",
+            "schematic_of": schematic_of, **record}
 
 
 # ==============================================================================
@@ -402,12 +414,28 @@ def bench_table(bench, columns, results, steps=True):
 def section(number_, bench, jobs, results, lines):
     title = f"{number_}. {bench.name}"
     lines += [title, "-" * len(title), ""]
+    if bench.command_paths:
+        head = source_commit()
+        for commit in sorted({results[job.key].get("source", "unknown") for job in jobs
+                              if job.key in results} - {head, "unknown"}):
+            files = changed(commit, head, list(bench.command_paths))
+            if files:
+                lines += wrap(f"These runs were made at commit {commit}. Since then "
+                              + listed(files) + (" have" if len(files) > 1 else " has")
+                              + f" changed (commit {head}), so its figures are those of "
+                              f"{commit}.") + [""]
     columns = [(job.corner, job.step) for job in jobs]
     by_column = {(job.corner, job.step): results[job.key] for job in jobs if job.key in results}
     stepped = any(step not in (None, 0) for _, step in columns)
     where = "at each crossing and gain step" if stepped else "at each crossing"
-    source = ("on the schematic, because the bench " + SCHEMATIC_REASON[bench.name]
-              if bench.schematic else "with every drawn block extracted")
+    undrawn = sorted({result["schematic_of"] for result in by_column.values()} - {""})
+    if bench.schematic:
+        source = "on the schematic, because the bench " + SCHEMATIC_REASON[bench.name]
+    elif undrawn:
+        source = (f"with the drawn blocks extracted and {' and '.join(undrawn)} on the "
+                  "schematic, as they are not drawn")
+    else:
+        source = "with every drawn block extracted"
     if any(by_column.get(column, {}).get("figures") for column in columns) and stepped:
         lines += wrap(f"The figures of {bench.name} {where} are given below, {source}, a table "
                       "for each step.")
@@ -454,6 +482,32 @@ def misses(jobs, results):
 def figure(results, key, name):
     value = results.get(key, {}).get("figures", {}).get(name)
     return value if isinstance(value, float) else None
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def changed(older, newer, paths):
+    """Files among paths that differ between two commits."""
+    result = subprocess.run(["git", "diff", "--name-only", older, newer, "--"] + paths, cwd=ROOT,
+                            capture_output=True, text=True)
+    return result.stdout.split() if result.returncode == 0 else ["(git diff failed)"]
+
+
+def inputs(config):
+    """Files that a configuration's benches read, as pathspecs."""
+    data = read_config(config)
+    paths = [cell["schematic"] for cell in data["cell"] if "schematic" in cell]
+    paths += [bench["deck"] for bench in data["bench"] if "deck" in bench]
+    top = "cells/mixer_iq.spice" if "iq" in config else "cells/mixer.spice"
+    return paths + [top, "layout", "tb/measure.py", "tb/loop_break.py"]
+
+
+def commit_time(commit):
+    result = subprocess.run(["git", "log", "-1", "--format=%ct", commit], cwd=ROOT,
+                            capture_output=True, text=True)
+    return result.stdout.strip()
 
 
 def source_commit():
@@ -675,6 +729,15 @@ def write(path, jobs, results, command, absent, wall, out):
     sources = {}
     for key, result in results.items():
         sources.setdefault(key.split("/")[0], set()).add(result.get("source", "unknown"))
+    moved = ""
+    for family, commits in sources.items():
+        if len(commits) == 2 and "unknown" not in commits:
+            older, newer = sorted(commits, key=commit_time)
+            files = changed(older, newer, inputs(CONFIGS[family][0]))
+            moved += (f" Of the files that the {FAMILY_TEXT[family]}'s benches read, "
+                      + (f"only {listed(files)} " + ("differ" if len(files) > 1 else "differs")
+                         if files else "none differs")
+                      + f" between {older} and {newer}.")
     lines = [
         ".. " + "=" * 78,
         ".. crossings.rst    Benches at the crossings of the ranges",
@@ -698,19 +761,21 @@ def write(path, jobs, results, command, absent, wall, out):
         f"This file was generated on {today} by ``{command}`` (``make crossings``), which ran "
         "every bench through ``signoff sim``, on tb/crossings.toml for the single path and on "
         "tb/crossings_iq.toml for the I/Q pair. "
-        + " ".join(f"The {FAMILY_TEXT[family]}'s runs were made at commit "
-                   f"{' and '.join(sorted(commits))}." for family, commits in sources.items())
-        + " That is the last commit that changed the cells, layouts, benches or model when "
-        f"they ran. The runs took {wall / 60:.0f} minutes of wall time and {cpu / 60:.0f} "
+        + " ".join(f"The {FAMILY_TEXT[family]}'s runs were made at "
+                   + ("commits " if len(commits) > 1 else "commit ")
+                   + " and ".join(sorted(commits, key=commit_time)) + "."
+                   for family, commits in sources.items())
+        + " A run's commit is the last one that changed the cells, layouts, benches or model "
+        "when it ran." + moved + f" The runs took {wall / 60:.0f} minutes of wall time and {cpu / 60:.0f} "
         "CPU-minutes, with at most "
         f"{command.split('--jobs ')[1].split()[0] if '--jobs ' in command else 'three'} "
         "runs at a time.")
     lines += [""]
     lines += wrap(
         "The TIA's own benches, tia_loop and tia_cm_step ran at gain steps 0, 1 and 2 at every "
-        "crossing, and the other blocks' benches at the top step. The whole-circuit transients "
-        "take 25 to 40 CPU-minutes each, so mixer_tran ran at the top step, two_tone at the top "
-        "step at " + " and ".join(TWO_TONE_CORNERS) + ", and the model at every crossing. The "
+        "crossing, as did mixer_tran, and the other blocks' benches ran at the top step. two_tone "
+        "takes about 26 CPU-minutes a run, so it ran at the top step at "
+        + " and ".join(TWO_TONE_CORNERS) + ", and the model ran at every crossing. The "
         "model's block runs give the gain and intercept of every step, and its own "
         "whole-circuit two-tone run (600 ns at a 10 ps step, against two_tone's 1.2 us at 5 ps) "
         "gives the whole circuit's intercept at the top step. The model, gm_inverter_ac, "
@@ -723,18 +788,33 @@ def write(path, jobs, results, command, absent, wall, out):
 
     intercept(results, Path(out), lines)
 
-    missed = misses(jobs, results)
+    missed = [(job, row) for job, row in misses(jobs, results) if job.corner in CORNERS]
+    elsewhere = {}
+    for job, row in misses(jobs, results):
+        if job.corner in SIGNOFF_CORNERS:
+            elsewhere.setdefault(row["row"], []).append(job.corner)
     failed = [job for job in jobs if job.key not in results or results[job.key]["failure"]]
     title = "2. Rows missed at a crossing"
     lines += [title, "-" * len(title), ""]
     if missed:
-        lines += ["The rows missed at a crossing are given below. None of them is mended in this "
-                  "file.", ""]
-        body = [[row["row"], job.bench.name, job.corner, "--" if job.step is None else str(job.step),
-                 row["text"].split(":", 1)[-1].split(" at ")[0].strip()
-                 + (" (row stated at other corners)" if row["scope"] == "corners" else "")]
-                for job, row in missed]
+        lines += wrap("The rows missed at a crossing are given below. A row stated at other "
+                      "corners is one that the specification gives at tt or at one corner "
+                      "alone. None of them is mended here.") + [""]
+        body = []
+        for job, row in missed:
+            verdict, _, rest = row["text"].partition(":")
+            level = ("not measured" if verdict.startswith("not measured")
+                     else rest.rsplit(f" at {job.corner}", 1)[0].strip())
+            body.append([row["row"], job.bench.name, job.corner,
+                         "--" if job.step is None else str(job.step),
+                         level + (" (row stated at other corners)" if row["scope"] == "corners" else "")])
         lines += grid(["row", "bench", "corner", "step", "figure"], body) + [""]
+        also = sorted({row["row"] for _, row in missed} & set(elsewhere))
+        if also:
+            lines += wrap("Of these, " + listed(also) + (" also miss" if len(also) > 1 else
+                          " also misses") + " at the sign-off corners where the same bench ran ("
+                          + "; ".join(f"{name} at {listed(elsewhere[name])}" for name in also)
+                          + "), so the miss is not particular to the crossings.") + [""]
     else:
         lines += ["No row was missed at a crossing.", ""]
     if failed:
