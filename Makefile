@@ -134,9 +134,10 @@ steps: build gds
 	@$(call side_by_side,build/steps,$(STEPS_RUNS),steps_run)
 	$(PYTHON) doc/plots/gain_steps.py build/steps doc/plots/gain_steps.png
 
-# Every block bench, the TIA's benches at each gain step, the whole-circuit
-# benches and the model at the crossings of the ranges, outside CI, three runs
-# at a time; writes doc/crossings.rst. About three hours on a loaded machine.
+# Every block bench, the TIA's benches and mixer_tran at each gain step, the
+# model and the I/Q pair's short benches at the crossings of the ranges,
+# outside CI, three runs at a time; writes doc/crossings.rst and fails if a row
+# is missed. About 110 minutes and 245 CPU-minutes on a shared machine.
 # CROSSINGS_ARGS=--resume keeps the runs that a stopped run finished.
 CROSSINGS_JOBS ?= 3
 

@@ -544,9 +544,7 @@ INTERCEPT_ROWS = [
      "lo_driver_tran, extracted"),
     ("transconductor supply current (mA)", "gm_inverter_ac", "{corner}", "idd_gm_ma",
      "gm_inverter_ac, extracted"),
-    ("transconductor output common mode (V)", "gm_inverter_ac", "{corner}", "vout_dc_v",
-     "gm_inverter_ac, extracted"),
-    ("NMOS V_DS (V)", "gm_inverter_ac", "{corner}", "vdsn_v", "gm_inverter_ac, extracted"),
+    ("transconductor output common mode, NMOS V_DS (V)", "gm_inverter_ac", "{corner}", "vdsn_v", "gm_inverter_ac, extracted"),
     ("NMOS V_GS (V)", "gm_inverter_ac", "{corner}", "vgsn_v", "gm_inverter_ac, extracted"),
     ("PMOS V_SG (V)", "gm_inverter_ac", "{corner}", "vsgp_v", "gm_inverter_ac, extracted"),
 ]
@@ -631,7 +629,7 @@ def intercept(results, out, lines):
     paragraphs = [text]
     text = []
     terms = {"the transconductor into a held quad": pair("model", "iip3_gm_dbm"),
-             "the TIA": pair("model", "iip3_tia_dbm"),
+             "the TIA's own term": pair("model", "iip3_tia_dbm"),
              "the quad's share": pair("model", "iip3_quad_dbm"),
              "the transconductor's output current in the whole circuit": pair("split", "gm")}
     if all(terms.values()):
@@ -752,7 +750,9 @@ def write(path, jobs, results, command, absent, wall, out):
         "The downconverter's benches were run at the four crossings of the supply, temperature "
         "and passive ranges below, which the sign-off corners leave out. Every drawn block is "
         "simulated from its extracted layout (capacitance only), except in tia_op and "
-        "tia_cm1_loop, which run on the schematic. No mismatch sample was drawn.")
+        "tia_cm1_loop, which run on the schematic. The I/Q pair's own cells (quad_iq, "
+        "lo_quadrature and tia_iq) are not drawn and run on the schematic. No mismatch sample "
+        "was drawn.")
     lines += ["", "The crossing corners are listed below.", ""]
     lines += grid(["corner", "process, supply, temperature, passives"],
                   [[corner, CORNER_TEXT[corner]] for corner in CORNERS])
@@ -780,7 +780,9 @@ def write(path, jobs, results, command, absent, wall, out):
         "whole-circuit two-tone run (600 ns at a 10 ps step, against two_tone's 1.2 us at 5 ps) "
         "gives the whole circuit's intercept at the top step. The model, gm_inverter_ac, "
         "quad_ron and lo_driver_tran also ran at fast_hot (" + CORNER_TEXT["fast_hot"] + ") "
-        "for comparison. A row with no gain step of its "
+        "for comparison. Of the I/Q pair, tia_iq_loop ran at every step, tia_iq_latch at the "
+        "top step, and lo_quadrature and lo_quadrature_div at the crossings and at the "
+        "sign-off corners (tt, slow_cold and fast_hot). A row with no gain step of its "
         "own is stated at the top step and is listed only for the top step's runs. A figure "
         "shown as -- was not printed. A whole-circuit bench prints no gain, margin or intercept "
         "when its common modes leave the planned window.")
@@ -820,6 +822,8 @@ def write(path, jobs, results, command, absent, wall, out):
     if failed:
         lines += wrap(f"{len(failed)} runs failed or did not run, and are listed under their "
                       "benches.") + [""]
+    else:
+        lines += ["Every run ended and printed its figures.", ""]
     for family, reason in absent.items():
         lines += wrap(reason) + [""]
 
