@@ -149,10 +149,15 @@ iq_run = $(SIGNOFF) sim signoff/mixer_iq.toml $(IQ_ARGS.$(1)) --out build/iq/$(1
 iq: build gds
 	@$(call side_by_side,build/iq,$(IQ_RUNS),iq_run)
 
-# every block bench and the whole-circuit benches at the crossings of the
-# ranges, outside CI; writes doc/crossings.rst
+# Every block bench, the TIA's benches and mixer_tran at each gain step, the
+# model and the I/Q pair's short benches at the crossings of the ranges,
+# outside CI, three runs at a time; writes doc/crossings.rst and fails if a row
+# is missed. About 110 minutes and 245 CPU-minutes on a shared machine.
+# CROSSINGS_ARGS=--resume keeps the runs that a stopped run finished.
+CROSSINGS_JOBS ?= 3
+
 crossings: build gds
-	$(PYTHON) tb/crossings.py --out build/crossings --doc doc/crossings.rst
+	$(PYTHON) tb/crossings.py --jobs $(CROSSINGS_JOBS) --out build/crossings --doc doc/crossings.rst $(CROSSINGS_ARGS)
 
 # ==============================================================================
 # Tests and sign-off
