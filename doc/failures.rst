@@ -608,3 +608,73 @@ gain_step=0,1,2``), 2026-12-24.
     to 0.06 dB low, inside the rows' 0.3 dB. A longer settling time in
     mixer_steps, or a branch node precharged to vg_x's level while its
     switch is off, would remove it.
+
+
+9. I/Q pair
+-----------
+
+The figures below are from the schematics of lo_quadrature, quad_iq and
+tia_iq, with the reference and the transconductor extracted where the whole
+I/Q circuit ran.
+
+9.1 lo_quadrature's pulses too wide and dead at slow_cold (three attempts)
+    Cause: the first attempt combined the latches' outputs in a NAND2 and an
+    inverter per phase. The width is T/4 plus the difference of the falling
+    and rising delays, and those moved from 24.0 % at slow_cold to 31.3 % at
+    tt, because pfet_01v8 does not track the lvt NMOS (its strength over the
+    NMOS's is 0.33 at tt, 0.24 at slow_cold and 0.39 at fast_hot). The
+    second attempt took both edges of each pulse from one 3 GHz clock half
+    through a NAND3 and a NAND2 driver, which gave 24.55 % at tt and
+    25.70 % at fast_hot, but the three-device stack into the driver was too
+    slow for the 130 ps clock half at slow_cold, where lo_0 peaked at
+    0.46 V.
+    Fix: the third attempt drives each pulse through a small NAND3, an
+    inverter with an lvt PMOS and a second inverter into the NAND2 driver,
+    with the clock stage in lvt devices at the input inverters' ratio. The
+    widths are 24.81, 25.11 to 25.16 and 24.39 % at tt, slow_cold and
+    fast_hot, and I less Q is under 0.1 ps. Not fixed: 8.89 mW at tt against
+    7.0, a 3 sigma I less Q of 6.66 ps over 30 samples at tt against 2.4,
+    and no output pulse at 3.6 GHz at slow_cold (signoff/pending).
+
+9.2 Divider stuck with both latch outputs equal
+    Cause: C2MOS latches with keepers of 0.5 and 0.6/3 um settled with i_p
+    equal to i_m near 1.1 V at slow_cold.
+    Fix: keepers of 1.5/4 um and a start-up PMOS on lo_en that breaks the
+    symmetric start.
+
+9.3 The parked Q TIA's loop short of margin
+    Cause: Miller capacitors scaled with the I/Q TIA's smaller C_F
+    (0.81 pF) left the parked Q TIA at 56.5 degrees at fast_hot, because it
+    sees only its shunt and the off switches and so has the largest
+    feedback factor.
+    Fix: the top step keeps 1.0 pF, and the step capacitors are smaller
+    (0.40 and 0.59 pF). The I/Q TIA loops read 62.8 to 72.0 degrees over
+    every step and corner (tia_iq_loop, commit 35bd106).
+
+9.4 The I/Q TIA sized against an ideal bias
+    Cause: with an ideal 50 uA the first fixtures put vg_x at 0.347 V and
+    the split at 0.132 V at fast_hot, and the margins up to 3 degrees off.
+    Fix: each fixture feeds its TIA from the reference.
+
+9.5 tia_iq without its OTA
+    Cause: signoff takes each cell's schematic file alone, so tia_iq.spice
+    had no tia_ota.
+    Fix: cells/tia_iq.spice includes cells/tia.spice. A deck with the
+    extracted tia and the schematic tia_iq still simulates both.
+
+9.6 The I/Q model 1.2 dB low at slow_cold
+    Cause: the model first took the current of a gap between 25 % pulses as
+    lost, which at slow_cold's 36.7 ps gap cost 1.80 dB, and read
+    -1.195 dB against the whole I/Q circuit (model_iq, commit 35bd106).
+    Fix: the gap's current is held on the coupling node and passes to the
+    switch that turns on next, so it moves each pulse's window but keeps
+    its width, and the gap costs cos(pi gap f_LO) as the quad's does. From
+    the same runs the model then reads +0.13, +0.47 and +0.05 dB against
+    the transistors at tt, slow_cold and fast_hot.
+
+9.7 The I/Q TIAs over their current
+    Cause: each I/Q TIA draws 3.20 mA at tt, because its OTA is the single
+    path's, which alone draws about 3.1 mA. With lo_quadrature's 8.94 mW the
+    I/Q pair takes 22.15 mW at tt against 21 mW.
+    Fix: none yet. The cut belongs in tia_ota, which the drawn single-path
+    TIA shares (signoff/pending).

@@ -80,7 +80,40 @@ steps in both TIAs.
 | if_i_p, if_i_m | output | I output, 5 MHz IF, common mode about 0.45 V, 1 pF load each |
 | if_q_p, if_q_m | output | Q output, the same |
 
-@@IQ_RESULTS@@
+The I/Q pair's figures are given below, at the top gain step. They were made
+on 2026-12-24 by ``signoff run signoff/mixer_iq.toml`` at commit 35bd106
+(bias_ref and gm_inverter extracted, quad_iq, lo_quadrature and tia_iq from
+their schematics with estimated wire loads), the lo_quadrature rows by the
+third attempt's own runs at commit cb205f5, and the I/Q model's gain with the
+gap equation of commit f94c9ff applied to the same runs. Every row of
+signoff/mixer_iq.toml is the project's own, and the misses stand in
+signoff/pending.
+
+| figure | tt | slow_cold | fast_hot | limit | bench | source |
+|---|---|---|---|---|---|---|
+| I and Q conversion gain (dB) | 22.46 | 21.54 | 22.70 | ≥ 18 | model_iq | whole I/Q circuit |
+| I/Q gain error (dB) | 0.000 | 0.000 | 0.000 | within ±0.2 | model_iq | whole I/Q circuit |
+| I/Q phase error (deg) | 0.000 | −0.001 | 0.000 | within ±2 | model_iq | whole I/Q circuit |
+| image rejection from I − jQ (dB) | 123.6 | 94.9 | 130.1 | ≥ 30 | model_iq | whole I/Q circuit |
+| model I/Q gain less transistors (dB) | +0.13 | +0.47 | +0.05 | within ±1 | model_iq | model |
+| supply power, steps 0 / 1 / 2 (mW) | 22.15 / 22.51 / 23.22 | 14.88 | 33.74 | ≤ 21 at tt, missed | model_iq | whole I/Q circuit and model |
+| lo_quadrature power (mW) | 8.89 | 6.06 | 12.39 | ≤ 7.0 at tt, missed | lo_quadrature | schematic |
+| supply current of each TIA (mA) | 3.20 | 2.33 | 4.75 | ≤ 2.9 at tt, missed | model_iq | schematic |
+| pulse width at mid-rail (%) | 24.81 | 25.11 to 25.16 | 24.39 to 24.40 | 25 ± 1 | lo_quadrature | schematic |
+| I less Q pulse width (ps) | −0.035 | +0.098 | −0.038 | within ±2.4 | lo_quadrature | schematic |
+| the same, 3σ of 30 samples at tt (ps) | 6.66 | | | within ±2.4, missed, make iq | lo_quadrature | schematic |
+| overlap of adjacent pulses at vg_x + V_th (ps) | −13.5 | −36.7 | −5.2 | printed | lo_quadrature | schematic |
+| divider at 3.6 GHz, outputs in order | yes | no | yes | yes at every corner, missed | lo_quadrature_div | schematic |
+| I / Q TIA differential margin, steps 0 to 2 (deg) | 66.8 to 70.0 / 63.5 to 67.3 | 68.4 to 71.9 / 65.2 to 69.6 | 65.9 to 69.0 / 62.8 to 66.6 | ≥ 55 | tia_iq_loop | schematic |
+| I / Q TIA common-mode margin (deg) | 91.8 to 100.5 | 97.4 to 104.9 | 87.7 to 97.4 | ≥ 55 | tia_iq_loop | schematic |
+| I / Q common-mode step, least damping | 0.57 / 0.55 | 0.46 / 0.56 | 0.018 / 0.29 | ≥ 0.5, missed | tia_iq_cm_step | schematic |
+| escape from the latched state (µs) | 0.04 | 0.04 | 0.03 | ≤ 10 | tia_iq_latch | schematic |
+| I / Q output offset, 40 samples at slow_cold (mV) | | mean −0.44 / −0.22, σ 2.18 / 2.64 | | 3σ ≤ 40 | offset_iq | schematic |
+| whole I/Q start-up, slowest of three starts (µs) | 2.05 | 2.92 | not finished | ≤ 10, make iq | powerup_iq | schematic |
+
+The loops under mismatch, the balance under mismatch and the start-up run in
+`make iq`, outside CI. The DSB noise figure of one I/Q path is not built yet.
+
 
 ## Results
 
@@ -144,8 +177,9 @@ of both stand in the datasheet.
 Every open item stands in `signoff/pending`. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst). The runs at the crossings of the
 supply, temperature and passive ranges in [doc/crossings.rst](doc/crossings.rst)
-predate the cross-fed transconductor gates, the doubled C_F, the three
-blocks drawn last and the gain steps, and were not made again.
+were made again on 2026-12-24 with every block extracted, at each gain step,
+and on the I/Q pair's short benches with the first lo_quadrature (commits
+dea8a01 and 407bfe6, as the document says).
 
 ## Use
 
@@ -157,11 +191,15 @@ make run     # whole-circuit transient at typical: gain, power, common modes
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
+`make run` says what it runs before it starts (one run of about 8 minutes),
+and `make quick` runs the same bench on the schematics in about 2 minutes.
 `make sim BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner,
 `make gds` draws the five blocks into build/gds, `make floorplan` places them
 and writes the route table, `make plots` and `make layout-plots` redraw the
 datasheet's plots, `make blocker` runs the far-blocker bench at the three
-corners, `make steps` runs the gain-step runs that CI leaves out, and
+corners and prints the model less the whole circuit, `make steps` runs the
+gain-step runs that CI leaves out, `make iq` the I/Q pair's runs that CI
+leaves out, and
 `make crossings` runs every bench at the crossings of the ranges
 and writes doc/crossings.rst.
 `.ci/run` installs what it needs, prints `signoff/pending` and calls
@@ -183,10 +221,10 @@ packages are numpy, scipy, pytest, matplotlib and klayout, all served by PyPI.
 
 | path | contents |
 |---|---|
-| cells/ | bias_ref, gm_inverter, quad, lo_driver, tia, and the top level mixer.spice |
+| cells/ | bias_ref, gm_inverter, quad, lo_driver, tia, quad_iq, lo_quadrature, tia_iq, and the top levels mixer.spice and mixer_iq.spice |
 | layout/ | bias_ref.py, gm_inverter.py, quad.py, lo_driver.py and tia.py, which draw the five blocks with klayout.db, their device drawers in devices.py, floorplan.py for the floor plan and its route table, and render.py for the layout plots |
 | tb/ | one ngspice deck a bench, measure.py, which turns their output into figures, and crossings.py with its configuration crossings.toml |
-| signoff/ | mixer.toml, one configuration a drawn block (bias_ref.toml, gm_inverter.toml, quad.toml, lo_driver.toml, tia.toml), the locked mixer.limits.toml and corners.toml, pending |
-| model/ | mixer.py, the model's equations, and characterise.py, its command bench, with the block decks in decks/ |
+| signoff/ | mixer.toml, mixer_iq.toml for the I/Q pair, one configuration a drawn block (bias_ref.toml, gm_inverter.toml, quad.toml, lo_driver.toml, tia.toml), the locked mixer.limits.toml and corners.toml, pending |
+| model/ | mixer.py, the model's equations, characterise.py and characterise_iq.py, its command benches for the single path and the I/Q pair, iq_mismatch.py for the I/Q balance of a mismatch sample, compare_blocker.py, and the block decks in decks/ |
 | tests/ | pytest of the measurements and the model; faults/ holds the planted faults |
 | doc/ | datasheet.rst, design_review.rst, failures.rst, crossings.rst and floorplan.rst (generated), plots/ |
