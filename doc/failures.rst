@@ -350,6 +350,17 @@ otherwise.
     it on an idle machine, took 19 min 19 s and 134.5 core-minutes, passed
     with the same figures in every row, and fits both budgets.
 
+4.16 CI's budget with the I/Q pair
+    Cause: the I/Q configuration added about 66 core-minutes to CI,
+    against about 45 of headroom, and one whole I/Q start-up run took over
+    14 minutes of one core at fast_hot.
+    Fix: the offset benches end at 2 us (the offset reads the same to
+    0.1 uV over 1 to 2 us and 4 to 5 us), mixer_tran and the whole I/Q run
+    measure over 150 to 550 ns (within 0.0002 dB of 200 to 600 ns at
+    slow_cold), and the I/Q loops and balance under mismatch and the I/Q
+    start-up run in make iq. .ci/run on a clean clone of commit f94c9ff took
+    25 min 55 s and 168.6 core-minutes.
+
 4.12 Rail spine on a Miller step capacitor after the finger redraw
     Cause: with fewer, wider fingers rows B and C of the TIA grew narrower,
     so the step Miller capacitors, placed from row C's right edge, moved

@@ -203,10 +203,12 @@ leaves out, and
 `make crossings` runs every bench at the crossings of the ranges
 and writes doc/crossings.rst.
 `.ci/run` installs what it needs, prints `signoff/pending` and calls
-`make test`. On a clean clone of commit 214491d with nothing beside it, on
-an idle eight-core machine, it took 19 min 19 s and 134.5 core-minutes of
-user time, inside the budget of about 180 that keeps it within two hours on
-two cores (doc/failures.rst 4.11).
+`make test`. On a clean clone of commit f94c9ff with the shared lock beside
+it, it took 25 min 55 s and 168.6 core-minutes of user time (10117 s), inside
+the budget of about 180 that keeps it within two hours on two cores, while
+`make iq` ran beside it for part of the time. All seven configurations ended
+SIGNOFF PASS except mixer_iq, which ended SIGNOFF OPEN on the rows listed in
+signoff/pending.
 
 ## Tools
 
