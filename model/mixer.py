@@ -109,7 +109,8 @@ def pulse_timing(rises, falls, period):
 
     rises and falls hold each phase's mid-rail crossings in order 0, 90, 180
     and 270 degrees, the same number of whole pulses each. The offset is the
-    centre less phase 0's less k/4 of a period, averaged over the pulses.
+    centre less phase 0's less k/4 of a period, within half a period,
+    averaged over the pulses.
     """
     rises, falls = np.asarray(rises, float), np.asarray(falls, float)
     if rises.shape != falls.shape or rises.ndim != 2 or rises.shape[0] != 4:
@@ -118,7 +119,10 @@ def pulse_timing(rises, falls, period):
         raise ValueError("a pulse falls before it rises")
     widths = (falls - rises).mean(axis=1)
     centres = (rises + falls) / 2
-    offsets = [np.mean(centres[k] - centres[0] - k * period / 4) for k in range(4)]
+    # each phase's first pulse may come before or after phase 0's, so an
+    # offset is taken within half a period of its slot
+    offsets = [np.mean((centres[k] - centres[0] - k * period / 4 + period / 2) % period
+                       - period / 2) for k in range(4)]
     return widths, np.array(offsets)
 
 

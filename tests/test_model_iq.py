@@ -33,6 +33,16 @@ def test_timing_reads_widths_and_offsets():
     assert read_offsets == pytest.approx(offsets, abs=1e-16)
 
 
+def test_timing_takes_a_phase_that_starts_a_period_early():
+    widths = [PERIOD / 4] * 4
+    offsets = [0.0, 0.5e-12, 0.0, -0.2e-12]
+    rises, falls = pulses(widths, offsets)
+    # the window caught lo_90's pulse of the period before lo_0's first one
+    rises[1], falls[1] = rises[1] - PERIOD, falls[1] - PERIOD
+    _, read = mixer.pulse_timing(rises, falls, PERIOD)
+    assert read == pytest.approx(offsets, abs=1e-16)
+
+
 def test_ideal_pair_balances():
     widths = [PERIOD / 4] * 4
     ratio, phase = mixer.iq_balance(widths, [0.0] * 4, PERIOD, 1e-2, 1e-2, 2e3, 2e3)
