@@ -84,8 +84,10 @@ The I/Q pair's figures are given below, at the top gain step. They were made
 on 2026-12-24 by ``signoff run signoff/mixer_iq.toml`` at commit 35bd106
 (bias_ref and gm_inverter extracted, quad_iq, lo_quadrature and tia_iq from
 their schematics with estimated wire loads), the lo_quadrature rows by the
-third attempt's own runs at commit cb205f5, and the I/Q model's gain with the
-gap equation of commit f94c9ff applied to the same runs. Every row of
+third attempt's own runs at commit cb205f5, the I/Q model's gain with the
+gap equation of commit f94c9ff applied to the same runs, and the balance under
+mismatch by `make iq` at commit 35bd106, recomputed from its runs with the
+pulse-timing fix of commit 338d5b3. Every row of
 signoff/mixer_iq.toml is the project's own, and the misses stand in
 signoff/pending.
 
@@ -102,6 +104,9 @@ signoff/pending.
 | pulse width at mid-rail (%) | 24.81 | 25.11 to 25.16 | 24.39 to 24.40 | 25 ± 1 | lo_quadrature | schematic |
 | I less Q pulse width (ps) | −0.035 | +0.098 | −0.038 | within ±2.4 | lo_quadrature | schematic |
 | the same, 3σ of 30 samples at tt (ps) | 6.66 | | | within ±2.4, missed, make iq | lo_quadrature | schematic |
+| I/Q gain error, 3σ of 30 samples at tt (dB) | 0.02 ± 0.24 | | | within ±0.2, missed, make iq | iq_mismatch | model from block runs |
+| I/Q phase error, 3σ of 30 samples at tt (deg) | −0.04 ± 1.20 | | | within ±2, make iq | iq_mismatch | model from block runs |
+| image rejection, mean less 3σ of 30 samples at tt (dB) | 28.9 | | | ≥ 30, missed, make iq | iq_mismatch | model from block runs |
 | overlap of adjacent pulses at vg_x + V_th (ps) | −13.5 | −36.7 | −5.2 | printed | lo_quadrature | schematic |
 | divider at 3.6 GHz, outputs in order | yes | no | yes | yes at every corner, missed | lo_quadrature_div | schematic |
 | I / Q TIA differential margin, steps 0 to 2 (deg) | 66.8 to 70.0 / 63.5 to 67.3 | 68.4 to 71.9 / 65.2 to 69.6 | 65.9 to 69.0 / 62.8 to 66.6 | ≥ 55 | tia_iq_loop | schematic |
