@@ -154,7 +154,7 @@ def model_figures(rf, tia, transistors, vdd):
     Power at the lower steps is the whole run's at the top step with both
     TIAs' measured step in supply current added.
     """
-    width = mixer.width_factor(rf["overlap_s"], F_LO)
+    width = mixer.gap_factor(rf["overlap_s"], F_LO)
     figures = dict(transistors)
     figures.update({"z_bb_iq_ohm": rf["z_bb"], "overlap_iq_ps": rf["overlap_s"] * 1e12,
                     "width_factor_db": mixer.db20(width)})

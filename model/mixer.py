@@ -32,7 +32,11 @@ def gap_factor(gap_s, f_lo):
     """Fundamental of a commutation with a dead band of gap_s at each crossing.
 
     An overlap (negative gap) splits the current equally between the phases,
-    which is the same dead band for a differential signal.
+    which is the same dead band for a differential signal. The I/Q pair's
+    25 % pulses take the same factor for a gap or an overlap between adjacent
+    pulses: a gap's current is held on the coupling node and passes to the
+    switch that turns on next, which moves each pulse's window by half the
+    gap but keeps its width.
     """
     return math.cos(math.pi * abs(gap_s) * f_lo)
 
@@ -45,19 +49,6 @@ def conversion_gain(g_m, share, z_t, gap):
 def conversion_gain_quarter(g_m, share, z_t, width):
     """One output of the I/Q pair, whose 25 % pulses convert with sqrt(2)/pi."""
     return (math.sqrt(2.0) / math.pi) * abs(g_m * share) * abs(z_t) * width
-
-
-def width_factor(overlap_s, f_lo):
-    """Fundamental of a 25 % pulse pair against ideal pulses.
-
-    Adjacent pulses that overlap by overlap_s above the switches' threshold
-    split the current equally while both conduct, which leaves
-    cos(pi overlap f_LO), as gap_factor does for the quad. A gap (negative
-    overlap) is taken the same way: its current is held on the coupling
-    node and passes to the switch that turns on next, which moves each
-    pulse's window by half the gap but keeps its width.
-    """
-    return math.cos(math.pi * abs(overlap_s) * f_lo)
 
 
 def y_rf(y_out, z_switch):

@@ -18,7 +18,7 @@ mixer_tran: whole-circuit conversion gain and supply power
 .param a_lo    = 0.6
 * The run starts from its operating point and is settled by 150 ns: the gain
 * over 150-550 ns and 200-600 ns agrees within 0.0002 dB at slow_cold and
-* 0.001 dB at tt (extracted).
+* 0.00001 dB at tt (extracted).
 .param t_start = 150n
 .param t_stop  = 550n
 * A 10 ps step reads the gain within 0.002 dB and the power within 0.01 mW

@@ -102,12 +102,12 @@ def test_garbled_pulse_fails():
         mixer.pulse_timing(rises, falls, PERIOD)
 
 
-def test_width_factor_of_overlap_and_gap():
+def test_pulse_gap_and_overlap_cost_alike():
     f_lo = 1.5e9
-    assert mixer.width_factor(0.0, f_lo) == pytest.approx(1.0)
-    assert mixer.width_factor(20e-12, f_lo) == pytest.approx(math.cos(math.pi * 0.03))
+    assert mixer.gap_factor(0.0, f_lo) == pytest.approx(1.0)
+    assert mixer.gap_factor(20e-12, f_lo) == pytest.approx(math.cos(math.pi * 0.03))
     # a gap's current reaches the next switch, so it costs what an overlap does
-    assert mixer.width_factor(-20e-12, f_lo) == pytest.approx(mixer.width_factor(20e-12, f_lo))
+    assert mixer.gap_factor(-20e-12, f_lo) == pytest.approx(mixer.gap_factor(20e-12, f_lo))
 
 
 def test_quarter_gain_is_3_db_under_the_quad():
