@@ -217,20 +217,18 @@ The whole-circuit benches and every block bench were also run at four
 crossings of the ranges: slow and cold at 1.65 V, fast and hot at 1.35 V, and
 each with the passives at the opposite corner to the transistors. The figures
 are in the crossings document, Crossings of the ranges (doc/crossings.rst),
-which tb/crossings.py generates. It was made by ``make crossings`` on
-2026-12-24 at commits dea8a01 and 407bfe6, with every drawn block extracted
-except in tia_op and tia_cm1_loop, which run on the schematic, as do the
-I/Q pair's own cells, which are not drawn. Each run is a
-``signoff sim`` run, which marks itself as not a sign-off, and no mismatch
-sample was drawn. At the top gain step the lowest figures are a gain of
-22.35 dB (fast_hot_rc_high; 22.37 dB at slow_cold_rc_low), a differential
-TIA margin of 58.07 degrees with the LO parked (slow_cold_rc_low), an in-band
-IIP3 of -5.02 dBm (fast_hot_1v35, the model bench's whole-circuit run;
--4.83 dBm from two_tone) and a sink margin of 0.042 V over V_dsat
-(fast_hot_1v35, tia_op, schematic). The one row of the single path missed
-at a crossing is the supply power, 14.25 mW at fast_hot_1v35 against 14 mW,
-a row that the specification binds at tt only. The I/Q pair's rows at the
-crossings are in section 2 of the crossings document.
+which tb/crossings.py generates; ``make crossings`` made it on 2026-12-24 at
+commits dea8a01 and 407bfe6, with no mismatch sample. At the top gain step
+the lowest figures are a gain of 22.35 dB (fast_hot_rc_high; 22.37 dB at
+slow_cold_rc_low; mixer_tran, extracted), a differential TIA margin of
+58.07 degrees with the LO parked (slow_cold_rc_low; tia_loop, extracted), an
+in-band IIP3 of -5.02 dBm (fast_hot_1v35; the model bench's whole-circuit
+run, extracted; -4.83 dBm from two_tone, extracted) and a sink margin of
+0.042 V over V_dsat (fast_hot_1v35; tia_op, schematic). The one row of the
+single path missed at a crossing is the supply power, 14.25 mW at
+fast_hot_1v35 against 14 mW (mixer_tran, extracted), a row that the
+specification binds at tt only. The I/Q pair's rows at the crossings are in
+section 2 of the crossings document.
 
 5. Model
 --------
